@@ -1,0 +1,73 @@
+#!/usr/bin/env python3
+# =============================================================================
+# bench_times.py    CPU time of each bench from ngspice's run logs
+# =============================================================================
+"""Sum ngspice's analysis time over every run of each bench.
+
+    bench_times.py SPEC_FOLDER
+
+SPEC_FOLDER holds one folder a bench and one a run below it, each with a
+run.log (signoff's layout). Every deck ends with 'rusage time', whose line
+"Total analysis time (seconds) = X" is read. A run without that line, or
+with a garbled one, exits 1.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+LINE = re.compile(r"(?m)^Total analysis time \(seconds\) = (\S+)\s*$")
+
+
+class TimeError(ValueError):
+    pass
+
+
+def run_seconds(text, where):
+    found = LINE.findall(text)
+    if not found:
+        raise TimeError(f"{where}: no 'Total analysis time' line")
+    try:
+        seconds = [float(word) for word in found]
+    except ValueError:
+        raise TimeError(f"{where}: '{found}' is not a time") from None
+    if any(value < 0 for value in seconds):
+        raise TimeError(f"{where}: a negative time")
+    return sum(seconds)
+
+
+def bench_times(folder):
+    """{bench: (runs, seconds)} over every run folder with a run.log."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise TimeError(f"{folder} is not a folder")
+    times = {}
+    for log in sorted(folder.glob("*/*/run.log")):
+        bench = log.parent.parent.name
+        runs, seconds = times.get(bench, (0, 0.0))
+        times[bench] = (runs + 1, seconds + run_seconds(log.read_text(errors="replace"), log))
+    if not times:
+        raise TimeError(f"{folder} holds no run logs")
+    return times
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: bench_times.py SPEC_FOLDER", file=sys.stderr)
+        return 2
+    try:
+        times = bench_times(argv[0])
+    except TimeError as error:
+        print(f"bench_times: {error}", file=sys.stderr)
+        return 1
+    print(f"{'bench':<10} {'runs':>5} {'cpu_s':>10}")
+    for bench, (runs, seconds) in times.items():
+        print(f"{bench:<10} {runs:>5} {seconds:>10.1f}")
+    total = sum(seconds for _, seconds in times.values())
+    print(f"{'total':<10} {sum(runs for runs, _ in times.values()):>5} {total:>10.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

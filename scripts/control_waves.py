@@ -1,0 +1,544 @@
+#!/usr/bin/env python3
+# =============================================================================
+# control_waves.py    control waveforms and checks for the macro benches
+# =============================================================================
+"""Type out the row operations of a bench as PWL sources and read checks.
+
+    control_waves.py pattern [--out benches/pattern.sp]
+    control_waves.py standby [--out benches/standby.sp]
+    control_waves.py --check
+
+The controller timing runs on a 50 ns clock, both edges, and each row
+operation takes two clock cycles. Times are in ns throughout.
+"""
+
+import argparse
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROWS = 16
+COLUMNS = 16
+PERIOD_NS = 50.0
+HALF_NS = PERIOD_NS / 2
+EDGE_NS = 0.2                  # 10-90 of every control edge
+NONOVERLAP_NS = 2.0            # pre_b falls this long after rwl and sae fall
+SAMPLE_NS = 24.0               # q is read this long after sae falls, before the next operation
+FAST_RWL_NS = 2.0              # fast read: rwl rises this long after precharge ends
+FAST_SENSE_NS = 3.5            # fast read: t_rs, from rwl to sae, one value at every corner
+LATE_SENSE_NS = 25.0           # the controller's sae, 25 ns after rwl
+FAST_SAE_WIDTH_NS = 2.0        # sae and rwl stay high this long
+FAST_PRECHARGE_NS = 6.0        # precharge before the next operation
+START_NS = 20.0                # settling before the first operation
+MAX_STEP_NS = 1.0              # ngspice's default is the print step, ten times finer
+HOLD_MAX_STEP_US = 10.0        # an 8 ms hold in 800 steps; 1 us gave the same figures
+
+# Source impedances of the controls, ohms
+DRIVE_OHMS = {"wwl_en": 1000, "rwl_b": 1000, "d_b": 1000, "pre_b": 500, "sae": 500,
+              "data": 1000, "wr_en": 1000, "wb_en": 1000}
+
+# Standby levels: wordlines low, wbl low (d_b high), rbl precharged (pre_b low)
+STANDBY = {"wwl_en": 0, "rwl_b": 1, "d_b": 1, "pre_b": 0, "sae": 0, "data": 0, "wr_en": 0, "wb_en": 0}
+
+
+class WaveError(ValueError):
+    pass
+
+
+@dataclass
+class Wave:
+    """One control net as levels 0 and 1 that change at given times."""
+    name: str
+    level: int
+    changes: list = field(default_factory=list)
+
+    def set(self, time, level):
+        if self.changes and time < self.changes[-1][0]:
+            raise WaveError(f"{self.name}: a change at {time} ns comes before one at {self.changes[-1][0]} ns")
+        if level not in (0, 1):
+            raise WaveError(f"{self.name}: level {level} is not 0 or 1")
+        last = self.changes[-1][1] if self.changes else self.level
+        if level != last:
+            self.changes.append((time, level))
+
+    def at(self, time):
+        """The level in force at a time, edges taken at their start."""
+        level = self.level
+        for when, new in self.changes:
+            if when <= time:
+                level = new
+        return level
+
+    def pwl(self, stamp, high="{vdd}"):
+        """PWL points, each change a ramp of EDGE_NS starting at its time."""
+        def volts(level):
+            return high if level else "0"
+        points = [f"0 {volts(self.level)}"]
+        previous = self.level
+        for time, level in self.changes:
+            if time <= 0:
+                raise WaveError(f"{self.name}: a change at {time} ns is not after the start")
+            points.append(f"{stamp(time)} {volts(previous)}")
+            points.append(f"{stamp(time + EDGE_NS)} {volts(level)}")
+            previous = level
+        return points
+
+
+@dataclass
+class Read:
+    """A read check: q of a column sampled at a time, expected at a level.
+
+    rwl and sae give the start of the read wordline and sense enable edges
+    (ns), and end the time by which the next operation may begin.
+    """
+    time: float
+    row: int
+    column: int
+    expected: int
+    rwl: float = None
+    sae: float = None
+    end: float = None
+    fast: bool = False
+
+
+class Schedule:
+    """The controls of the macro through a sequence of row operations."""
+
+    def __init__(self, rows=ROWS, columns=COLUMNS, gates=False):
+        """With gates, d_b comes from the bench's write-back gates: d_b = not (q and wb_en or data and wr_en)."""
+        self.rows, self.columns, self.gates = rows, columns, gates
+        self.waves = {}
+        names = ["wwl_en", "rwl_b", "pre_b", "sae"] + (["data", "wr_en", "wb_en"] if gates else ["d_b"])
+        for name in names:
+            level = STANDBY[name]
+            if name in ("wwl_en", "rwl_b"):
+                for row in range(rows):
+                    self.waves[f"{name}{row}"] = Wave(f"{name}{row}", level)
+            elif name in ("d_b", "data"):
+                for column in range(columns):
+                    self.waves[f"{name}{column}"] = Wave(f"{name}{column}", level)
+            else:
+                self.waves[name] = Wave(name, level)
+        self.reads = []
+        self.time = START_NS
+        self.operations = []
+        self.hold_at = None
+        self.hold_ns = 0.0
+
+    def _row(self, row):
+        if not 0 <= row < self.rows:
+            raise WaveError(f"row {row} is outside 0 to {self.rows - 1}")
+
+    def write(self, row, bits):
+        """d_b on the clock rise, wwl for the next half cycle, d_b back to standby a cycle later."""
+        self._row(row)
+        if len(bits) != self.columns or any(bit not in (0, 1) for bit in bits):
+            raise WaveError(f"a write takes {self.columns} bits of 0 or 1, not {bits}")
+        start = self.time
+        if self.gates:
+            for column, bit in enumerate(bits):
+                self.waves[f"data{column}"].set(start, bit)
+            self.waves["wr_en"].set(start, 1)
+            self.waves["wr_en"].set(start + PERIOD_NS + HALF_NS, 0)
+        else:
+            for column, bit in enumerate(bits):
+                self.waves[f"d_b{column}"].set(start, 1 - bit)
+            for column in range(self.columns):
+                self.waves[f"d_b{column}"].set(start + PERIOD_NS + HALF_NS, STANDBY["d_b"])
+        self.waves[f"wwl_en{row}"].set(start + HALF_NS, 1)
+        self.waves[f"wwl_en{row}"].set(start + PERIOD_NS, 0)
+        self.operations.append(("write", row, start))
+        self.time = start + 2 * PERIOD_NS
+
+    def write_back(self, row):
+        """The refresh's second half: the row written from q through the write-back gates."""
+        self._row(row)
+        if not self.gates:
+            raise WaveError("a write-back needs the bench's write-back gates")
+        start = self.time
+        self.waves["wb_en"].set(start, 1)
+        self.waves[f"wwl_en{row}"].set(start + HALF_NS, 1)
+        self.waves[f"wwl_en{row}"].set(start + PERIOD_NS, 0)
+        self.waves["wb_en"].set(start + PERIOD_NS + HALF_NS, 0)
+        self.operations.append(("write_back", row, start))
+        self.time = start + 2 * PERIOD_NS
+
+    def read(self, row, expected=None):
+        """Precharge ends on the clock rise, rwl on the fall, sae on the next rise, all off on the next fall."""
+        self._row(row)
+        start = self.time
+        self.waves["pre_b"].set(start, 1)
+        self.waves[f"rwl_b{row}"].set(start + HALF_NS, 0)
+        self.waves["sae"].set(start + PERIOD_NS, 1)
+        self.waves[f"rwl_b{row}"].set(start + PERIOD_NS + HALF_NS, 1)
+        self.waves["sae"].set(start + PERIOD_NS + HALF_NS, 0)
+        self.waves["pre_b"].set(start + PERIOD_NS + HALF_NS + NONOVERLAP_NS, 0)
+        self._expect(expected, row, start + PERIOD_NS + HALF_NS + SAMPLE_NS, start + HALF_NS,
+                     start + PERIOD_NS, start + 2 * PERIOD_NS, fast=False)
+        self.operations.append(("read", row, start))
+        self.time = start + 2 * PERIOD_NS
+
+    def read_fast(self, row, expected=None, sense_ns=FAST_SENSE_NS):
+        """The benches' read: rwl 2 ns after precharge ends, sae sense_ns after rwl."""
+        self._row(row)
+        start = self.time
+        rwl = start + FAST_RWL_NS
+        sae = rwl + sense_ns
+        off = sae + FAST_SAE_WIDTH_NS
+        end = off + NONOVERLAP_NS + FAST_PRECHARGE_NS
+        self.waves["pre_b"].set(start, 1)
+        self.waves[f"rwl_b{row}"].set(rwl, 0)
+        self.waves["sae"].set(sae, 1)
+        self.waves[f"rwl_b{row}"].set(off, 1)
+        self.waves["sae"].set(off, 0)
+        self.waves["pre_b"].set(off + NONOVERLAP_NS, 0)
+        self._expect(expected, row, end - 1.0, rwl, sae, end, fast=sense_ns == FAST_SENSE_NS)
+        self.operations.append(("read_fast", row, start))
+        self.time = end
+
+    def _expect(self, expected, row, sample, rwl, sae, end, fast):
+        if expected is None:
+            return
+        if len(expected) != self.columns or any(bit not in (0, 1) for bit in expected):
+            raise WaveError(f"a read checks {self.columns} bits of 0 or 1, not {expected}")
+        self.reads += [Read(sample, row, column, bit, rwl, sae, end, fast) for column, bit in enumerate(expected)]
+
+    def idle(self, duration):
+        self.time += duration
+
+    def hold(self):
+        """Clocks stopped for the deck's parameter thold, every control at its standby level."""
+        if self.hold_at is not None:
+            raise WaveError("a schedule holds once")
+        for name, wave in self.waves.items():
+            wave.set(self.time, STANDBY[name.rstrip("0123456789")])
+        self.hold_at = self.time
+
+    def seconds(self, time, thold=0.0):
+        """A schedule time (ns) in seconds, the hold added once it has begun."""
+        return time * 1e-9 + (thold if self.hold_at is not None and time > self.hold_at else 0.0)
+
+    def stamp(self, time):
+        """A PWL time: plain before the hold, an expression of thold after it."""
+        if self.hold_at is not None and time > self.hold_at:
+            return f"{{thold+{time * 1e-9:.6e}}}"
+        return f"{time:g}n"
+
+    @property
+    def end(self):
+        return self.time
+
+
+def checkerboard(row, columns=COLUMNS, inverse=False):
+    return [(row + column + inverse) % 2 for column in range(columns)]
+
+
+def pattern_schedule():
+    """A checkerboard written and read over every row, then its inverse."""
+    schedule = Schedule()
+    for inverse in (False, True):
+        for row in range(ROWS):
+            schedule.write(row, checkerboard(row, inverse=inverse))
+        for row in range(ROWS):
+            schedule.read(row, checkerboard(row, inverse=inverse))
+    return schedule
+
+
+# -----------------------------------------------------------------------------
+# Deck text
+# -----------------------------------------------------------------------------
+def source_lines(schedule):
+    lines = []
+    for name, wave in schedule.waves.items():
+        drive = DRIVE_OHMS[name.rstrip("0123456789")]
+        points = wave.pwl(schedule.stamp)
+        head = f"v{name} src_{name} 0 pwl("
+        text = head + " ".join(points) + ")"
+        while len(text) > 78:
+            cut = text.rfind(" ", 0, 78)
+            lines.append(text[:cut])
+            text = "+" + text[cut:]
+        lines.append(text)
+        lines.append(f"r{name} src_{name} {name} {drive}")
+    return lines
+
+
+def check_lines(schedule):
+    """Measures of q at each read, with an error count and a count of bits read."""
+    lines = ["meas tran vdd_level find v(vdd) at=1n",
+             "let half = vdd_level / 2", "let errors = 0", "let bits_read = 0"]
+    for read in schedule.reads:
+        name = f"q_r{read.row}_c{read.column}_t{int(read.time)}"
+        lines.append(f"meas tran {name} find v(q{read.column}) at={read.time:g}n")
+        wrong = "lt" if read.expected else "gt"
+        lines.append(f"let errors = errors + ({name} {wrong} half)")
+        lines.append("let bits_read = bits_read + 1")
+    lines += ['echo "errors = $&errors"', 'echo "bits_read = $&bits_read"']
+    return lines
+
+
+def wrapped(head, words):
+    lines, line = [], head
+    for word in words:
+        if len(line) + len(word) + 1 > 78:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return lines + [line]
+
+
+def macro_instance():
+    ports = [f"wwl_en{r}" for r in range(ROWS)] + [f"rwl_b{r}" for r in range(ROWS)]
+    ports += [f"d_b{c}" for c in range(COLUMNS)] + ["pre_b", "sae", "vref"]
+    ports += [f"q{c}" for c in range(COLUMNS)] + ["vdd", "vwr", "vss"]
+    return wrapped("xmacro", ports + ["escram_macro"])
+
+
+RULE = "* " + "-" * 77
+
+
+def section(title):
+    return [RULE, f"* {title}", RULE]
+
+
+def supplies():
+    return [*section("supplies"), "vvdd vdd 0 {vdd}", "vvwr vwr 0 {vwr}", "vvss vss 0 0", ""]
+
+
+def reference():
+    return [*section("reference"),
+            "* From a 2 kohm source, as the datasheet states.",
+            "vvref src_vref 0 {vdd - vref_drop}", "rvref src_vref vref 2k", ""]
+
+
+def column_rig():
+    """One column with its row drivers, the other 15 columns' row loads and latches on vref."""
+    lines = [*section("column under test"),
+             *wrapped("xcol", [f"wwl{r}" for r in range(ROWS)] + [f"rwl{r}" for r in range(ROWS)]
+                      + ["d_b0", "pre_b", "sae", "vref", "q", "wbl", "rbl", "vdd", "vss", "escram_column"]),
+             "cload_q q 0 5f   $ a standard cell's input and its wire", "",
+             *section("row drivers"),
+             *[f"xwwl{r:<2} wwl_en{r:<2} wwl{r:<2} vdd vwr vss escram_wwl_driver" for r in range(ROWS)],
+             *[f"xrwl{r:<2} rwl_b{r:<2} rwl{r:<2} vdd vss escram_rwl_driver" for r in range(ROWS)], "",
+             *section("other columns' row loads"),
+             "* Each row also carries 15 write gates (15 x 0.42 um, L 4 um) and 15",
+             "* read-access gates (15 x 0.6 um, L 0.15 um) with their sources low.",
+             *[f"xload_wwl{r:<2} vss wwl{r:<2} vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.3 l=4 "
+               f"ad=1.83 as=1.83 pd=13.2 ps=13.2" for r in range(ROWS)],
+             *[f"xload_rwl{r:<2} vss rwl{r:<2} vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 "
+               f"ad=2.61 as=2.61 pd=18.6 ps=18.6" for r in range(ROWS)], "",
+             *section("wires"),
+             *[f"cwire_wwl{r:<2} wwl{r:<2} 0 18f   $ 90 um x 0.2 fF/um" for r in range(ROWS)],
+             *[f"cwire_rwl{r:<2} rwl{r:<2} 0 18f   $ 90 um x 0.2 fF/um" for r in range(ROWS)],
+             "cwire_wbl   wbl   0 18f   $ 90 um x 0.2 fF/um",
+             "cwire_rbl   rbl   0 18f   $ 90 um x 0.2 fF/um",
+             "cwire_pre_b pre_b 0 16f   $ 80 um x 0.2 fF/um",
+             "cwire_sae   sae   0 16f   $ 80 um x 0.2 fF/um",
+             "cwire_vref  vref  0 16f   $ 80 um x 0.2 fF/um", "",
+             *section("other columns' latches on vref"),
+             "* Their bitlines sit at the level of a read 1, 150 mV under vref; 15 x 40 fF",
+             "* of bitline and 15 x 20 fF of vref MIM, as in the macro.",
+             "vother src_other 0 {vdd - vref_drop - 0.15}", "rother src_other rbl_other 1k",
+             "cother rbl_other 0 600f",
+             "xvref_other vref vss sky130_fd_pr__cap_mim_m3_1 w=12.8 l=12.8   $ 15 x 20 fF",
+             *[f"xsense{k:<2} sae rbl_other vref q_other{k:<2} vdd vss escram_sense_latch" for k in range(1, COLUMNS)],
+             *[f"cload_q_other{k:<2} q_other{k:<2} 0 5f" for k in range(1, COLUMNS)], ""]
+    return lines
+
+
+def held_bits(row):
+    return [1 - row % 2]
+
+
+def hold_schedule():
+    """Alternate 1s and 0s down the column, read fresh, held, then held with the late sae."""
+    schedule = Schedule(columns=1)
+    for row in range(ROWS):
+        schedule.write(row, held_bits(row))
+    for row in range(ROWS):
+        schedule.read_fast(row, held_bits(row))
+    schedule.idle(20.0)
+    schedule.hold()
+    schedule.idle(20.0)
+    for row in range(ROWS):
+        schedule.read_fast(row, held_bits(row))
+    for row in range(ROWS):
+        schedule.read_fast(row, held_bits(row), sense_ns=LATE_SENSE_NS)
+    return schedule
+
+
+HOLD_NODES = ["rbl", "vref", "q", "sae", "xcol.xsense.out_rbl", "xcol.xsense.out_ref",
+              "xcol.xcell0.sn", "xcol.xcell1.sn", "thold_probe"] + [f"rwl{r}" for r in range(ROWS)]
+
+
+def hold_deck():
+    schedule = hold_schedule()
+    lines = ["* Escram hold: one column written, held with clocks stopped, then read fast and late",
+             "* Generated by scripts/control_waves.py hold; edit the script, not this file.", "",
+             ".param vref_drop=0.2", ".param thold=8m", "",
+             ".include ../cells/escram_column.spice", "",
+             *supplies(), *reference(), *column_rig(),
+             *section("controls"), *source_lines(schedule), "",
+             "* thold as a node, for the figures script",
+             "vthold thold_probe 0 {thold}", "rthold thold_probe 0 1meg", "",
+             "* The hold sets its own maximum step; the source edges set the breakpoints.",
+             f".tran 0.1n {{thold+{(schedule.end + 5) * 1e-9:.6e}}} 0 {HOLD_MAX_STEP_US:g}u", "",
+             ".control",
+             "save " + " ".join(f"v({node})" for node in HOLD_NODES),
+             "run",
+             "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
+             "wrdata hold.dat " + " ".join(f"v({node})" for node in HOLD_NODES),
+             "rusage time",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def write_schedule():
+    schedule = Schedule(columns=1)
+    for row in range(ROWS):
+        schedule.write(row, [1])
+    return schedule
+
+
+def write_deck():
+    schedule = write_schedule()
+    settle = [(row, start + 2 * PERIOD_NS - 1.0) for kind, row, start in schedule.operations]
+    checks = ["meas tran vdd_level find v(vdd) at=1n", "let worst = 0"]
+    for row, time in settle:
+        checks.append(f"meas tran sn{row} find v(xcol.xcell{row}.sn) at={time:g}n")
+        checks.append(f"let deficit = vdd_level - sn{row}")
+        checks += ["if deficit gt worst", "let worst = deficit", "end"]
+    checks += ["let deficit_mv = worst * 1000", 'echo "deficit_mv = $&deficit_mv"']
+    lines = ["* Escram write: a 1 written into every cell of one column, read at the storage node",
+             "* Generated by scripts/control_waves.py write; edit the script, not this file.", "",
+             ".param vref_drop=0.2", "",
+             ".include ../cells/escram_column.spice", "",
+             *supplies(), *reference(), *column_rig(),
+             *section("controls"), *source_lines(schedule), "",
+             ".control",
+             "save v(vdd) " + " ".join(f"v(xcol.xcell{row}.sn)" for row in range(ROWS)),
+             f"tran 0.1n {schedule.end + 5:g}n 0 {MAX_STEP_NS:g}n",
+             *checks,
+             "rusage time",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pattern_deck():
+    schedule = pattern_schedule()
+    lines = ["* Escram pattern: checkerboard and inverse over all 256 bits at the controller timing",
+             "* Generated by scripts/control_waves.py pattern; edit the script, not this file.", "",
+             ".param vref_drop=0.2", "",
+             ".include ../cells/escram_column.spice", ".include ../cells/escram_macro.spice", "",
+             *supplies(), *reference(), *section("macro"), *macro_instance(), "",
+             "* output loads", "* Each q drives about 5 fF, a standard cell's input and its wire.",
+             *[f"cload_q{c} q{c} 0 5f" for c in range(COLUMNS)], "",
+             *section("controls"), *source_lines(schedule), "",
+             ".control",
+             "save v(vdd) " + " ".join(f"v(q{c})" for c in range(COLUMNS)),
+             f"tran 0.1n {schedule.end + 5:g}n 0 {MAX_STEP_NS:g}n",
+             *check_lines(schedule),
+             "rusage time",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+REFRESHED_ROW = 5
+IDLE_SETTLE_NS = 2000.0
+IDLE_WINDOW_NS = 5000.0
+REFRESH_RATE = 4000            # row refreshes a second: 16 rows every 4 ms
+
+
+def standby_schedule():
+    """Checkerboard written, one read to set the latches, idle, one row refreshed, then read back."""
+    schedule = Schedule(gates=True)
+    for row in range(ROWS):
+        schedule.write(row, checkerboard(row))
+    schedule.read(0, checkerboard(0))
+    idle_from = schedule.time + IDLE_SETTLE_NS
+    schedule.idle(IDLE_SETTLE_NS + IDLE_WINDOW_NS)
+    idle_to = schedule.time
+    refresh_from = schedule.time
+    schedule.read(REFRESHED_ROW)
+    schedule.write_back(REFRESHED_ROW)
+    refresh_to = schedule.time
+    schedule.idle(100.0)
+    first_check = len(schedule.reads)
+    schedule.read(REFRESHED_ROW, checkerboard(REFRESHED_ROW))
+    schedule.windows = {"idle": (idle_from, idle_to), "refresh": (refresh_from, refresh_to)}
+    schedule.checked = schedule.reads[first_check:]
+    return schedule
+
+
+def standby_deck():
+    schedule = standby_schedule()
+    idle_from, idle_to = schedule.windows["idle"]
+    refresh_from, refresh_to = schedule.windows["refresh"]
+    checks = ["meas tran vdd_level find v(vdd) at=1n", "let half = vdd_level / 2",
+              "let power = v(vdd) * (0 - i(vvdd)) + v(vwr) * (0 - i(vvwr))",
+              f"meas tran p_leak avg power from={idle_from:g}n to={idle_to:g}n",
+              f"meas tran e_refresh integ power from={refresh_from:g}n to={refresh_to:g}n",
+              f"let e_row = e_refresh - p_leak * {(refresh_to - refresh_from) * 1e-9:g}",
+              f"let power_nw = (p_leak + e_row * {REFRESH_RATE}) * 1e9",
+              "let leakage_nw = p_leak * 1e9", "let e_row_pj = e_row * 1e12",
+              'echo "leakage_nw = $&leakage_nw"', 'echo "e_row_pj = $&e_row_pj"', 'echo "power_nw = $&power_nw"',
+              "let errors = 0"]
+    for read in schedule.checked:
+        name = f"q_r{read.row}_c{read.column}"
+        checks.append(f"meas tran {name} find v(q{read.column}) at={read.time:g}n")
+        checks.append(f"let errors = errors + ({name} {'lt' if read.expected else 'gt'} half)")
+    checks.append('echo "errors = $&errors"')
+    gates = [f"xwriteback{c:<2} q{c:<2} wb_en data{c:<2} wr_en vss vss vlogic vlogic d_b{c:<2} sky130_fd_sc_hd__a22oi_1"
+             for c in range(COLUMNS)]
+    lines = ["* Escram standby: idle power of both supplies, one row refresh, then a read of that row",
+             "* Generated by scripts/control_waves.py standby; edit the script, not this file.", "",
+             ".param vref_drop=0.2", "",
+             ".include ../cells/escram_column.spice", ".include ../cells/escram_macro.spice", "",
+             *supplies(), *reference(), *section("macro"), *macro_instance(), "",
+             "* output loads", "* Each q drives about 5 fF, a standard cell's input and its wire.",
+             *[f"cload_q{c} q{c} 0 5f" for c in range(COLUMNS)], "",
+             *section("write-back gates"),
+             "* The refresh writes d_b = not q. Standard cells on their own supply stand in",
+             "* for the controller, so their power is not the macro's.",
+             "vvlogic vlogic 0 {vdd}", *gates, "",
+             *section("controls"), *source_lines(schedule), "",
+             ".control",
+             "save v(vdd) v(vwr) i(vvdd) i(vvwr) " + " ".join(f"v(q{c})" for c in range(COLUMNS)),
+             f"tran 0.1n {schedule.end + 5:g}n 0 {MAX_STEP_NS:g}n",
+             *checks,
+             "rusage time",
+             ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+DECKS = {"standby": (standby_deck, "benches/standby.sp"),
+         "pattern": (pattern_deck, "benches/pattern.sp"),
+         "hold": (hold_deck, "benches/hold.sp"),
+         "write": (write_deck, "benches/write.sp")}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("deck", nargs="?", choices=sorted(DECKS))
+    parser.add_argument("--out")
+    parser.add_argument("--check", action="store_true", help="compare the committed decks with fresh output")
+    options = parser.parse_args(argv)
+    chosen = [options.deck] if options.deck else sorted(DECKS)
+    stale = []
+    for name in chosen:
+        make, default = DECKS[name]
+        path = Path(options.out or default)
+        text = make()
+        if options.check:
+            if not path.exists() or path.read_text() != text:
+                stale.append(str(path))
+        else:
+            path.write_text(text)
+    if stale:
+        print("control_waves: out of date: " + ", ".join(stale), file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+# =============================================================================
+# read_figures.py    errors, access time and read margin of the hold bench
+# =============================================================================
+"""Print the hold bench's figures from the waveforms that its deck wrote.
+
+    read_figures.py hold [DATA]
+
+DATA defaults to hold.dat in $SIGNOFF_DIR. The read windows come from the
+schedule in control_waves.py, the hold time from the deck's thold_probe.
+Every figure is printed as "name = number"; a file that can't be read, or
+a read whose edges are missing, exits 1.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import control_waves  # noqa: E402
+
+
+class FigureError(ValueError):
+    pass
+
+
+# -----------------------------------------------------------------------------
+# Waveforms
+# -----------------------------------------------------------------------------
+def load(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise FigureError(f"{path} does not exist")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if len(lines) < 3:
+        raise FigureError(f"{path} holds fewer than two rows")
+    names = [name.lower() for name in lines[0].split()]
+    columns = {name: [] for name in names}
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(names):
+            raise FigureError(f"{path}, line {number}: {len(words)} values for {len(names)} columns")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise FigureError(f"{path}, line {number}: not a number in '{line.strip()[:60]}'") from None
+        for name, value in zip(names, values):
+            columns[name].append(value)
+    time = columns[names[0]]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise FigureError(f"{path}: time runs backwards")
+    return columns
+
+
+def column(columns, node):
+    key = f"v({node})".lower()
+    if key not in columns:
+        raise FigureError(f"no column {key} in the waveforms")
+    return columns[key]
+
+
+def time_axis(columns):
+    if "time" not in columns:
+        raise FigureError("the waveforms have no time column")
+    return columns["time"]
+
+
+def value_at(time, values, when):
+    """Linear interpolation of a waveform at a time inside the run."""
+    if not time[0] <= when <= time[-1]:
+        raise FigureError(f"{when:.6g} s is outside the run ({time[0]:.6g} to {time[-1]:.6g} s)")
+    low, high = 0, len(time) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if time[middle] <= when:
+            low = middle
+        else:
+            high = middle
+    if time[high] == time[low]:
+        return values[high]
+    share = (when - time[low]) / (time[high] - time[low])
+    return values[low] + share * (values[high] - values[low])
+
+
+def crossing(time, values, level, start, end, rising):
+    """The first time in [start, end] that a waveform crosses level in the given direction, or None."""
+    previous = None
+    for index, when in enumerate(time):
+        if when < start:
+            continue
+        if when > end:
+            break
+        if previous is not None:
+            before, after = values[previous], values[index]
+            if (rising and before < level <= after) or (not rising and before > level >= after):
+                share = (level - before) / (after - before)
+                return time[previous] + share * (when - time[previous])
+        previous = index
+    return None
+
+
+def window_minimum(time, values, start, end):
+    """The smallest value of a waveform over [start, end], its edges included."""
+    found = [value_at(time, values, start), value_at(time, values, end)]
+    found += [value for when, value in zip(time, values) if start < when < end]
+    return min(found)
+
+
+# -----------------------------------------------------------------------------
+# Figures
+# -----------------------------------------------------------------------------
+def read_figures(columns, schedule, vdd, thold):
+    """Errors, the worst access time of the fast reads (s) and the worst margin over the sense window (V)."""
+    time = time_axis(columns)
+    rbl, vref, q = column(columns, "rbl"), column(columns, "vref"), column(columns, "q")
+    out_rbl, out_ref = column(columns, "xcol.xsense.out_rbl"), column(columns, "xcol.xsense.out_ref")
+    split = [abs(a - b) for a, b in zip(out_rbl, out_ref)]
+    half = vdd / 2
+    errors, access, margin, undecided = 0, [], [], 0
+    if not schedule.reads:
+        raise FigureError("the schedule has no reads")
+    for read in schedule.reads:
+        rwl = column(columns, f"rwl{read.row}")
+        seconds = [schedule.seconds(mark, thold) for mark in (read.rwl, read.sae, read.time, read.end)]
+        start, sae_start, sample, end = seconds
+        rwl_rise = crossing(time, rwl, half, start, end, rising=True)
+        sae_rise = crossing(time, column(columns, "sae"), half, sae_start, end, rising=True)
+        if rwl_rise is None or sae_rise is None:
+            raise FigureError(f"row {read.row}: rwl or sae does not rise in the read at {start:.6g} s")
+        decided = crossing(time, split, half, sae_rise, end, rising=True)
+        if decided is None:
+            undecided += 1
+            decided = end
+        wrong = (value_at(time, q, sample) < half) if read.expected else (value_at(time, q, sample) > half)
+        errors += wrong
+        difference = [(r - b) if read.expected else (b - r) for r, b in zip(vref, rbl)]
+        margin.append(window_minimum(time, difference, sae_rise, decided))
+        if read.fast:
+            moved = crossing(time, q, half, rwl_rise, end, rising=bool(read.expected))
+            access.append(None if moved is None else moved - rwl_rise)
+    return errors, access, min(margin), undecided
+
+
+def hold_figures(path):
+    columns = load(path)
+    thold = column(columns, "thold_probe")[0]
+    if not 0 < thold < 1:
+        raise FigureError(f"thold of {thold} s is not a hold time")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not 1.0 < vdd < 2.5:
+        raise FigureError("SIGNOFF_VDD does not give the core supply")
+    schedule = control_waves.hold_schedule()
+    errors, access, margin, undecided = read_figures(columns, schedule, vdd, thold)
+    lines = [f"errors = {errors}", f"margin_mv = {margin * 1000:.2f}", f"undecided_reads = {undecided}"]
+    if access and all(value is not None for value in access):
+        lines.append(f"t_access_ns = {max(access) * 1e9:.4f}")
+    else:
+        lines.append(f"# t_access_ns not printed: q did not move in {sum(value is None for value in access)} timed reads")
+    sn = column(columns, "xcol.xcell0.sn")
+    time = time_axis(columns)
+    before = value_at(time, sn, schedule.seconds(schedule.hold_at))
+    after = value_at(time, sn, schedule.seconds(schedule.hold_at + 1.0, thold))
+    lines.append(f"droop_mv = {(before - after) * 1000:.2f}")
+    return lines
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if not argv or argv[0] != "hold":
+        print("usage: read_figures.py hold [DATA]", file=sys.stderr)
+        return 2
+    default = Path(os.environ.get("SIGNOFF_DIR", ".")) / "hold.dat"
+    try:
+        for line in hold_figures(argv[1] if len(argv) > 1 else default):
+            print(line)
+    except FigureError as error:
+        print(f"read_figures: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

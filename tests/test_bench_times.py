@@ -1,0 +1,37 @@
+# =============================================================================
+# test_bench_times.py    known-answer tests of the CPU time summary
+# =============================================================================
+import pytest
+
+import bench_times
+
+
+def write_run(root, bench, point, text):
+    folder = root / bench / point
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_runs_add_up_per_bench(tmp_path):
+    write_run(tmp_path, "hold", "tt", "x = 1\nTotal analysis time (seconds) = 12.5\n")
+    write_run(tmp_path, "hold", "ff", "Total analysis time (seconds) = 7.25\n")
+    write_run(tmp_path, "write", "ss", "Total analysis time (seconds) = 0.5\n")
+    assert bench_times.bench_times(tmp_path) == {"hold": (2, 19.75), "write": (1, 0.5)}
+
+
+def test_elapsed_time_is_not_taken_for_cpu_time():
+    text = "Total elapsed time (seconds) = 99\nTotal analysis time (seconds) = 3\n"
+    assert bench_times.run_seconds(text, "run") == 3.0
+
+
+@pytest.mark.parametrize("text", ["", "Total analysis time (seconds) = abc\n",
+                                  "Total analysis time (seconds) = -1\n"])
+def test_a_missing_or_garbled_time_fails(text):
+    with pytest.raises(bench_times.TimeError):
+        bench_times.run_seconds(text, "run")
+
+
+def test_an_empty_or_absent_folder_fails(tmp_path):
+    with pytest.raises(bench_times.TimeError):
+        bench_times.bench_times(tmp_path)
+    assert bench_times.main([str(tmp_path / "absent")]) == 1

@@ -1,0 +1,137 @@
+# =============================================================================
+# test_control_waves.py    timing rules of the generated control waveforms
+# =============================================================================
+import pytest
+
+import control_waves as waves
+
+
+def edges(wave):
+    return [time for time, _ in wave.changes]
+
+
+def first_change(wave, after, level):
+    return next(time for time, new in wave.changes if time >= after and new == level)
+
+
+# -----------------------------------------------------------------------------
+# Pattern coverage
+# -----------------------------------------------------------------------------
+def test_pattern_reads_every_bit_of_checkerboard_and_inverse():
+    schedule = waves.pattern_schedule()
+    assert len(schedule.reads) == 512
+    seen = {}
+    for read in schedule.reads:
+        seen.setdefault((read.row, read.column), []).append(read.expected)
+    assert len(seen) == 256
+    for (row, column), expected in seen.items():
+        assert expected == [(row + column) % 2, (row + column + 1) % 2]
+
+
+def test_pattern_is_64_operations_of_100_ns():
+    schedule = waves.pattern_schedule()
+    assert len(schedule.operations) == 64
+    assert schedule.end - waves.START_NS == pytest.approx(6400.0)
+
+
+# -----------------------------------------------------------------------------
+# Write timing
+# -----------------------------------------------------------------------------
+def test_write_sets_data_before_wordline_and_holds_it_after():
+    schedule = waves.Schedule(columns=2)
+    schedule.write(3, [1, 0])
+    start = waves.START_NS
+    wwl = schedule.waves["wwl_en3"]
+    assert wwl.changes == [(start + 25.0, 1), (start + 50.0, 0)]
+    # d_b is the inverse of the data: a 1 pulls d_b low, a 0 leaves it high
+    assert schedule.waves["d_b0"].changes == [(start, 0), (start + 75.0, 1)]
+    assert schedule.waves["d_b1"].changes == []
+    assert schedule.waves["d_b0"].at(start + 49.9) == 0
+
+
+def test_write_refuses_wrong_bits_and_rows():
+    schedule = waves.Schedule(columns=2)
+    with pytest.raises(waves.WaveError):
+        schedule.write(0, [1])
+    with pytest.raises(waves.WaveError):
+        schedule.write(0, [1, 2])
+    with pytest.raises(waves.WaveError):
+        schedule.write(16, [1, 0])
+
+
+def test_wave_refuses_a_change_back_in_time():
+    wave = waves.Wave("sae", 0)
+    wave.set(10.0, 1)
+    with pytest.raises(waves.WaveError):
+        wave.set(5.0, 0)
+
+
+# -----------------------------------------------------------------------------
+# Read phases
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("fast", [False, True])
+def test_precharge_and_evaluate_do_not_overlap(fast):
+    schedule = waves.Schedule(columns=1)
+    (schedule.read_fast if fast else schedule.read)(5, [1])
+    pre_b, rwl_b, sae = schedule.waves["pre_b"], schedule.waves["rwl_b5"], schedule.waves["sae"]
+    precharge_ends = first_change(pre_b, 0, 1)
+    rwl_rises = first_change(rwl_b, 0, 0)
+    rwl_falls = first_change(rwl_b, rwl_rises, 1)
+    sae_falls = first_change(sae, 0, 0)
+    precharge_starts = first_change(pre_b, precharge_ends, 0)
+    assert rwl_rises - (precharge_ends + waves.EDGE_NS) >= 1.0
+    assert precharge_starts - (max(rwl_falls, sae_falls) + waves.EDGE_NS) >= 1.0
+
+
+def test_fast_read_senses_3_5_ns_after_rwl_and_late_read_25_ns():
+    schedule = waves.Schedule(columns=1)
+    schedule.read_fast(0, [1])
+    schedule.read_fast(1, [0], sense_ns=waves.LATE_SENSE_NS)
+    fast, late = schedule.reads
+    assert fast.sae - fast.rwl == pytest.approx(3.5)
+    assert late.sae - late.rwl == pytest.approx(25.0)
+    assert fast.fast and not late.fast
+    assert fast.rwl < fast.sae < fast.time < fast.end <= late.rwl
+
+
+def test_controller_read_samples_q_before_the_next_operation():
+    schedule = waves.Schedule(columns=1)
+    schedule.read(2, [0])
+    read = schedule.reads[0]
+    assert read.rwl == waves.START_NS + 25.0
+    assert read.sae == waves.START_NS + 50.0
+    assert read.sae < read.time < read.end == schedule.end
+
+
+# -----------------------------------------------------------------------------
+# Hold
+# -----------------------------------------------------------------------------
+def test_hold_times_become_thold_expressions_and_seconds():
+    schedule = waves.Schedule(columns=1)
+    schedule.write(0, [1])
+    schedule.hold()
+    schedule.idle(20.0)
+    schedule.read_fast(0, [1])
+    before, after = schedule.hold_at - 10.0, schedule.reads[0].rwl
+    assert schedule.stamp(before) == f"{before:g}n"
+    assert schedule.stamp(after) == f"{{thold+{after * 1e-9:.6e}}}"
+    assert schedule.seconds(after, 8e-3) == pytest.approx(8e-3 + after * 1e-9)
+    assert schedule.seconds(before, 8e-3) == pytest.approx(before * 1e-9)
+
+
+def test_hold_leaves_every_control_at_standby():
+    schedule = waves.hold_schedule()
+    for name, wave in schedule.waves.items():
+        assert wave.at(schedule.hold_at + 1.0) == waves.STANDBY[name.rstrip("0123456789")]
+
+
+def test_hold_schedule_reads_alternate_data_so_q_moves_each_read():
+    schedule = waves.hold_schedule()
+    assert len(schedule.reads) == 48
+    for first, second in zip(schedule.reads, schedule.reads[1:]):
+        if second.fast:
+            assert first.expected != second.expected
+
+
+def test_committed_decks_are_current():
+    assert waves.main(["--check"]) == 0
