@@ -30,7 +30,7 @@ LATE_SENSE_NS = 25.0           # the controller's sae, 25 ns after rwl
 FAST_SAE_WIDTH_NS = 2.0        # sae and rwl stay high this long
 FAST_PRECHARGE_NS = 6.0        # precharge before the next operation
 START_NS = 20.0                # settling before the first operation
-MAX_STEP_NS = 1.0              # ngspice's default is the print step, ten times finer
+MAX_STEP_NS = 5.0              # ngspice's default is the print step, 0.1 ns
 HOLD_MAX_STEP_US = 10.0        # an 8 ms hold in 800 steps; 1 us gave the same figures
 
 # Source impedances of the controls, ohms

@@ -1,0 +1,174 @@
+* Escram sense latch: input offset search, decision time, kickback and leakage
+* =============================================================================
+* offset.sp    sense latch offset, speed, kickback and standby
+* =============================================================================
+
+.param vref_drop = 0.2
+.param diff_a    = 0
+.param diff_b    = 0
+.param t0        = 1n
+
+* -----------------------------------------------------------------------------
+* Supplies
+* -----------------------------------------------------------------------------
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+
+* -----------------------------------------------------------------------------
+* Reference
+* -----------------------------------------------------------------------------
+* From a 2 kohm source, as in the macro, with the column's 20 fF MIM and its
+* share of the periphery bus (5 um x 0.2 fF/um).
+vvref src_vref 0 {vdd - vref_drop}
+rvref src_vref vref 2k
+xcap_vref vref vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
+cwire_vref vref vss 1f
+vsense_ref vref vref_pin 0
+
+* -----------------------------------------------------------------------------
+* Read bitline
+* -----------------------------------------------------------------------------
+* While sensing, the precharge is off and the read stack is a current source,
+* so rbl is fed through 10 kohm: it floats through the decision (40 fF gives
+* 0.4 ns) but settles between decisions.
+vrbl src_rbl 0 pwl(0 {vdd - vref_drop + diff_a}
++ {t0 + 5n}   {vdd - vref_drop + diff_a} {t0 + 5.2n}  {vdd - vref_drop + diff_b}
++ {t0 + 15n}  {vdd - vref_drop + diff_b} {t0 + 15.2n} {vdd - vref_drop + diff_a})
+rrbl src_rbl rbl 10k
+vsense_rbl rbl rbl_pin 0
+
+* Column of 16 unselected cells storing 0, 90 um of wire (16 cells at 5 um
+* plus the periphery hookup, 0.2 fF/um) and the precharge drain (estimated).
+xcell0  vss vss vss rbl vss escram_cell
+xcell1  vss vss vss rbl vss escram_cell
+xcell2  vss vss vss rbl vss escram_cell
+xcell3  vss vss vss rbl vss escram_cell
+xcell4  vss vss vss rbl vss escram_cell
+xcell5  vss vss vss rbl vss escram_cell
+xcell6  vss vss vss rbl vss escram_cell
+xcell7  vss vss vss rbl vss escram_cell
+xcell8  vss vss vss rbl vss escram_cell
+xcell9  vss vss vss rbl vss escram_cell
+xcell10 vss vss vss rbl vss escram_cell
+xcell11 vss vss vss rbl vss escram_cell
+xcell12 vss vss vss rbl vss escram_cell
+xcell13 vss vss vss rbl vss escram_cell
+xcell14 vss vss vss rbl vss escram_cell
+xcell15 vss vss vss rbl vss escram_cell
+cwire_rbl      rbl vss 18f
+cprecharge_rbl rbl vss 2f
+
+* -----------------------------------------------------------------------------
+* Sense enable
+* -----------------------------------------------------------------------------
+* Three decisions 10 ns apart: the search uses only the first.
+vsae src_sae 0 pwl(0 0
++ {t0}       0 {t0 + 0.2n}  {vdd} {t0 + 3n}    {vdd} {t0 + 3.2n}  0
++ {t0 + 10n} 0 {t0 + 10.2n} {vdd} {t0 + 13n}   {vdd} {t0 + 13.2n} 0
++ {t0 + 20n} 0 {t0 + 20.2n} {vdd} {t0 + 23n}   {vdd} {t0 + 23.2n} 0)
+rsae src_sae sae 500
+cwire_sae sae vss 16f
+
+* -----------------------------------------------------------------------------
+* Latch and output load
+* -----------------------------------------------------------------------------
+xdut sae rbl_pin vref_pin q vdd vss escram_sense_latch
+cwire_q q vss 20f
+
+* Start every decision from q = 0: without a hint the operating point puts the
+* set-reset latch at its metastable point.
+.nodeset v(q)=0
+
+.control
+save v(vdd) v(q)
+let half = 0
+
+* ------------------------------------------------------------------------------
+* Offset search
+* ------------------------------------------------------------------------------
+* Bisection of rbl - vref over +-60 mV, 12 steps (0.03 mV), one decision each.
+let low   = -0.06
+let high  = 0.06
+let step  = 0
+let fuzzy = 0
+while step < 12
+  let middle = (low + high) / 2
+  alterparam diff_a = $&middle
+  reset
+  tran 5p 3.5n
+  let half = v(vdd)[0] / 2
+  let final = v(q)[length(v(q)) - 1]
+  if abs(final - half) < 0.4 * half
+    let fuzzy = fuzzy + 1
+  end
+  if final > half
+    let low = middle
+  else
+    let high = middle
+  end
+  let step = step + 1
+end
+if fuzzy > 0
+  echo "offset search: $&fuzzy decisions left q between the rails"
+else
+  if high < 0.06 and low > -0.06
+    let offset_mv = 1000 * (low + high) / 2
+    echo "offset_mv = $&offset_mv"
+  else
+    echo "offset search: the flip lies outside +-60 mV"
+  end
+end
+
+* ------------------------------------------------------------------------------
+* Decision time and kickback
+* ------------------------------------------------------------------------------
+* Three decisions at +-100 mV: the first sets q = 0, the second reads 1 and the
+* third reads 0, so both timed decisions move q.
+alterparam diff_a = 0.1
+alterparam diff_b = -0.1
+reset
+save v(vdd) v(q) v(sae) v(rbl) v(vref) v(xdut.out_rbl) v(xdut.out_ref) i(vsense_ref) i(vsense_rbl)
+tran 2p 25n
+let split = v(xdut.out_rbl) - v(xdut.out_ref)
+let low_half = -half
+let sae_start = 0.1 * v(vdd)[0]
+meas tran sae_one   when v(sae)=$&half rise=2
+meas tran sae_zero  when v(sae)=$&half rise=3
+meas tran kick_from when v(sae)=$&sae_start rise=2
+meas tran split_one  when split=$&half rise=1 td=5n
+meas tran split_zero when split=$&low_half fall=1 td=15n
+meas tran q_one  when v(q)=$&half rise=1 td=5n
+meas tran q_zero when v(q)=$&half fall=1 td=15n
+meas tran charge_ref integ i(vsense_ref) from=$&kick_from to=$&split_one
+meas tran charge_rbl integ i(vsense_rbl) from=$&kick_from to=$&split_one
+meas tran vref_before find v(vref) at=$&kick_from
+meas tran rbl_before  find v(rbl) at=$&kick_from
+meas tran vref_least min v(vref) from=$&kick_from to=$&split_one
+meas tran rbl_least  min v(rbl) from=$&kick_from to=$&split_one
+let decision_ps = 1e12 * max(split_one - sae_one, split_zero - sae_zero)
+let q_delay_ps  = 1e12 * max(q_one - sae_one, q_zero - sae_zero)
+let kickback_fc = 1e15 * charge_ref
+let kickback_rbl_fc = 1e15 * charge_rbl
+let kick_vref_mv = 1000 * (vref_before - vref_least)
+let kick_rbl_mv  = 1000 * (rbl_before - rbl_least)
+echo "decision_ps = $&decision_ps"
+echo "q_delay_ps = $&q_delay_ps"
+echo "kickback_fc = $&kickback_fc"
+echo "kickback_rbl_fc = $&kickback_rbl_fc"
+echo "kick_vref_mv = $&kick_vref_mv"
+echo "kick_rbl_mv = $&kick_rbl_mv"
+
+* ------------------------------------------------------------------------------
+* Standby leakage
+* ------------------------------------------------------------------------------
+* sae stays low: the first edge is moved past the end of the run.
+alterparam t0 = 1u
+reset
+save v(vdd) i(vvdd)
+tran 1n 300n
+meas tran supply_current avg i(vvdd) from=100n to=300n
+let leakage_pw = -1e12 * supply_current * v(vdd)[0]
+echo "leakage_pw = $&leakage_pw"
+.endc
+
+.end

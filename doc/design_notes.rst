@@ -1,0 +1,55 @@
+===================
+Escram design notes
+===================
+
+Each note gives a failure met while designing, its cause and its fix, and names
+the run that showed it. Runs named "by hand" were single ngspice runs of a deck
+that signoff had written, outside CI.
+
+1 Device tables
+===============
+
+1.1 Storage-node leakage hidden by gmin
+---------------------------------------
+
+The first off-current sweep of nfet_g5v0d10v5 at 70 C gave about 1.65 pA at
+Vds 1.62 V for every width at L = 4 um. The floor was ngspice's gmin of 1e-12 S,
+which is placed across every junction, not the device. With gmin at 1e-15 S the
+same device leaks 0.18 pA/um at sf, 70 C. Every deck, the tables' and signoff's
+(spice.options), now sets gmin=1e-15. Run: scripts/device_tables.py, ioff.csv.
+
+1.2 Write device too short
+--------------------------
+
+At L = 1 um the write device leaks 12 pA/um at sf, 70 C (ioff.csv), several
+times the 0.45 pA that the storage-node budget allows. L = 4 um brings it to
+0.18 pA/um, so the cell uses 0.42 x 4 um.
+
+1.3 Short p-channel devices leak in standby
+-------------------------------------------
+
+pfet_01v8 at L = 0.15 um leaks 318 pA/um at tt, 27 C, against 0.07 pA/um at
+L = 0.3 um (ioff.csv). Every p-channel device that is off in standby (wbl
+driver, rwl driver, precharge) takes L = 0.3 um.
+
+2 Benches
+=========
+
+2.1 Default maximum step
+------------------------
+
+The first pattern run at tt had used 14.7 CPU minutes and was not finished when
+it was stopped. ngspice limits the step to the print step (0.1 ns) unless a
+maximum is given. A 420 ns piece of the deck run by hand took 688 time points and
+33 s (15.7 ms an iteration for about 1,700 devices). The benches now set a
+maximum step of 1 ns, and the hold 10 us. The hold deck at tt gave the same
+figures with 1 us and 10 us (errors 0, margin 182.29 mV, access 3.65 ns, by
+hand), in 144 s and 94 s.
+
+2.2 Sense latches start metastable
+----------------------------------
+
+At the operating point each sense latch's NAND pair sits at its balanced point
+and draws about 20 uA from vdd (327 uA for the macro at tt). The transient keeps
+that state until the first sae. The standby bench therefore reads a row before
+its idle window, as the controller does after power-up.
