@@ -96,6 +96,7 @@ while step < 12
   alterparam diff_a = $&middle
   reset
   tran 5p 3.5n
+  rusage time
   let half = v(vdd)[0] / 2
   let final = v(q)[length(v(q)) - 1]
   if abs(final - half) < 0.4 * half
@@ -129,6 +130,7 @@ alterparam diff_b = -0.1
 reset
 save v(vdd) v(q) v(sae) v(rbl) v(vref) v(xdut.out_rbl) v(xdut.out_ref) i(vsense_ref) i(vsense_rbl)
 tran 2p 25n
+rusage time
 let split = v(xdut.out_rbl) - v(xdut.out_ref)
 let low_half = -half
 let sae_start = 0.1 * v(vdd)[0]
@@ -166,6 +168,7 @@ alterparam t0 = 1u
 reset
 save v(vdd) i(vvdd)
 tran 1n 300n
+rusage time
 meas tran supply_current avg i(vvdd) from=100n to=300n
 let leakage_pw = -1e12 * supply_current * v(vdd)[0]
 echo "leakage_pw = $&leakage_pw"

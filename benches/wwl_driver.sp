@@ -154,6 +154,7 @@ xp15  wwlprb wblp rwlp rblp 0 escram_cell
 .control
 save en wwl en_b rwl wwlprb i(vvddwwl) i(vvwrwwl) i(vvddrwl)
 tran 10p 1u 0 0.5n
+rusage time
 
 * timing
 let vddhalf = vddc/2
@@ -206,6 +207,7 @@ repeat 10
   alterparam kprobe = $mid
   reset
   tran 10p 53n
+  rusage time
   meas tran vprbup find v(wwlprb) at=27n
   meas tran vprbdn find v(wwlprb) at=52n
   if (vprbup > $vwrhalf) & (vprbdn < $vwrhalf)

@@ -53,3 +53,49 @@ At the operating point each sense latch's NAND pair sits at its balanced point
 and draws about 20 uA from vdd (327 uA for the macro at tt). The transient keeps
 that state until the first sae. The standby bench therefore reads a row before
 its idle window, as the controller does after power-up.
+
+2.3 First timed read with nothing to time
+-----------------------------------------
+
+The hold bench at fs and at sf printed no t_access_ns, so the access row was
+not measured there (signoff sim hold, fs and sf, nominal). The access time is
+taken when q crosses vdd/2 after rwl rises. The first fast read came straight
+after the writes, and at those corners the operating point had left q at the
+value that row 0 holds, so q never moved. A read of the last row, whose bit is
+the other one, now comes before the timed reads, so every timed read moves q;
+its own read is checked for errors but not timed. The schedule's test holds
+that the first read is untimed and that every timed read follows a read of
+the other value.
+
+2.4 CPU time lost at each reset
+-------------------------------
+
+The offset bench's 30 runs summed to 3.5 s of CPU (signoff sim offset, tt, 30
+samples). ngspice's "Total analysis time" that `rusage time` prints covers the
+analysis since the last reset only, and that bench runs 14 analyses with a
+reset before each. Every analysis in the offset and wwl benches is now followed
+by its own `rusage time`, and scripts/bench_times.py adds every such line of a
+run. Parsing and output writing are still not counted.
+
+3 Blocks on their own benches
+=============================
+
+Each block was run on its own bench at tt through `signoff sim` on the
+schematic, nominal devices unless a sample count is given:
+
+- escram_wwl_driver and escram_rwl_driver, wwl bench at tt: wwl rise 0.87 ns,
+  fall 2.25 ns, level-shifter width margin 8.8 times, rwl delay 0.17 ns,
+  leakage 4.4 pA from vwr. At fs: rise 1.12 ns, margin 4.76 times.
+- escram_sense_latch, offset bench at tt, 30 mismatch samples: offset sigma
+  7.31 mV (worst samples -21.5 and +10.0 mV), decision 216 to 255 ps after sae,
+  kickback 9.4 to 9.6 fC into vref.
+- escram_cell, escram_precharge, escram_wbl_driver and escram_sense_latch in
+  escram_column, hold bench at tt (a run by hand of the deck that signoff
+  wrote, in the first working session): errors 0, margin 182.29 mV, access
+  3.65 ns.
+- escram_cell written through escram_wbl_driver and escram_wwl_driver, write
+  bench at ss: deficit 182.09 mV.
+
+The macro netlist was typed out by scripts/write_netlists.py in the same
+working session as these blocks; the pattern run at tt on the whole macro came
+after the runs above.

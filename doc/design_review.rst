@@ -87,8 +87,8 @@ exist yet, and the finding stays open until it does.
      - The default maximum step of ngspice makes an 8 ms hold millions of
        steps, and the plan understated the CPU time.
      - low
-     - Every hold sets its own maximum step (1 us); CI prints each bench's
-       CPU time.
+     - Every hold sets its own maximum step (10 us; 1 us gave the same
+       figures at tt); CI prints each bench's CPU time.
      - hold bench; the CPU table of every CI run
    * - R11
      - The model row was thought to carry a mismatch draw. It does not, since

@@ -7,9 +7,12 @@
     bench_times.py SPEC_FOLDER
 
 SPEC_FOLDER holds one folder a bench and one a run below it, each with a
-run.log (signoff's layout). Every deck ends with 'rusage time', whose line
-"Total analysis time (seconds) = X" is read. A run without that line, or
-with a garbled one, exits 1.
+run.log (signoff's layout). Every analysis in a deck is followed by
+'rusage time', whose line "Total analysis time (seconds) = X" gives the
+CPU time of that analysis alone (ngspice starts it again after each
+reset); a run's time is the sum of its lines. Parsing the deck and writing
+output are not in it. A run without that line, or with a garbled one,
+exits 1.
 """
 
 import re

@@ -355,6 +355,9 @@ def hold_schedule():
     schedule = Schedule(columns=1)
     for row in range(ROWS):
         schedule.write(row, held_bits(row))
+    # q starts where the operating point left it; reading the last row first
+    # makes every timed read below move q, so that each one gives an access time.
+    schedule.read(ROWS - 1, held_bits(ROWS - 1))
     for row in range(ROWS):
         schedule.read_fast(row, held_bits(row))
     schedule.idle(20.0)

@@ -19,6 +19,11 @@ def test_runs_add_up_per_bench(tmp_path):
     assert bench_times.bench_times(tmp_path) == {"hold": (2, 19.75), "write": (1, 0.5)}
 
 
+def test_every_analysis_of_a_run_adds_up():
+    text = "Total analysis time (seconds) = 0.25\nx = 2\nTotal analysis time (seconds) = 4\n"
+    assert bench_times.run_seconds(text, "run") == 4.25
+
+
 def test_elapsed_time_is_not_taken_for_cpu_time():
     text = "Total elapsed time (seconds) = 99\nTotal analysis time (seconds) = 3\n"
     assert bench_times.run_seconds(text, "run") == 3.0

@@ -127,7 +127,9 @@ def test_hold_leaves_every_control_at_standby():
 
 def test_hold_schedule_reads_alternate_data_so_q_moves_each_read():
     schedule = waves.hold_schedule()
-    assert len(schedule.reads) == 48
+    assert len(schedule.reads) == 49
+    # the first read has no read before it to set q, so it is not timed
+    assert not schedule.reads[0].fast
     for first, second in zip(schedule.reads, schedule.reads[1:]):
         if second.fast:
             assert first.expected != second.expected
