@@ -4,7 +4,10 @@ Escram design notes
 
 Each note gives a failure met while designing, its cause and its fix, and names
 the run that showed it. Runs named "by hand" were single ngspice runs of a deck
-that signoff had written, outside CI.
+that signoff had written, outside CI. Nothing is drawn yet: every figure here
+comes from the schematic, or, in section 1, from single devices in the device
+tables (scripts/device_tables.py); none comes from an extracted netlist or the
+model.
 
 1 Device tables
 ===============
@@ -42,7 +45,10 @@ The first pattern run at tt had used 14.7 CPU minutes and was not finished when
 it was stopped. ngspice limits the step to the print step (0.1 ns) unless a
 maximum is given. A 420 ns piece of the deck run by hand took 688 time points and
 33 s (15.7 ms an iteration for about 1,700 devices). The benches now set a
-maximum step of 1 ns, and the hold 10 us. The hold deck at tt gave the same
+maximum step of 5 ns, and the hold 10 us; the edges of the control sources
+still place time points where the circuit moves. The pattern at tt gave 0
+errors with 1 ns (8 min 38 s of CPU, by hand) and with 5 ns (179 s of
+analysis CPU, signoff sim pattern at tt). The hold deck at tt gave the same
 figures with 1 us and 10 us (errors 0, margin 182.29 mV, access 3.65 ns, by
 hand), in 144 s and 94 s.
 
@@ -50,7 +56,8 @@ hand), in 144 s and 94 s.
 ----------------------------------
 
 At the operating point each sense latch's NAND pair sits at its balanced point
-and draws about 20 uA from vdd (327 uA for the macro at tt). The transient keeps
+and draws about 20 uA from vdd (327 uA for the macro at tt, standby deck run by
+hand in the first working session). The transient keeps
 that state until the first sae. The standby bench therefore reads a row before
 its idle window, as the controller does after power-up.
 

@@ -27,7 +27,40 @@ compared with a reference by one StrongARM latch per column.
 
 ## 2 Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: the leaf blocks as hand-written
+transistor netlists with estimated wire loads, no layout. Each was printed by
+`signoff sim signoff/escram.toml BENCH --corner C` on 2026-12-24, nominal devices
+unless samples are given; the whole `signoff run` of CI prints the same rows at
+every corner and sample, and its verdict is the one that counts.
+
+| Row | Limit | Worst figure | Where | Bench run |
+|---|---|---|---|---|
+| function_tt | 0 bits | 0 errors | tt | pattern at tt |
+| pattern_bits | at least 512 | 512 bits read | tt | pattern at tt |
+| function | 0 bits | 0 errors at every corner | tt, ss, ff, sf, fs | pattern at each corner |
+| retention | 0 bits after 8 ms | 0 errors (storage node of a 1 drooped 26.4 mV) | ff, 1.62 V | hold at ff, vdd 1.62 V |
+| access | at most 6 ns | 3.71 ns | fs | hold at each corner |
+| read_margin | at least 100 mV, 20 samples | 158.72 mV nominal; 159.23 mV worst of 20 samples | ss | hold at each corner nominal; hold at ss, 20 samples |
+| latch_offset | sigma at most 12 mV, 30 samples | 7.31 mV | tt | offset at tt, 30 samples |
+| write_level | at most 200 mV | 182.09 mV | ss | write at ss |
+| standby | at most 300 nW | 23.36 nW (1.41 nW leakage, 5.49 pJ a row refresh) | tt | standby at tt |
+| standby_errors (project) | 0 bits | 0 errors | tt | standby at tt |
+| wwl_rise (project) | at most 3 ns | 1.12 ns | fs | wwl at fs |
+| wwl_width_margin (project) | at least 1.5 times | 4.76 times | fs | wwl at fs |
+| retention_50ms (stretch) | 0 bits after 50 ms | 0 errors | tt, 1.62 V | hold at tt |
+| standby_100nw (stretch) | at most 100 nW | 23.36 nW | tt | standby at tt |
+| model_droop | at most 1 of allowance | not built | | |
+| ctrl_bench, ctrl_reset | 0 | not built | | |
+| flow_drc, flow_setup, flow_hold | 0 violations, 0 ns slack | not built | | |
+
+Nominal read margins by corner (hold, worst of 16 cells, fast and late sae):
+tt 182.29, ss 158.72, ff 207.98, sf 168.74 and fs 177.66 mV. Under mismatch only
+the lowest corner, ss, was run while designing; CI runs 20 samples at every
+corner.
+
+Nothing is drawn yet, so no figure comes from an extracted column. The rows that
+the specification holds on the extracted column (retention, access, model droop)
+stay open until the drawn column passes its own configuration.
 
 ## 3 Blocks
 
