@@ -17,6 +17,9 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import generated  # noqa: E402
+
 ROWS = 16
 COLUMNS = 16
 PERIOD_NS = 50.0
@@ -396,6 +399,16 @@ def hold_deck():
     return "\n".join(lines) + "\n"
 
 
+def transient_control(schedule, saved, checks):
+    """The control block of a deck: save vdd and the measured nodes, run the schedule, check, time it."""
+    return [".control",
+            "save " + " ".join(["v(vdd)"] + saved),
+            f"tran 0.1n {schedule.end + 5:g}n 0 {MAX_STEP_NS:g}n",
+            *checks,
+            "rusage time",
+            ".endc", ".end"]
+
+
 def write_schedule():
     schedule = Schedule(columns=1)
     for row in range(ROWS):
@@ -418,12 +431,7 @@ def write_deck():
              ".include ../cells/escram_column.spice", "",
              *supplies(), *reference(), *column_rig(),
              *section("controls"), *source_lines(schedule), "",
-             ".control",
-             "save v(vdd) " + " ".join(f"v(xcol.xcell{row}.sn)" for row in range(ROWS)),
-             f"tran 0.1n {schedule.end + 5:g}n 0 {MAX_STEP_NS:g}n",
-             *checks,
-             "rusage time",
-             ".endc", ".end"]
+             *transient_control(schedule, [f"v(xcol.xcell{row}.sn)" for row in range(ROWS)], checks)]
     return "\n".join(lines) + "\n"
 
 
@@ -437,12 +445,7 @@ def pattern_deck():
              "* output loads", "* Each q drives about 5 fF, a standard cell's input and its wire.",
              *[f"cload_q{c} q{c} 0 5f" for c in range(COLUMNS)], "",
              *section("controls"), *source_lines(schedule), "",
-             ".control",
-             "save v(vdd) " + " ".join(f"v(q{c})" for c in range(COLUMNS)),
-             f"tran 0.1n {schedule.end + 5:g}n 0 {MAX_STEP_NS:g}n",
-             *check_lines(schedule),
-             "rusage time",
-             ".endc", ".end"]
+             *transient_control(schedule, [f"v(q{c})" for c in range(COLUMNS)], check_lines(schedule))]
     return "\n".join(lines) + "\n"
 
 
@@ -505,12 +508,8 @@ def standby_deck():
              "* for the controller, so their power is not the macro's.",
              "vvlogic vlogic 0 {vdd}", *gates, "",
              *section("controls"), *source_lines(schedule), "",
-             ".control",
-             "save v(vdd) v(vwr) i(vvdd) i(vvwr) " + " ".join(f"v(q{c})" for c in range(COLUMNS)),
-             f"tran 0.1n {schedule.end + 5:g}n 0 {MAX_STEP_NS:g}n",
-             *checks,
-             "rusage time",
-             ".endc", ".end"]
+             *transient_control(schedule, ["v(vwr)", "i(vvdd)", "i(vvwr)"] + [f"v(q{c})" for c in range(COLUMNS)],
+                                checks)]
     return "\n".join(lines) + "\n"
 
 
@@ -527,21 +526,8 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true", help="compare the committed decks with fresh output")
     options = parser.parse_args(argv)
     chosen = [options.deck] if options.deck else sorted(DECKS)
-    stale = []
-    for name in chosen:
-        make, default = DECKS[name]
-        path = Path(options.out or default)
-        text = make()
-        if options.check:
-            if not path.exists() or path.read_text() != text:
-                stale.append(str(path))
-        else:
-            path.write_text(text)
-    if stale:
-        print("control_waves: out of date: " + ", ".join(stale), file=sys.stderr)
-        return 1
-    return 0
-
+    files = {Path(options.out or DECKS[name][1]): DECKS[name][0]() for name in chosen}
+    return generated.write_or_check(files, options.check, "control_waves")
 
 if __name__ == "__main__":
     sys.exit(main())

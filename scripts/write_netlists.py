@@ -15,6 +15,9 @@ import argparse
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import generated  # noqa: E402
+
 ROWS = 16
 COLUMNS = 16
 
@@ -106,20 +109,9 @@ def main(argv=None):
     parser.add_argument("--check", action="store_true")
     parser.add_argument("--out", default="cells")
     options = parser.parse_args(argv)
-    files = {"escram_column.spice": column(), "escram_macro.spice": macro()}
-    stale = []
-    for name, text in files.items():
-        path = Path(options.out) / name
-        if options.check:
-            if not path.exists() or path.read_text() != text:
-                stale.append(str(path))
-        else:
-            path.write_text(text)
-    if stale:
-        print("write_netlists: out of date: " + ", ".join(stale), file=sys.stderr)
-        return 1
-    return 0
-
+    files = {Path(options.out) / name: text
+             for name, text in (("escram_column.spice", column()), ("escram_macro.spice", macro()))}
+    return generated.write_or_check(files, options.check, "write_netlists")
 
 if __name__ == "__main__":
     sys.exit(main())

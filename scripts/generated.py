@@ -1,0 +1,24 @@
+# =============================================================================
+# generated.py    write generated files, or check the committed ones
+# =============================================================================
+"""Shared by the project's generators: write each file, or with check compare
+the committed file with fresh output and name every one that differs."""
+
+import sys
+from pathlib import Path
+
+
+def write_or_check(files, check, tool):
+    """files maps a path to its text. Returns 0, or 1 if check finds a stale file."""
+    stale = []
+    for path, text in files.items():
+        path = Path(path)
+        if check:
+            if not path.exists() or path.read_text() != text:
+                stale.append(str(path))
+        else:
+            path.write_text(text)
+    if stale:
+        print(f"{tool}: out of date: " + ", ".join(stale), file=sys.stderr)
+        return 1
+    return 0
