@@ -19,9 +19,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import generated  # noqa: E402
+from write_netlists import COLUMNS, ROWS, macro_ports  # noqa: E402
 
-ROWS = 16
-COLUMNS = 16
 PERIOD_NS = 50.0
 HALF_NS = PERIOD_NS / 2
 EDGE_NS = 0.2                  # 10-90 of every control edge
@@ -254,14 +253,9 @@ def source_lines(schedule):
     lines = []
     for name, wave in schedule.waves.items():
         drive = DRIVE_OHMS[name.rstrip("0123456789")]
-        points = wave.pwl(schedule.stamp)
-        head = f"v{name} src_{name} 0 pwl("
-        text = head + " ".join(points) + ")"
-        while len(text) > 78:
-            cut = text.rfind(" ", 0, 78)
-            lines.append(text[:cut])
-            text = "+" + text[cut:]
-        lines.append(text)
+        words = " ".join(wave.pwl(schedule.stamp)).split()
+        words[0], words[-1] = "pwl(" + words[0], words[-1] + ")"
+        lines += generated.wrap(f"v{name} src_{name} 0", words)
         lines.append(f"r{name} src_{name} {name} {drive}")
     return lines
 
@@ -280,21 +274,8 @@ def check_lines(schedule):
     return lines
 
 
-def wrapped(head, words):
-    lines, line = [], head
-    for word in words:
-        if len(line) + len(word) + 1 > 78:
-            lines.append(line)
-            line = "+"
-        line += " " + word
-    return lines + [line]
-
-
 def macro_instance():
-    ports = [f"wwl_en{r}" for r in range(ROWS)] + [f"rwl_b{r}" for r in range(ROWS)]
-    ports += [f"d_b{c}" for c in range(COLUMNS)] + ["pre_b", "sae", "vref"]
-    ports += [f"q{c}" for c in range(COLUMNS)] + ["vdd", "vwr", "vss"]
-    return wrapped("xmacro", ports + ["escram_macro"])
+    return generated.wrap("xmacro", macro_ports() + ["escram_macro"])
 
 
 RULE = "* " + "-" * 77
@@ -317,7 +298,7 @@ def reference():
 def column_rig():
     """One column with its row drivers, the other 15 columns' row loads and latches on vref."""
     lines = [*section("column under test"),
-             *wrapped("xcol", [f"wwl{r}" for r in range(ROWS)] + [f"rwl{r}" for r in range(ROWS)]
+             *generated.wrap("xcol", [f"wwl{r}" for r in range(ROWS)] + [f"rwl{r}" for r in range(ROWS)]
                       + ["d_b0", "pre_b", "sae", "vref", "q", "wbl", "rbl", "vdd", "vss", "escram_column"]),
              "cload_q q 0 5f   $ a standard cell's input and its wire", "",
              *section("row drivers"),
@@ -528,6 +509,7 @@ def main(argv=None):
     chosen = [options.deck] if options.deck else sorted(DECKS)
     files = {Path(options.out or DECKS[name][1]): DECKS[name][0]() for name in chosen}
     return generated.write_or_check(files, options.check, "control_waves")
+
 
 if __name__ == "__main__":
     sys.exit(main())

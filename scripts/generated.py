@@ -1,11 +1,23 @@
 # =============================================================================
 # generated.py    write generated files, or check the committed ones
 # =============================================================================
-"""Shared by the project's generators: write each file, or with check compare
-the committed file with fresh output and name every one that differs."""
+"""Shared by the project's generators: SPICE line wrapping, and writing each
+file, or with check comparing the committed file with fresh output and naming
+every one that differs."""
 
 import sys
 from pathlib import Path
+
+
+def wrap(head, words, width=78):
+    """A SPICE line broken into + continuation lines of at most width characters."""
+    lines, line = [], head
+    for word in words:
+        if len(line) + len(word) + 1 > width:
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return lines + [line]
 
 
 def write_or_check(files, check, tool):
