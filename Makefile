@@ -5,11 +5,13 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/escram.toml
+COLUMN  := signoff/column.toml
+SPECS   := build/signoff/escram_column/spec build/signoff/escram/spec
 CORNER  ?= tt
 
-.PHONY: all setup tables netlists decks generated test pattern bench signoff cpu-times ci clean
+.PHONY: all setup tables netlists decks generated gds test pattern bench signoff cpu-times ci clean
 
-all: generated tables
+all: generated tables gds
 
 # -----------------------------------------------------------------------------
 # Set-up
@@ -28,6 +30,9 @@ netlists:
 
 decks:
 	$(PYTHON) scripts/control_waves.py
+
+gds:
+	$(PYTHON) scripts/draw_column.py --out build/gds/escram_column.gds
 
 # The committed netlists and decks must equal what their generators write.
 generated:
@@ -49,17 +54,19 @@ bench: setup generated
 # -----------------------------------------------------------------------------
 # Sign-off
 # -----------------------------------------------------------------------------
-signoff: generated
-	$(SIGNOFF) run $(CONFIG)
+signoff: generated gds
+	status=0; $(SIGNOFF) run $(COLUMN) || status=1; $(SIGNOFF) run $(CONFIG) || status=1; exit $$status
 
 cpu-times:
-	$(PYTHON) scripts/bench_times.py build/signoff/escram/spec
+	$(PYTHON) scripts/bench_times.py $(SPECS)
 
-ci: setup tables generated
+ci: setup tables generated gds
 	$(PYTHON) -m pytest -q tests
-	$(SIGNOFF) run $(CONFIG); status=$$?; \
+	status=0; \
+	$(SIGNOFF) run $(COLUMN) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
 	echo "--- signoff/pending"; cat signoff/pending; \
-	echo "--- CPU time of each bench"; $(PYTHON) scripts/bench_times.py build/signoff/escram/spec || status=1; \
+	echo "--- CPU time of each bench"; $(PYTHON) scripts/bench_times.py $(SPECS) || status=1; \
 	exit $$status
 
 clean:

@@ -1,12 +1,14 @@
-* Escram sense latch: input offset search, decision time, kickback and leakage
+* Escram sense latch: input offset search, decision time, kickback and leakage in the column
 * =============================================================================
-* offset.sp    sense latch offset, speed, kickback and standby
+* offset.sp    sense latch offset, speed and kickback in the column
 * =============================================================================
 
 .param vref_drop = 0.2
 .param diff_a    = 0
 .param diff_b    = 0
 .param t0        = 1n
+
+.include ../cells/escram_column.spice
 
 * -----------------------------------------------------------------------------
 * Supplies
@@ -17,12 +19,9 @@ vvss vss 0 0
 * -----------------------------------------------------------------------------
 * Reference
 * -----------------------------------------------------------------------------
-* From a 2 kohm source, as in the macro, with the column's 20 fF MIM and its
-* share of the periphery bus (5 um x 0.2 fF/um).
+* From a 2 kohm source, as in the macro. The column carries its own vref MIM.
 vvref src_vref 0 {vdd - vref_drop}
 rvref src_vref vref 2k
-xcap_vref vref vss sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3
-cwire_vref vref vss 1f
 vsense_ref vref vref_pin 0
 
 * -----------------------------------------------------------------------------
@@ -37,27 +36,6 @@ vrbl src_rbl 0 pwl(0 {vdd - vref_drop + diff_a}
 rrbl src_rbl rbl 10k
 vsense_rbl rbl rbl_pin 0
 
-* Column of 16 unselected cells storing 0, 90 um of wire (16 cells at 5 um
-* plus the periphery hookup, 0.2 fF/um) and the precharge drain (estimated).
-xcell0  vss vss vss rbl vss escram_cell
-xcell1  vss vss vss rbl vss escram_cell
-xcell2  vss vss vss rbl vss escram_cell
-xcell3  vss vss vss rbl vss escram_cell
-xcell4  vss vss vss rbl vss escram_cell
-xcell5  vss vss vss rbl vss escram_cell
-xcell6  vss vss vss rbl vss escram_cell
-xcell7  vss vss vss rbl vss escram_cell
-xcell8  vss vss vss rbl vss escram_cell
-xcell9  vss vss vss rbl vss escram_cell
-xcell10 vss vss vss rbl vss escram_cell
-xcell11 vss vss vss rbl vss escram_cell
-xcell12 vss vss vss rbl vss escram_cell
-xcell13 vss vss vss rbl vss escram_cell
-xcell14 vss vss vss rbl vss escram_cell
-xcell15 vss vss vss rbl vss escram_cell
-cwire_rbl      rbl vss 18f
-cprecharge_rbl rbl vss 2f
-
 * -----------------------------------------------------------------------------
 * Sense enable
 * -----------------------------------------------------------------------------
@@ -70,13 +48,21 @@ rsae src_sae sae 500
 cwire_sae sae vss 16f
 
 * -----------------------------------------------------------------------------
-* Latch and output load
+* Column
 * -----------------------------------------------------------------------------
-xdut sae rbl_pin vref_pin q vdd vss escram_sense_latch
+* The latch is measured inside the column, so that its drawn neighbourhood
+* counts. Every row is off and wbl is held low (d_b high); the 16 cells hold
+* 0 and load rbl with their drains. The precharge is off (pre_b high).
+vpre_b src_pre_b 0 {vdd}
+rpre_b src_pre_b pre_b 500
+vd_b src_d_b 0 {vdd}
+rd_b src_d_b d_b 1000
+xcol vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
++ d_b pre_b sae vref_pin q wbl rbl_pin vdd vss escram_column
 cwire_q q vss 20f
+cwire_rbl rbl_pin vss 18f   $ 90 um x 0.2 fF/um
 
-* Start every decision from q = 0: without a hint the operating point puts the
-* set-reset latch at its metastable point.
 .nodeset v(q)=0
 
 .control
@@ -128,10 +114,10 @@ end
 alterparam diff_a = 0.1
 alterparam diff_b = -0.1
 reset
-save v(vdd) v(q) v(sae) v(rbl) v(vref) v(xdut.out_rbl) v(xdut.out_ref) i(vsense_ref) i(vsense_rbl)
+save v(vdd) v(q) v(sae) v(rbl) v(vref) v(xcol.xsense.out_rbl) v(xcol.xsense.out_ref) i(vsense_ref) i(vsense_rbl)
 tran 2p 25n
 rusage time
-let split = v(xdut.out_rbl) - v(xdut.out_ref)
+let split = v(xcol.xsense.out_rbl) - v(xcol.xsense.out_ref)
 let low_half = -half
 let sae_start = 0.1 * v(vdd)[0]
 meas tran sae_one   when v(sae)=$&half rise=2
@@ -149,19 +135,21 @@ meas tran vref_least min v(vref) from=$&kick_from to=$&split_one
 meas tran rbl_least  min v(rbl) from=$&kick_from to=$&split_one
 let decision_ps = 1e12 * max(split_one - sae_one, split_zero - sae_zero)
 let q_delay_ps  = 1e12 * max(q_one - sae_one, q_zero - sae_zero)
-let kickback_fc = 1e15 * charge_ref
-let kickback_rbl_fc = 1e15 * charge_rbl
+* Charge drawn through the column's vref and rbl ports while the latch decides;
+* the column's own vref MIM and bitline supply the rest of the kickback.
+let vref_port_fc = 1e15 * charge_ref
+let rbl_port_fc = 1e15 * charge_rbl
 let kick_vref_mv = 1000 * (vref_before - vref_least)
 let kick_rbl_mv  = 1000 * (rbl_before - rbl_least)
 echo "decision_ps = $&decision_ps"
 echo "q_delay_ps = $&q_delay_ps"
-echo "kickback_fc = $&kickback_fc"
-echo "kickback_rbl_fc = $&kickback_rbl_fc"
+echo "vref_port_fc = $&vref_port_fc"
+echo "rbl_port_fc = $&rbl_port_fc"
 echo "kick_vref_mv = $&kick_vref_mv"
 echo "kick_rbl_mv = $&kick_rbl_mv"
 
 * ------------------------------------------------------------------------------
-* Standby leakage
+* Column leakage
 * ------------------------------------------------------------------------------
 * sae stays low: the first edge is moved past the end of the run.
 alterparam t0 = 1u
@@ -170,8 +158,9 @@ save v(vdd) i(vvdd)
 tran 1n 300n
 rusage time
 meas tran supply_current avg i(vvdd) from=100n to=300n
-let leakage_pw = -1e12 * supply_current * v(vdd)[0]
-echo "leakage_pw = $&leakage_pw"
+* The whole column's vdd current with the precharge off, not the latch alone.
+let column_leakage_pw = -1e12 * supply_current * v(vdd)[0]
+echo "column_leakage_pw = $&column_leakage_pw"
 .endc
 
 .end

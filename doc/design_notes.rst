@@ -106,3 +106,60 @@ schematic, nominal devices unless a sample count is given:
 The macro netlist was typed out by scripts/write_netlists.py in the same
 working session as these blocks; the pattern run at tt on the whole macro came
 after the runs above.
+
+4 Crossings
+===========
+
+4.1 Written 1 capped below a high core supply
+---------------------------------------------
+
+At ss, 0 C and vwr 3.0 V the written 1 stops at 1.470 V whatever vdd is, so the
+deficit grows with the core supply: 509.98 mV at vdd 1.98 V, and 522.15 mV at
+fs (`signoff sim signoff/escram.toml write --corner ss --at vdd=1.98 --at
+vwr=3.0`, and the same at fs, schematic). The cause is the write device's
+threshold with body effect at sn = 1.47 V, which leaves it off once wwl - sn
+falls to about 1.53 V. Three attempts inside the cell and its driver were made
+at ss, vdd 1.98 V, vwr 3.0 V, each on the schematic in a scratch copy of the
+project, and none was kept:
+
+1. A longer wwl pulse, 43 ns in place of 25 ns (the longest that fits inside
+   the write's d_b window): 443.41 mV. The subthreshold tail charges the node
+   by tens of mV for each doubling of the pulse, so no pulse that the 50 ns
+   clock allows comes near 200 mV. A first try at 49 ns let wwl fall after d_b
+   had changed and gave 698.03 mV, because the node followed wbl down.
+2. A slower wwl fall to cut the kickback, with the output pull-down at
+   0.42/2 um in place of 4/0.5 um: 504.26 mV. The device is nearly off when wwl
+   falls, so the kickback is only a few mV of the deficit.
+3. A shorter write device, L = 2 um in place of 4 um: 386.89 mV. Its off
+   current at sf, 70 C and Vds 1.62 V rises from 0.20 pA to 3.25 pA (a single
+   device at its operating point, ngspice by hand), which would take 1.24 V
+   off a 21 fF node in 8 ms, so it fails retention long before it meets the
+   write level.
+
+The mend is a write wordline boosted about 0.5 V above vwr, a new block. Until
+it is built, the case is the project row write_level_high_vdd, listed in
+signoff/pending with its figure.
+
+4.2 Bitline kickback in the latch's own column
+----------------------------------------------
+
+The offset bench was moved to measure the latch inside escram_column. On the
+schematic column, rbl then carried only the cells' drains and the precharge
+drain, and the 10 kohm feed let the latch's kickback pull it down by 360 mV
+within the decision, so every decision went the same way and the search found
+no flip inside +-60 mV (`signoff sim signoff/escram.toml offset --corner tt`,
+30 of 30 runs without a figure). The bitline's wire had been hung on rbl by
+the level above until the column was drawn. The bench kept the estimate of
+that wire until the extracted column carried its own.
+
+4.3 Sizing probe that does not follow the cell
+----------------------------------------------
+
+The wwl bench finds the level shifter's width margin on a copy of the driver
+(wwl_shifter_probe), not on escram_wwl_driver itself. With the pull-downs cut
+from 2.0 to 0.6 um in a scratch copy, wwl_rise rose from 1.12 to 4.37 ns at fs
+but wwl_width_margin still read 4.76 (`signoff sim signoff/escram.toml wwl
+--corner fs`, schematic). The copy's probe_offset_ps (0 ps on the intact driver,
+the difference of the two rise times) showed the drift but was not a row, so
+the margin row guarded only the copy. It is now the project row
+wwl_probe_match (at most 1 ps at fs).

@@ -4,10 +4,11 @@
 # =============================================================================
 """Sum ngspice's analysis time over every run of each bench.
 
-    bench_times.py SPEC_FOLDER
+    bench_times.py SPEC_FOLDER [SPEC_FOLDER ...]
 
-SPEC_FOLDER holds one folder a bench and one a run below it, each with a
-run.log (signoff's layout). Every analysis in a deck is followed by
+Each SPEC_FOLDER (build/signoff/NAME/spec, one a configuration) holds one
+folder a bench and one a run below it, each with a run.log (signoff's
+layout); benches are listed as NAME/BENCH. Every analysis in a deck is followed by
 'rusage time', whose line "Total analysis time (seconds) = X" gives the
 CPU time of that analysis alone (ngspice starts it again after each
 reset); a run's time is the sum of its lines. Parsing the deck and writing
@@ -56,19 +57,22 @@ def bench_times(folder):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1:
-        print("usage: bench_times.py SPEC_FOLDER", file=sys.stderr)
+    if not argv:
+        print("usage: bench_times.py SPEC_FOLDER [SPEC_FOLDER ...]", file=sys.stderr)
         return 2
+    times = {}
     try:
-        times = bench_times(argv[0])
+        for folder in argv:
+            configuration = Path(folder).resolve().parent.name
+            times |= {f"{configuration}/{bench}": value for bench, value in bench_times(folder).items()}
     except TimeError as error:
         print(f"bench_times: {error}", file=sys.stderr)
         return 1
-    print(f"{'bench':<10} {'runs':>5} {'cpu_s':>10}")
+    print(f"{'bench':<22} {'runs':>5} {'cpu_s':>10}")
     for bench, (runs, seconds) in times.items():
-        print(f"{bench:<10} {runs:>5} {seconds:>10.1f}")
+        print(f"{bench:<22} {runs:>5} {seconds:>10.1f}")
     total = sum(seconds for _, seconds in times.values())
-    print(f"{'total':<10} {sum(runs for runs, _ in times.values()):>5} {total:>10.1f}")
+    print(f"{'total':<22} {sum(runs for runs, _ in times.values()):>5} {total:>10.1f}")
     return 0
 
 

@@ -40,3 +40,19 @@ def test_an_empty_or_absent_folder_fails(tmp_path):
     with pytest.raises(bench_times.TimeError):
         bench_times.bench_times(tmp_path)
     assert bench_times.main([str(tmp_path / "absent")]) == 1
+
+
+def test_each_configuration_is_listed_apart(tmp_path, capsys):
+    for name, seconds in (("escram", "2"), ("escram_column", "5")):
+        write_run(tmp_path / name / "spec", "hold", "tt", f"Total analysis time (seconds) = {seconds}\n")
+    folders = [str(tmp_path / name / "spec") for name in ("escram", "escram_column")]
+    assert bench_times.main(folders) == 0
+    printed = capsys.readouterr().out.split("\n")
+    assert any(line.split() == ["escram/hold", "1", "2.0"] for line in printed)
+    assert any(line.split() == ["escram_column/hold", "1", "5.0"] for line in printed)
+    assert any(line.split() == ["total", "2", "7.0"] for line in printed)
+
+
+def test_one_missing_folder_of_several_fails(tmp_path):
+    write_run(tmp_path / "escram" / "spec", "hold", "tt", "Total analysis time (seconds) = 2\n")
+    assert bench_times.main([str(tmp_path / "escram" / "spec"), str(tmp_path / "absent" / "spec")]) == 1
