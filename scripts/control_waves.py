@@ -19,7 +19,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import generated  # noqa: E402
-from write_netlists import COLUMNS, ROWS, macro_ports  # noqa: E402
+from write_netlists import COLUMN_PITCH_UM, COLUMNS, HOOKUP_UM, ROWS, WIRE_FF_PER_UM, macro_ports  # noqa: E402
 
 PERIOD_NS = 50.0
 HALF_NS = PERIOD_NS / 2
@@ -295,6 +295,13 @@ def reference():
             "vvref src_vref 0 {vdd - vref_drop}", "rvref src_vref vref {vref_ohms}", ""]
 
 
+def outside_wire(name, node):
+    """A row wire or bus across the other 15 columns, plus its hookup."""
+    length = (COLUMNS - 1) * COLUMN_PITCH_UM + HOOKUP_UM
+    farads = length * WIRE_FF_PER_UM
+    return f"{name} {node} 0 {{wire_scale*{farads:g}f}}   $ {length:g} um x {WIRE_FF_PER_UM} fF/um"
+
+
 def column_rig():
     """One column with its row drivers, the other 15 columns' row loads and latches on vref."""
     lines = [*section("column under test"),
@@ -312,14 +319,12 @@ def column_rig():
              *[f"xload_rwl{r:<2} vss rwl{r:<2} vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 "
                f"ad=2.61 as=2.61 pd=18.6 ps=18.6" for r in range(ROWS)], "",
              *section("wires"),
-             "* Estimated wires scale with wire_scale, for the crossings.",
-             *[f"cwire_wwl{r:<2} wwl{r:<2} 0 {{wire_scale*18f}}   $ 90 um x 0.2 fF/um" for r in range(ROWS)],
-             *[f"cwire_rwl{r:<2} rwl{r:<2} 0 {{wire_scale*18f}}   $ 90 um x 0.2 fF/um" for r in range(ROWS)],
-             "cwire_wbl   wbl   0 {wire_scale*18f}   $ 90 um x 0.2 fF/um",
-             "cwire_rbl   rbl   0 {wire_scale*18f}   $ 90 um x 0.2 fF/um",
-             "cwire_pre_b pre_b 0 {wire_scale*16f}   $ 80 um x 0.2 fF/um",
-             "cwire_sae   sae   0 {wire_scale*16f}   $ 80 um x 0.2 fF/um",
-             "cwire_vref  vref  0 {wire_scale*16f}   $ 80 um x 0.2 fF/um", "",
+             "* The drawn column carries its own bitlines and its share of the row",
+             "* wires and buses; the other 15 columns' shares and the hookup stay",
+             "* estimated, scaled by wire_scale for the crossings.",
+             *[outside_wire(f"cwire_wwl{r:<2}", f"wwl{r:<2}") for r in range(ROWS)],
+             *[outside_wire(f"cwire_rwl{r:<2}", f"rwl{r:<2}") for r in range(ROWS)],
+             *[outside_wire(f"cwire_{name:<5}", f"{name:<5}") for name in ("pre_b", "sae", "vref")], "",
              *section("other columns' latches on vref"),
              "* Their bitlines sit at the level of a read 1, 150 mV under vref; 15 x 40 fF",
              "* of bitline and 15 x 20 fF of vref MIM, as in the macro.",
