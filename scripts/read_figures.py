@@ -142,6 +142,31 @@ def read_figures(columns, schedule, vdd, thold):
     return errors, access, min(margin), undecided
 
 
+def held_zero(columns, schedule, thold, row):
+    """A stored 0's storage node (V) at the end of its write, when the hold begins and when it ends."""
+    writes = [start for kind, written, start in schedule.operations if kind == "write" and written == row]
+    if len(writes) != 1:
+        raise FigureError(f"row {row} is written {len(writes)} times, not once")
+    if schedule.hold_at is None:
+        raise FigureError("the schedule has no hold")
+    time, sn = time_axis(columns), column(columns, f"xcol.xcell{row}.sn")
+    marks = [writes[0] + 2 * control_waves.PERIOD_NS - 1.0, schedule.hold_at, schedule.hold_at + 1.0]
+    return [value_at(time, sn, schedule.seconds(mark, thold)) for mark in marks]
+
+
+def held_errors(columns, schedule, vdd, thold):
+    """Read errors after the hold, counted apart for stored 0s and stored 1s."""
+    time, q = time_axis(columns), column(columns, "q")
+    errors = {0: 0, 1: 0}
+    held = [read for read in schedule.reads if schedule.hold_at is not None and read.rwl > schedule.hold_at]
+    if not held:
+        raise FigureError("the schedule has no read after a hold")
+    for read in held:
+        level = value_at(time, q, schedule.seconds(read.time, thold))
+        errors[read.expected] += (level < vdd / 2) if read.expected else (level > vdd / 2)
+    return errors[0], errors[1]
+
+
 def hold_figures(path):
     columns = load(path)
     thold = column(columns, "thold_probe")[0]
@@ -162,6 +187,14 @@ def hold_figures(path):
     before = value_at(time, sn, schedule.seconds(schedule.hold_at))
     after = value_at(time, sn, schedule.seconds(schedule.hold_at + 1.0, thold))
     lines.append(f"droop_mv = {(before - after) * 1000:.2f}")
+
+    # stored 0
+    zero_row = next(row for row in range(control_waves.ROWS) if control_waves.held_bits(row) == [0])
+    written, held_from, held_to = held_zero(columns, schedule, thold, zero_row)
+    zero_errors, one_errors = held_errors(columns, schedule, vdd, thold)
+    lines += [f"zero_written_mv = {written * 1000:.2f}", f"zero_hold_start_mv = {held_from * 1000:.2f}",
+              f"zero_held_mv = {held_to * 1000:.2f}", f"held_zero_errors = {zero_errors}",
+              f"held_one_errors = {one_errors}"]
     return lines
 
 

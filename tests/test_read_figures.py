@@ -125,6 +125,59 @@ def test_a_missing_node_fails():
 
 
 # -----------------------------------------------------------------------------
+# Stored 0 through the hold
+# -----------------------------------------------------------------------------
+def held_pair():
+    """Row 0 stores 1 and row 1 stores 0, both held, then both read."""
+    schedule = waves.Schedule(columns=1)
+    schedule.write(0, [1])
+    schedule.write(1, [0])
+    schedule.hold()
+    schedule.idle(20.0)
+    schedule.read_fast(0, [1])
+    schedule.read_fast(1, [0])
+    return schedule
+
+
+def test_held_zero_takes_the_end_of_its_write_and_both_ends_of_the_hold():
+    schedule, thold = held_pair(), 8e-3
+    wwl_falls = (waves.START_NS + 150.0) * 1e-9
+    hold_at = schedule.hold_at * 1e-9
+    end = schedule.seconds(schedule.end, thold)
+    # flat at each mark, so a mark taken at the wrong time gives another value
+    points = [(0.0, 0.0), (wwl_falls, 0.0), (wwl_falls + 1e-9, -0.27), (hold_at - 0.5e-9, -0.27),
+              (hold_at, -0.25), (hold_at + 1e-9 + thold, -0.02), (end, -0.02)]
+    columns = {"time": [when for when, _ in points], "v(xcol.xcell1.sn)": [level for _, level in points]}
+    written, held_from, held_to = figures.held_zero(columns, schedule, thold, 1)
+    assert written == pytest.approx(-0.27)
+    assert held_from == pytest.approx(-0.25)
+    assert held_to == pytest.approx(-0.02)
+
+
+def test_held_errors_count_zeros_and_ones_apart_in_either_order():
+    schedule = held_pair()
+    for wrong, expected in (([1], (1, 0)), ([0], (0, 1)), ([], (0, 0)), ([0, 1], (1, 1))):
+        columns = synthetic(schedule, [1.5e-9, 1.5e-9], [0.15, 0.15], wrong=wrong)
+        assert figures.held_errors(columns, schedule, VDD, 0.0) == expected
+
+
+def test_held_zero_needs_its_node_one_write_and_a_hold():
+    schedule = held_pair()
+    with pytest.raises(figures.FigureError):
+        figures.held_zero({"time": [0.0, 1e-6]}, schedule, 0.0, 1)
+    columns = {"time": [0.0, 1e-6], "v(xcol.xcell2.sn)": [0.0, 0.0]}
+    with pytest.raises(figures.FigureError):
+        figures.held_zero(columns, schedule, 0.0, 2)
+    unheld = waves.Schedule(columns=1)
+    unheld.write(1, [0])
+    columns = {"time": [0.0, 1e-6], "v(xcol.xcell1.sn)": [0.0, 0.0]}
+    with pytest.raises(figures.FigureError):
+        figures.held_zero(columns, unheld, 0.0, 1)
+    with pytest.raises(figures.FigureError):
+        figures.held_errors(synthetic(two_reads(), [1.5e-9] * 2, [0.15] * 2), two_reads(), VDD, 0.0)
+
+
+# -----------------------------------------------------------------------------
 # Files
 # -----------------------------------------------------------------------------
 def test_load_reads_a_wrdata_file(tmp_path):
