@@ -7,7 +7,8 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/escram.toml
 CORNER  ?= tt
 
-.PHONY: all setup tables netlists decks generated test pattern bench signoff cpu-times ci clean
+.PHONY: all setup tables netlists decks generated test pattern bench crossings retention-spread signoff \
+        cpu-times ci clean
 
 all: generated tables
 
@@ -45,6 +46,36 @@ pattern: setup generated
 
 bench: setup generated
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# -----------------------------------------------------------------------------
+# Crossings, outside CI
+# -----------------------------------------------------------------------------
+# Each case is one signoff sim with its own --out folder and one ngspice
+# thread, JOBS of them at once.
+JOBS ?= 4
+
+crossings: setup generated
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# Retention spread: one cell's 8 ms hold over fixed seeds, against the lowest
+# level that a fast read at fs, 0 C still reads as 1.
+SAMPLES   ?= 200
+RETENTION := build/retention
+OWN       := benches/crossings.toml
+
+retention-spread: setup generated
+	$(SIGNOFF) sim $(OWN) read_level --corner fs --samples 0 -j 1 --out $(RETENTION)/read_level_fs
+	$(SIGNOFF) sim $(OWN) retention_cell --corner sf,sf_cap_low --samples 0 -j 1 --out $(RETENTION)/nominal
+	$(SIGNOFF) sim $(OWN) retention_cell --corner ff --at vdd=1.62 --samples 0 -j 1 --out $(RETENTION)/nominal_ff
+	$(SIGNOFF) sim $(OWN) retention_cell --corner sf --samples $(SAMPLES) -j $(JOBS) --out $(RETENTION)/sf
+	$(SIGNOFF) sim $(OWN) retention_cell --corner sf_cap_low --samples $(SAMPLES) -j $(JOBS) \
+	    --out $(RETENTION)/sf_cap_low
+	$(SIGNOFF) sim $(OWN) retention_cell --corner ff --at vdd=1.62 --samples $(SAMPLES) -j $(JOBS) \
+	    --out $(RETENTION)/ff_1.62
+	$(PYTHON) scripts/retention_spread.py --samples $(SAMPLES) \
+	    --read-level $(RETENTION)/read_level_fs/spec/read_level/fs/run.log \
+	    sf=$(RETENTION)/sf/spec/retention_cell sf_cap_low=$(RETENTION)/sf_cap_low/spec/retention_cell \
+	    ff_1.62=$(RETENTION)/ff_1.62/spec/retention_cell
 
 # -----------------------------------------------------------------------------
 # Sign-off

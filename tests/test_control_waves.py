@@ -135,5 +135,22 @@ def test_hold_schedule_reads_alternate_data_so_q_moves_each_read():
             assert first.expected != second.expected
 
 
+def test_retention_cell_writes_once_then_holds_every_control_at_standby():
+    schedule = waves.retention_schedule()
+    assert [kind for kind, _, _ in schedule.operations] == ["write"]
+    assert schedule.waves["wwl_en0"].changes[-1][0] < schedule.hold_at
+    for name, wave in schedule.waves.items():
+        assert wave.at(schedule.hold_at) == waves.STANDBY[name.rstrip("0123456789")]
+        assert all(time <= schedule.hold_at for time, _ in wave.changes)
+
+
+def test_read_level_reads_a_0_before_the_cell_under_test():
+    schedule = waves.read_level_schedule()
+    first, second = schedule.reads
+    assert (first.row, first.expected) == (1, 0)
+    assert (second.row, second.expected) == (0, 1)
+    assert second.sae - second.rwl == pytest.approx(waves.FAST_SENSE_NS)
+
+
 def test_committed_decks_are_current():
     assert waves.main(["--check"]) == 0
