@@ -29,6 +29,9 @@ OWN_CORNERS = "benches/crossings.toml"
 OUT = Path("build/crossings")
 # "name = number", or a measure's "name = number from= ... to= ..."
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(\s+[a-z]+=.*)?\s*$")
+# The pattern's 512 sampled outputs feed its error count; they go to
+# figures.csv but not to the console.
+PER_BIT = re.compile(r"^q_r\d+_c\d+_t\d+$")
 
 
 @dataclass(frozen=True)
@@ -161,7 +164,8 @@ def report(case, result):
     lines = ["=" * 79, f"{case.name}: {case.covers}", "$ " + " ".join(case.command()),
              result["output"].rstrip()]
     for run, found in result["runs"].items():
-        values = " ".join(f"{name}={value:.6g}" for name, value in found.items()) or "no figure"
+        shown = {name: value for name, value in found.items() if not PER_BIT.match(name)}
+        values = " ".join(f"{name}={value:.6g}" for name, value in shown.items()) or "no figure"
         lines.append(f"  {run}: {values}")
     lines.append(f"verdict: {result['verdict']} (signoff exit {result['status']}, CPU {result['cpu']:.0f} s)")
     return "\n".join(lines)

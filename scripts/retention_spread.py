@@ -91,13 +91,20 @@ def spread(runs, read_level_mv):
     worst_droop = max(range(len(order)), key=lambda index: droop[index])
     worst_held = min(range(len(order)), key=lambda index: held[index])
     held_tail = held_mean - SIGMAS * held_sigma
-    return {"samples": len(order),
+    # Subthreshold leakage is exponential in threshold, so the droop leans
+    # lognormal; its tail is given as well, the larger of the two governs.
+    lognormal = None
+    if min(droop) > 0:
+        log_mean, log_sigma = mean_sigma([math.log(value) for value in droop])
+        lognormal = math.exp(log_mean + SIGMAS * log_sigma)
+    figures = {"samples": len(order),
             "written_mean_mv": sum(written) / len(written),
             "droop_mean_mv": droop_mean,
             "droop_sigma_mv": droop_sigma,
             "droop_worst_mv": droop[worst_droop],
             "droop_worst_sample": order[worst_droop],
             "droop_4p5sigma_mv": droop_mean + SIGMAS * droop_sigma,
+            "droop_4p5sigma_lognormal_mv": lognormal,
             "held_mean_mv": held_mean,
             "held_sigma_mv": held_sigma,
             "held_worst_mv": held[worst_held],
@@ -107,6 +114,11 @@ def spread(runs, read_level_mv):
             "droop_allowed_mv": sum(written) / len(written) - read_level_mv,
             "margin_4p5sigma_mv": held_tail - read_level_mv,
             "margin_worst_mv": held[worst_held] - read_level_mv}
+    if lognormal is None:
+        del figures["droop_4p5sigma_lognormal_mv"]
+    else:
+        figures["margin_4p5sigma_lognormal_mv"] = figures["droop_allowed_mv"] - lognormal
+    return figures
 
 
 # -----------------------------------------------------------------------------

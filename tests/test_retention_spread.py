@@ -40,6 +40,16 @@ def test_known_mean_sigma_and_tail(tmp_path):
     assert figures["droop_allowed_mv"] == pytest.approx(1500.0 - 841.0)
 
 
+def test_lognormal_tail_and_its_absence_for_a_rise(tmp_path):
+    droops = [math.exp(1.0), math.exp(2.0), math.exp(3.0)]
+    figures = spread.spread(spread.samples(bench(tmp_path / "a", droops), 3), 800.0)
+    # logs 1, 2, 3: mean 2, sample deviation 1
+    assert figures["droop_4p5sigma_lognormal_mv"] == pytest.approx(math.exp(6.5))
+    assert figures["margin_4p5sigma_lognormal_mv"] == pytest.approx(1500.0 - 800.0 - math.exp(6.5))
+    figures = spread.spread(spread.samples(bench(tmp_path / "b", [-1.0, 2.0, 3.0]), 3), 800.0)
+    assert "droop_4p5sigma_lognormal_mv" not in figures
+
+
 @pytest.mark.parametrize("droops", [[50.0, 90.0, 70.0], [90.0, 70.0, 50.0], [70.0, 50.0, 90.0]])
 def test_worst_is_the_largest_droop_in_any_order(tmp_path, droops):
     figures = spread.spread(spread.samples(bench(tmp_path, droops), 3), 800.0)
