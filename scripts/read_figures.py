@@ -110,8 +110,11 @@ def window_minimum(time, values, start, end):
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
-def read_figures(columns, schedule, vdd, thold):
-    """Errors, the worst access time of the fast reads (s) and the worst margin over the sense window (V)."""
+def read_figures(columns, schedule, vdd, thold, by_value=False):
+    """Errors, the worst access time of the fast reads (s) and the worst margin over the sense window (V).
+
+    With by_value the margin is a dict of the worst margin of reads of 0 and of 1.
+    """
     time = time_axis(columns)
     rbl, vref, q = column(columns, "rbl"), column(columns, "vref"), column(columns, "q")
     out_rbl, out_ref = column(columns, "xcol.xsense.out_rbl"), column(columns, "xcol.xsense.out_ref")
@@ -135,11 +138,16 @@ def read_figures(columns, schedule, vdd, thold):
         wrong = (value_at(time, q, sample) < half) if read.expected else (value_at(time, q, sample) > half)
         errors += wrong
         difference = [(r - b) if read.expected else (b - r) for r, b in zip(vref, rbl)]
-        margin.append(window_minimum(time, difference, sae_rise, decided))
+        margin.append((read.expected, window_minimum(time, difference, sae_rise, decided)))
         if read.fast:
             moved = crossing(time, q, half, rwl_rise, end, rising=bool(read.expected))
             access.append(None if moved is None else moved - rwl_rise)
-    return errors, access, min(margin), undecided
+    if by_value:
+        worst = {}
+        for expected, value in margin:
+            worst[expected] = min(value, worst.get(expected, value))
+        return errors, access, worst, undecided
+    return errors, access, min(value for _, value in margin), undecided
 
 
 def held_zero(columns, schedule, thold, row):
@@ -176,8 +184,10 @@ def hold_figures(path):
     if not 1.0 < vdd < 2.5:
         raise FigureError("SIGNOFF_VDD does not give the core supply")
     schedule = control_waves.hold_schedule()
-    errors, access, margin, undecided = read_figures(columns, schedule, vdd, thold)
-    lines = [f"errors = {errors}", f"margin_mv = {margin * 1000:.2f}", f"undecided_reads = {undecided}"]
+    errors, access, margins, undecided = read_figures(columns, schedule, vdd, thold, by_value=True)
+    lines = [f"errors = {errors}", f"margin_mv = {min(margins.values()) * 1000:.2f}",
+             *[f"margin_{'one' if value else 'zero'}_mv = {margins[value] * 1000:.2f}" for value in sorted(margins)],
+             f"undecided_reads = {undecided}"]
     if access and all(value is not None for value in access):
         lines.append(f"t_access_ns = {max(access) * 1e9:.4f}")
     else:

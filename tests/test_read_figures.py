@@ -101,6 +101,16 @@ def test_known_access_and_margin_in_both_orders():
         assert margin == pytest.approx(0.12, abs=1e-6)
 
 
+def test_margin_by_value_keeps_reads_of_0_and_1_apart_in_both_orders():
+    schedule = two_reads()
+    for margins, expected in (([0.15, 0.12], {1: 0.15, 0: 0.12}), ([0.12, 0.15], {1: 0.12, 0: 0.15})):
+        _, _, worst, _ = figures.read_figures(synthetic(schedule, [1.5e-9, 1.5e-9], margins), schedule, VDD, 0.0,
+                                              by_value=True)
+        assert worst.keys() == expected.keys()
+        for value in expected:
+            assert worst[value] == pytest.approx(expected[value], abs=1e-6)
+
+
 def test_a_wrong_bit_counts_as_an_error():
     schedule = two_reads()
     errors, timed, _, _ = figures.read_figures(synthetic(schedule, [1.5e-9, 1.5e-9], [0.15, 0.15], wrong=[1]),
