@@ -159,17 +159,21 @@ The commands were::
 
 The margin column is the worst of all reads and is set by a read 0 in every
 hold run here. The worst read-1 margin was printed afterwards by the later
-figures script on the same runs' waveforms (section 7 gives the command). More
-wire raises the read-0 margin by 27 mV against the plain ss run, because the
-rbl of a read 0 floats through the decision and the latch's kickback moves a
-larger rbl less.
+figures script on the same runs' waveforms (section 7 gives the command).
+
+More wire raises the read-0 margin by 27 mV against the plain ss run. The rbl
+of a read 0 floats through the decision, and the latch's kickback moves a
+larger rbl less: taken by hand from the two runs' waveforms, the worst read 0
+loses 53 mV of margin between sae and the decision with 1.3 times the wire,
+against 86 mV in the plain run.
 
 6 Sense latch and level shifter
 ===============================
 
 The offset bench was run with 30 samples at ss and at sf, and the wwl bench at
-ss with vwr 3.6 V. The table gives the figures, with tt from a run outside the
-target for comparison.
+ss with vwr 3.6 V. The table gives the offset figures, with tt from a run
+outside the target for comparison. The decision time is the slowest of the 30
+samples with 100 mV at the input.
 
 ====================  =======  ========  ===================  ==============  ===========
 Case                  Sigma    Mean      Range                Worst decision  Row
