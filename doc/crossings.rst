@@ -4,7 +4,7 @@ Escram crossings and retention spread
 
 Each block's shortest bench was run once at the crossings that the
 specification's ranges allow (core supply 1.62 to 1.98 V, write supply 3.0 to
-3.6 V, 0 to 70 C, every process section), and a single cell's 8 ms hold was
+3.6 V, 0 to 70 C), and a single cell's 8 ms hold was
 run over 200 fixed mismatch seeds. Every figure below comes from the
 schematic: leaf blocks as hand-written transistor netlists with estimated wire
 loads. None comes from an extracted layout or from the model. Nothing here was
@@ -25,17 +25,17 @@ case could not run.
 
 ``make retention-spread`` runs the read-level search and the single-cell hold
 through ``signoff sim``, then scripts/retention_spread.py prints each seed's
-droop and the statistics of section 8.
+droop and the statistics of section 9.
 
 Both targets were run once, in this order, on commit 9098cf4, from empty
 build/crossings and build/retention folders, with 4 jobs. The table gives
-their cost.
+their cost, with the number of ``signoff sim`` commands in each.
 
 ==========================  =========  ==========  ===========================
-Target                      Cases      Wall time   CPU (user + system)
+Target                      Sims       Wall time   CPU (user + system)
 ==========================  =========  ==========  ===========================
 ``make crossings``          23         7 min 59 s  29 min 51 s + 35 s
-``make retention-spread``   6 sims     1 min 22 s  3 min 36 s + 23 s
+``make retention-spread``   6          1 min 22 s  3 min 36 s + 23 s
 ==========================  =========  ==========  ===========================
 
 The corner below is the project's own, for passives against transistors. It is
@@ -51,7 +51,8 @@ sf_cap_low      sf        1.62 V  70 C    low        3.0 V
 The hold bench carries the retention row (vdd 1.62 V) and the 50 ms stretch
 row, so signoff runs it once more for each of those settings that differs
 from the case. The extra runs print the same figures as the case's own run
-apart from the droop, and only the 8 ms run is quoted below.
+apart from the storage-node levels after the hold, and only the 8 ms run is
+quoted below.
 
 2 Write level (review R3 and T1)
 ================================
@@ -210,7 +211,7 @@ vref through 2 kohm with its MIM, and at ss sae kicks rbl down by 148.5 mV and
 vref by 84.3 mV. That asymmetry is the likely cause; no run has isolated it.
 The latch_offset row judges the sigma only, so it does not see the mean. The
 largest offset at any of the three corners, 26.6 mV, is well inside the
-smallest read margin of section 5.
+smallest read margin of these runs (159.86 mV, section 7).
 
 7 Reference source impedance (review T4)
 ========================================
@@ -231,7 +232,7 @@ The runs were made by ``signoff sim signoff/escram.toml hold --corner ss --at
 vref_ohms=2k --samples 0 -j 1 --out build/crossings/hold_ss_vref2k`` and the
 same with 5k and 10k. The read-0 margin is the margin_mv that the runs printed.
 The read-0 and read-1 margins apart were printed afterwards by the figures
-script of the following commit on the same waveforms::
+script of commit c288be9 on the same waveforms::
 
     SIGNOFF_VDD=1.62 python3 scripts/read_figures.py hold \
         build/crossings/hold_ss_vref2k/spec/hold/ss_vref_ohms_2k/hold.dat
@@ -340,9 +341,10 @@ Seed 64 is the worst droop at every corner, as the seeds are the same. The
 whole chain holds with a wide margin even when its worst parts are taken
 from different corners: the lowest written 1 of the write bench at vdd 1.62 V
 (1.436 V, fs), less the largest tail droop (159.9 mV), less 841.1 mV leaves
-435 mV. The lowest readable level is taken on nominal devices; the latch
-offset of section 6 and the read stack's mismatch move it by tens of
-millivolts at most, well inside that margin.
+435 mV. The lowest readable level is taken on nominal devices. The latch
+offset of section 6 (26.6 mV at most) and the threshold mismatch of the read
+stack move it by well under 100 mV, inside that margin; the read level under
+mismatch was not run.
 
 10 Misses and rows
 ==================
@@ -357,8 +359,8 @@ device's threshold with body effect, whatever vdd is, so the deficit follows
 vdd. A longer write device raises the threshold and widens the gap, and a
 shorter one multiplies its leakage (design notes, section 1.2: 12 pA/um at
 L = 1 um), so sizing the cell cannot close it. A write wordline boosted about
-0.5 V above vwr is the planned mend, in the row drivers. No circuit was changed here. Every
-other case of sections 2 to 8 met every row that it carries.
+0.5 V above vwr is the planned mend, in the row drivers. No circuit was changed
+here. Every other case of sections 2 to 8 met every row that it carries.
 
 10.2 Rows that the crossings support
 ------------------------------------
