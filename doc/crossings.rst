@@ -395,8 +395,9 @@ because the hold bench prints its figures from its post script (post.log) and
 the report read only run.log. The report now reads both, and the target was
 run again from an empty folder; the figures above are from that second run.
 
-ngspice's control language does not evaluate a parameter expression in a
-measure's ``at=``, so the retention deck passes thold through ``.csparam``.
+A measure's ``at=`` in the control section takes a number or a vector, not a
+netlist parameter expression, so the retention deck passes thold through
+``.csparam``.
 
 What was not run: the crossings on an extracted column (nothing is drawn),
 vref impedances above 10 kohm, the retention spread on the whole column, and
