@@ -41,14 +41,17 @@ exist yet, and the finding stays open until it does.
      - high
      - Write level met at the locked corner; the crossing at ss and fs, 0 C,
        vwr 3.0 V, vdd 1.62, 1.8 and 1.98 V is run before the corners close.
-     - write bench (write_level row); the crossing runs are to come
+     - write bench (write_level row); the crossings of `make crossings`
+       (doc/crossings.rst, write cases) and the project row
+       write_level_high_vdd, which is missed and listed (see T1)
    * - R4
      - With a 0.42 x 0.5 um write device the worst of 256 cells leaks about four
        times the nominal one and reads 0 after 8 ms.
      - high
      - Write device 0.42 x 4 um (1.68 um2); every cell of the column is read.
      - hold bench under mismatch (read_margin row, 20 samples, 320 cells a
-       corner); the 200-seed single-cell hold at sf, 70 C is to come
+       corner); the 200-seed single-cell hold at sf, 70 C and at ff with cap
+       low, `make retention-spread` (doc/crossings.rst)
    * - R5
      - 16 latches pull tens of fC from the shared vref when sae rises, so vref
        sags by hundreds of mV inside the decision and a held 1 reads 0.
@@ -101,9 +104,9 @@ exist yet, and the finding stays open until it does.
 ===============
 
 A second reading of the plan and the specification found the cases below. None
-was simulated by the reviewer. Each one holds against the plan, and each falls
-on a part that is not built yet, so it is carried as a rule for that part (section
-3) and as a row of signoff/pending.
+was simulated by the reviewer. S1 to S3 fall on parts that are not built yet, so
+each is carried as a rule for that part (section 4) and as a row of
+signoff/pending. S4 is closed by the drawn column.
 
 .. list-table::
    :header-rows: 1
@@ -143,25 +146,124 @@ on a part that is not built yet, so it is carried as a rule for that part (secti
      - high
      - A second configuration of kind analog for escram_column carries DRC,
        LVS and the extracted rows.
-     - signoff/column.toml, to come with the drawn column
+     - signoff/column.toml (DRC, LVS, extraction, access row on the extracted
+       column); signoff/escram.toml simulates the extracted column in every
+       bench that holds it
 
-3 Rules for parts not yet built
+3 Review of the first cut
+=========================
+
+The first cut was simulated at the crossings of the specification's ranges on the
+schematic, and the changed plan was read again for the controller, the model and
+the drawn column. T1 to T4 were reproduced by `make crossings` before the column
+was drawn; their figures are in doc/crossings.rst. T5 to T7 and T9 fall on parts
+that are not built yet and are carried as rules (section 4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - At ss and fs, 0 C, vwr 3.0 V the written 1 stops near 1.47 V whatever
+       the core supply, so the deficit is about 510 mV at vdd 1.98 V.
+     - high
+     - Three attempts inside the cell and the driver (doc/design_notes.rst,
+       4.1) reached 386.89 mV at best, and the shortest one leaks too much to
+       hold a 1. A write wordline boosted about 0.5 V above vwr is the mend,
+       a new block, not built. Open.
+     - `make crossings` (write cases); project row write_level_high_vdd at ss
+       and fs, vdd 1.98 V, vwr 3.0 V, missed and listed in signoff/pending
+   * - T2
+     - The locked write level holds by 5.7 mV for the worst of 480 cells, and
+       drawn wwl-to-sn coupling adds kickback.
+     - medium
+     - Project row on the write bench at ss with 30 samples; wwl drawn away
+       from sn.
+     - project row write_level_mismatch on the extracted column
+   * - T3
+     - A written 0 settles near -0.27 V as wwl falls and forward-biases the
+       storage node's junction.
+     - low
+     - None needed if a held 0 still reads 0 and disturbs no neighbour; shown
+       by a run and kept as a note.
+     - `make crossings`: hold at ss and sf (held 0 level, errors)
+   * - T4
+     - vref dips about 240 mV at every sae and recovers through its source
+       impedance, which no figure bounded.
+     - medium
+     - Hold at the worst-margin corner with 2, 5 and 10 kohm; the datasheet
+       states the largest that keeps the margin and access rows.
+     - `make crossings`: hold at ss, vref_ohms 2k, 5k, 10k
+   * - T5
+     - A reset at the end of a refresh period held 4 ms, or two resets in a
+       row, age a row past 8 ms.
+     - high
+     - Rule 1 of section 4.
+     - controller bench, to come with the controller
+   * - T6
+     - Data checks around the model cannot see a late refresh, since a 1
+       lasts about 0.2 s at ff, 70 C on nominal models.
+     - high
+     - Rule 5 of section 4.
+     - controller bench and the planted logic fault, to come
+   * - T7
+     - A model that gives q from rwl passes controllers that raise sae with
+       rwl or keep pre_b high between reads.
+     - high
+     - Rule 4 of section 4.
+     - controller bench, to come
+   * - T8
+     - Listing the drawn column in place of its children leaves the benches'
+       stand-in latches, row loads and drivers undefined.
+     - medium
+     - The column is listed with its layout; its children and the drivers
+       stay listed as schematics in signoff/escram.toml and
+       signoff/column.toml.
+     - `signoff run` on both configurations in CI
+   * - T9
+     - Each clock stop costs a burst before it and one after restart, which
+       the standby figure does not count.
+     - medium
+     - Rule 6 of section 4.
+     - datasheet and the standby bench through d_cosim, to come
+
+4 Rules for parts not yet built
 ===============================
 
-These rules bind the refresh controller, the model and the drawn column when they
+These rules bind the refresh controller, the model and the datasheet when they
 are built.
 
 1. Before a clock-stop request is acknowledged, the controller refreshes all 16
    rows back to back (16 row refreshes, 3.2 us). After the clock restarts, and
    after every reset, it refreshes all 16 rows again before any other operation.
-   The longest stop and the longest reset are each 4 ms, half the retention time,
-   and the datasheet states them.
+   A burst cut short by reset starts again at row 0, and a stop is acknowledged
+   only after a completed burst. The total time spent in stops and resets
+   between two completed bursts is at most 3.5 ms, so no row ages past 7.6 ms;
+   the datasheet states that bound, and the controller bench runs the chains
+   stop then reset and reset then reset inside it (T5).
 2. The controller owns the macro's controls. Users read and write through its
    request and ready port. A request is served only between row operations,
    never between a refresh's read and its write-back.
 3. The model keeps a row's storage nodes following wbl until the characterised
    wwl fall delay has passed after wwl_en falls, and returns wrong data when a
    read follows an rbl that floated longer than the characterised time.
-4. The drawn column is judged in signoff/column.toml, of kind analog, with DRC,
-   LVS, and the retention, access and model droop rows on the extracted
-   netlist. Those rows stay pending until that configuration passes.
+4. The model's q changes only at sae rise, from a per-column rbl state that is
+   precharged only after pre_b has been low for the characterised time,
+   discharged by any selected 1 while floating, and not yet moved when sae
+   comes less than t_rs after rwl (T7). One controller slip of that kind is
+   planted and caught by the controller bench.
+5. The controller bench asserts every row's age from the wwl_en pulses (4 ms
+   plus 200 ns in normal running, the bound of rule 1 around stops and
+   resets), and also runs the model with its leak rate scaled from the
+   characterised curve so that a 1 reaches the lowest readable level at
+   exactly 8 ms (T6).
+6. The datasheet states the energy of a clock-stop cycle (a burst before the
+   stop and one after the restart), measured on transistors, and the power at
+   the shortest stop cycle allowed, beside the standby row, which keeps the
+   specification's definition; the controller's own power comes from the
+   flow's report (T9).

@@ -110,8 +110,11 @@ def window_minimum(time, values, start, end):
 # -----------------------------------------------------------------------------
 # Figures
 # -----------------------------------------------------------------------------
-def read_figures(columns, schedule, vdd, thold):
-    """Errors, the worst access time of the fast reads (s) and the worst margin over the sense window (V)."""
+def read_figures(columns, schedule, vdd, thold, by_value=False):
+    """Errors, the worst access time of the fast reads (s) and the worst margin over the sense window (V).
+
+    With by_value the margin is a dict of the worst margin of reads of 0 and of 1.
+    """
     time = time_axis(columns)
     rbl, vref, q = column(columns, "rbl"), column(columns, "vref"), column(columns, "q")
     out_rbl, out_ref = column(columns, "xcol.xsense.out_rbl"), column(columns, "xcol.xsense.out_ref")
@@ -135,11 +138,41 @@ def read_figures(columns, schedule, vdd, thold):
         wrong = (value_at(time, q, sample) < half) if read.expected else (value_at(time, q, sample) > half)
         errors += wrong
         difference = [(r - b) if read.expected else (b - r) for r, b in zip(vref, rbl)]
-        margin.append(window_minimum(time, difference, sae_rise, decided))
+        margin.append((read.expected, window_minimum(time, difference, sae_rise, decided)))
         if read.fast:
             moved = crossing(time, q, half, rwl_rise, end, rising=bool(read.expected))
             access.append(None if moved is None else moved - rwl_rise)
-    return errors, access, min(margin), undecided
+    if by_value:
+        worst = {}
+        for expected, value in margin:
+            worst[expected] = min(value, worst.get(expected, value))
+        return errors, access, worst, undecided
+    return errors, access, min(value for _, value in margin), undecided
+
+
+def held_zero(columns, schedule, thold, row):
+    """A stored 0's storage node (V) at the end of its write, when the hold begins and when it ends."""
+    writes = [start for kind, written, start in schedule.operations if kind == "write" and written == row]
+    if len(writes) != 1:
+        raise FigureError(f"row {row} is written {len(writes)} times, not once")
+    if schedule.hold_at is None:
+        raise FigureError("the schedule has no hold")
+    time, sn = time_axis(columns), column(columns, f"xcol.xcell{row}.sn")
+    marks = [writes[0] + 2 * control_waves.PERIOD_NS - 1.0, schedule.hold_at, schedule.hold_at + 1.0]
+    return [value_at(time, sn, schedule.seconds(mark, thold)) for mark in marks]
+
+
+def held_errors(columns, schedule, vdd, thold):
+    """Read errors after the hold, counted apart for stored 0s and stored 1s."""
+    time, q = time_axis(columns), column(columns, "q")
+    errors = {0: 0, 1: 0}
+    held = [read for read in schedule.reads if schedule.hold_at is not None and read.rwl > schedule.hold_at]
+    if not held:
+        raise FigureError("the schedule has no read after a hold")
+    for read in held:
+        level = value_at(time, q, schedule.seconds(read.time, thold))
+        errors[read.expected] += (level < vdd / 2) if read.expected else (level > vdd / 2)
+    return errors[0], errors[1]
 
 
 def hold_figures(path):
@@ -151,8 +184,10 @@ def hold_figures(path):
     if not 1.0 < vdd < 2.5:
         raise FigureError("SIGNOFF_VDD does not give the core supply")
     schedule = control_waves.hold_schedule()
-    errors, access, margin, undecided = read_figures(columns, schedule, vdd, thold)
-    lines = [f"errors = {errors}", f"margin_mv = {margin * 1000:.2f}", f"undecided_reads = {undecided}"]
+    errors, access, margins, undecided = read_figures(columns, schedule, vdd, thold, by_value=True)
+    lines = [f"errors = {errors}", f"margin_mv = {min(margins.values()) * 1000:.2f}",
+             *[f"margin_{'one' if value else 'zero'}_mv = {margins[value] * 1000:.2f}" for value in sorted(margins)],
+             f"undecided_reads = {undecided}"]
     if access and all(value is not None for value in access):
         lines.append(f"t_access_ns = {max(access) * 1e9:.4f}")
     else:
@@ -162,6 +197,14 @@ def hold_figures(path):
     before = value_at(time, sn, schedule.seconds(schedule.hold_at))
     after = value_at(time, sn, schedule.seconds(schedule.hold_at + 1.0, thold))
     lines.append(f"droop_mv = {(before - after) * 1000:.2f}")
+
+    # stored 0
+    zero_row = next(row for row in range(control_waves.ROWS) if control_waves.held_bits(row) == [0])
+    written, held_from, held_to = held_zero(columns, schedule, thold, zero_row)
+    zero_errors, one_errors = held_errors(columns, schedule, vdd, thold)
+    lines += [f"zero_written_mv = {written * 1000:.2f}", f"zero_hold_start_mv = {held_from * 1000:.2f}",
+              f"zero_held_mv = {held_to * 1000:.2f}", f"held_zero_errors = {zero_errors}",
+              f"held_one_errors = {one_errors}"]
     return lines
 
 
