@@ -266,17 +266,18 @@ PAD_ABOVE = {
 CUT_SIZE = {"mcon": MCON_SIZE, "via1": VIA1_SIZE, "via2": VIA2_SIZE, "via3": VIA3_SIZE}
 
 
-def via_stack(cell, x, y, bottom, top, pads=True):
+def via_stack(cell, x, y, bottom, top, skip=()):
     """One cut at each level from metal bottom up to metal top, centred on
-    (x, y). Returns a dict of the landing pad drawn on each metal."""
+    (x, y), with landing pads on every metal not named in skip. Returns a
+    dict of the pads drawn."""
     first, last = METALS.index(bottom), METALS.index(top)
     drawn = {}
     for metal in METALS[first:last]:
         cut = CUT_ABOVE[metal]
         size = CUT_SIZE[cut]
         rect(cell, cut, Box.centered(x, y, size, size))
-        if pads:
-            for layer, width, height in (PAD_BELOW[cut], PAD_ABOVE[cut]):
+        for layer, width, height in (PAD_BELOW[cut], PAD_ABOVE[cut]):
+            if layer not in skip:
                 pad = Box.centered(x, y, width, height)
                 if layer in drawn:
                     pad = pad.union(drawn[layer])
@@ -307,15 +308,18 @@ def poly_contact(cell, x, y, horizontal=True):
 # -----------------------------------------------------------------------------
 # MOSFET
 # -----------------------------------------------------------------------------
-def mosfet(cell, kind, w, l, x, y, vertical=False, contacts=None, well=True):
+def mosfet(cell, kind, w, l, x, y, vertical=False, contacts=None, well=True,
+           stack_space=DIFF_GATE_EXTENSION, li_along="width"):
     """Draw a MOSFET with its lower-left diffusion corner at (x, y).
 
     The gates run across the diffusion; with vertical=False the channel
     current flows along x (gate poly vertical), with vertical=True along y.
     contacts lists, for each source/drain region from the start, whether it
     is contacted; a region without contact is the shared node of a series
-    stack. The number of gates is len(contacts) - 1. Gates get only their
-    poly.8 extension; the caller adds poly contacts.
+    stack, stack_space long. The number of gates is len(contacts) - 1.
+    Gates get only their poly.8 extension; the caller adds poly contacts.
+    The li over a contact column runs across the channel (li_along
+    "width") or, kept inside the diffusion's width, along it ("channel").
 
     Returns boxes: diff, implant, gates (poly), sd (li over each contacted
     region, None where uncontacted), regions (diffusion of each region).
@@ -341,9 +345,9 @@ def mosfet(cell, kind, w, l, x, y, vertical=False, contacts=None, well=True):
     last = len(contacts) - 1
     for index, has_contact in enumerate(contacts):
         if index in (0, last):
-            length = max(end, DIFF_GATE_EXTENSION) if has_contact else DIFF_GATE_EXTENSION
+            length = max(end, DIFF_GATE_EXTENSION) if has_contact else stack_space
         else:
-            length = contacted if has_contact else DIFF_GATE_EXTENSION
+            length = contacted if has_contact else stack_space
         spans.append((u, u + length))
         u += length
         if index < last:
@@ -377,10 +381,19 @@ def mosfet(cell, kind, w, l, x, y, vertical=False, contacts=None, well=True):
             uc = (u0 + u1) / 2
         column = place(uc - LICON_SIZE / 2, DIFF_ENCLOSE_LICON,
                        uc + LICON_SIZE / 2, w - DIFF_ENCLOSE_LICON)
-        cut_array(cell, "licon", column, LICON_SIZE, LICON_SPACE)
-        # li runs along the contact column, 0.08 past the end cuts (li.5)
-        reach = max(0.0, LI_ENCLOSE_LICON_1D - DIFF_ENCLOSE_LICON)
-        li = place(uc - LI_WIDTH / 2, -reach, uc + LI_WIDTH / 2, w + reach)
+        cuts = cut_array(cell, "licon", column, LICON_SIZE, LICON_SPACE)
+        # li reaches 0.08 past the cuts one way (li.5)
+        if li_along == "width":
+            reach = max(0.0, LI_ENCLOSE_LICON_1D - DIFF_ENCLOSE_LICON)
+            li = place(uc - LI_WIDTH / 2, -reach, uc + LI_WIDTH / 2, w + reach)
+        else:
+            span = cuts[0]
+            for cut in cuts[1:]:
+                span = span.union(cut)
+            if vertical:
+                li = span.grow(0, LI_ENCLOSE_LICON_1D)
+            else:
+                li = span.grow(LI_ENCLOSE_LICON_1D, 0)
         sd.append(rect(cell, "li", li))
 
     return {"diff": diff, "gates": gates, "sd": sd, "regions": regions,
