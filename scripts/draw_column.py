@@ -176,13 +176,124 @@ def draw_array(library, column, y0):
 
 
 # -----------------------------------------------------------------------------
+# Bitline periphery
+# -----------------------------------------------------------------------------
+# Frame: y = 0 on the array's lower boundary, the periphery below it.
+VREF_MIM = 3.3
+VREF_MIM_X = (COLUMN_WIDTH - VREF_MIM) / 2
+VREF_MIM_TOP = -CAPM_SPACE / 2          # bottom plate merges with the array's
+PAD_Y = VREF_MIM_TOP - VREF_MIM - CAPM_MET3_SPACE - SN_PAD / 2
+VREF_PAD_X = 3.60
+D_B_X = 1.575
+
+PRE_B_Y = -0.55
+NWELL_TOP = -1.05                       # hvi.5 and diff/tap.20 from the last write device
+PFET_Y = -2.10                          # source at the bottom, drain on top
+NWELL_BOTTOM = -2.35
+NFET_Y = -3.41
+VDD_Y = -1.955
+VSS_Y = -3.265
+PERIPHERY_HEIGHT = 5.80                 # down to the sense latch's top edge
+
+
+def draw_periphery(library):
+    """Precharge, write-bitline driver and the vref MIM. Returns the cell and
+    the points where its nets leave it."""
+    cell = library.new_cell("col_periphery")
+
+    # n-well across the full width, so neighbours merge
+    rect(cell, "nwell", Box(0, NWELL_BOTTOM, COLUMN_WIDTH, NWELL_TOP))
+
+    # precharge: 2/0.3 pfet, drain to rbl on top, source to vdd
+    precharge = mosfet(cell, "pfet_01v8", 2.0, 0.3, 2.40, PFET_Y, vertical=True, well=False)
+    pre_source, pre_drain = precharge["sd"]
+    pre_gate = precharge["gates"][0]
+    pre_b_contact = poly_contact(cell, 4.72, pre_gate.cy, horizontal=False)
+    rect(cell, "poly", Box(pre_gate.x1 - 0.01, pre_gate.y0, pre_b_contact["poly"].x0 + 0.01,
+                           pre_gate.y1))
+    rect(cell, "li", Box(4.635, pre_b_contact["li"].y0, 4.805, PRE_B_Y + 0.17))
+    via_stack(cell, 4.72, PRE_B_Y, "li", "met1", skip=("li", "met1"))
+    full_width(cell, "met1", PRE_B_Y, ROW_WIRE)
+    via_stack(cell, RBL_X, pre_drain.cy, "li", "met2")
+
+    # wbl driver: 1/0.3 pfet over a 0.5/0.15 nfet, gates joined by poly on the right
+    pull_up = mosfet(cell, "pfet_01v8", 1.0, 0.3, 0.40, PFET_Y, vertical=True, well=False)
+    pull_down = mosfet(cell, "nfet_01v8", 0.5, 0.15, 0.40, NFET_Y, vertical=True)
+    up_source, up_drain = pull_up["sd"]
+    down_source, down_drain = pull_down["sd"]
+    up_gate, down_gate = pull_up["gates"][0], pull_down["gates"][0]
+    rect(cell, "poly", Box(1.50, down_gate.y0, 1.65, up_gate.y1))
+    rect(cell, "poly", Box(down_gate.x1 - 0.01, down_gate.y0, 1.65, down_gate.y1))
+    rect(cell, "poly", Box(up_gate.x1 - 0.01, up_gate.y0, 1.65, up_gate.y1))
+    d_b_y = -2.55
+    poly_contact(cell, D_B_X, d_b_y)
+    via_stack(cell, D_B_X, d_b_y, "li", "met2", skip=("li",))
+
+    wbl_low_y = -2.60
+    via_stack(cell, WBL_X, up_drain.cy, "li", "met2")
+    rect(cell, "li", Box(WBL_X - 0.085, down_drain.y0, down_drain.x1, down_drain.y1))
+    via_stack(cell, WBL_X, wbl_low_y, "li", "met2")
+    rect(cell, "met2", Box(WBL_X - TRACK_WIDTH / 2, wbl_low_y, WBL_X + TRACK_WIDTH / 2, 0))
+
+    # vdd rail with the n-well tap
+    full_width(cell, "met1", VDD_Y, VSS_RAIL)
+    for x in (0.9, 2.8, 3.4, 4.0):
+        via_stack(cell, x, VDD_Y, "li", "met1", skip=("met1",))
+    well_tap = tap(cell, "n", Box(1.75, VDD_Y - 0.205, 2.13, VDD_Y + 0.205))
+    via_stack(cell, well_tap.cx, VDD_Y, "li", "met1", skip=("met1",))
+
+    # vss rail with a substrate tap, joined to the array's vss spine
+    full_width(cell, "met1", VSS_Y, VSS_RAIL)
+    via_stack(cell, down_source.cx, VSS_Y, "li", "met1", skip=("met1",))
+    substrate_tap = tap(cell, "p", Box(2.00, VSS_Y - 0.205, 2.41, VSS_Y + 0.205))
+    via_stack(cell, substrate_tap.cx, VSS_Y, "li", "met1", skip=("met1",))
+    via_stack(cell, VSS_X, VSS_Y, "met1", "met2")
+    rect(cell, "met2", Box(VSS_X - TRACK_WIDTH / 2, VSS_Y, VSS_X + TRACK_WIDTH / 2, 0))
+
+    # vref MIM, bottom plate merged with the array's; top plate down to a pad
+    mim = mim_cap(cell, VREF_MIM_X, VREF_MIM_TOP - VREF_MIM, VREF_MIM, VREF_MIM)
+    array_plate = MIM_X - MET3_ENCLOSE_CAPM
+    rect(cell, "met3", Box(array_plate, mim["met3"].y1, COLUMN_WIDTH - array_plate, 0))
+    via_stack(cell, VREF_PAD_X, PAD_Y, "met3", "met4")
+    rect(cell, "met4", Box(VREF_PAD_X - SN_PAD / 2, PAD_Y - SN_PAD / 2,
+                           VREF_PAD_X + SN_PAD / 2, mim["capm"].y0 + 0.5))
+
+    # d_b leaves on met3, which must clear the MIM like the cell's sn pad
+    via_stack(cell, D_B_X, PAD_Y, "met2", "met3")
+    rect(cell, "met2", Box(D_B_X - 0.1, PAD_Y, D_B_X + 0.1, d_b_y))
+
+    # rbl runs on to the latch
+    rect(cell, "met2", Box(RBL_X - TRACK_WIDTH / 2, -PERIPHERY_HEIGHT,
+                           RBL_X + TRACK_WIDTH / 2, 0))
+    return cell, {"vref_pad": (VREF_PAD_X, PAD_Y), "d_b_pad": (D_B_X, PAD_Y)}
+
+
+# -----------------------------------------------------------------------------
 # Column
 # -----------------------------------------------------------------------------
+LATCH_HEIGHT = 30.0                     # slot until the sense latch is drawn
+
+
 def draw_column(library):
     column = library.new_cell("escram_column")
-    rows = draw_array(library, column, 0.0)
+    base = LATCH_HEIGHT + PERIPHERY_HEIGHT
+    rows = draw_array(library, column, base)
     for name, y in rows.items():
         label(column, "met1", name, COLUMN_WIDTH / 2, y)
+
+    periphery, exits = draw_periphery(library)
+    column.add(gdstk.Reference(periphery, (0, base)))
+
+    d_b_x, d_b_y = exits["d_b_pad"]
+    d_b = rect(column, "met3", Box(d_b_x - 0.15, 0, d_b_x + 0.15, base + d_b_y))
+    label(column, "met3", "d_b", d_b.cx, 0.2)
+    label(column, "met1", "pre_b", COLUMN_WIDTH / 2, base + PRE_B_Y)
+    label(column, "met1", "vdd", COLUMN_WIDTH / 2, base + VDD_Y)
+    label(column, "met1", "vss", COLUMN_WIDTH / 2, base + VSS_Y)
+    label(column, "met2", "wbl", WBL_X, base + 2.0)
+    label(column, "met2", "rbl", RBL_X, base + 2.0)
+    vref_x, vref_y = exits["vref_pad"]
+    label(column, "met4", "vref", vref_x, base + vref_y)
     return column
 
 
