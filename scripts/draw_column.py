@@ -38,6 +38,7 @@ CELL_HEIGHT = SN_PAD / 2 + CAPM_MET3_SPACE + MIM_SIZE + CAPM_SPACE / 2   # 5.41
 PAIR_HEIGHT = 2 * CELL_HEIGHT
 MIM_X = (COLUMN_WIDTH - MIM_SIZE) / 2
 MIM_Y = SN_PAD / 2 + CAPM_MET3_SPACE
+PLATE_X0 = MIM_X + MIM_SIZE + CAPM_MET3_SPACE + 0.01 - COLUMN_WIDTH    # 0.25
 
 # Vertical met2 tracks (centre x)
 WBL_X = 0.30
@@ -55,6 +56,7 @@ READ_X = 2.00
 READ_W, READ_L = 0.60, 0.15
 READ_MID = 0.40                        # room for the sn and rwl poly contacts
 TAP_X = 3.70
+SN_GAP = 0.055
 
 # Row wires on met1 (centre y in the cell's frame, y = 0 at the pair centre)
 RWL_Y = 0.765
@@ -78,9 +80,9 @@ def draw_bitcell(library, name, pad_x):
     height = CELL_HEIGHT
 
     # write device: sn contact at the bottom, wbl contact centred on the boundary
-    write_y = height - WRITE_L - 0.285 - 0.14
+    write_y = height - WRITE_L - SN_GAP - 0.23 - 0.14
     write = mosfet(cell, "nfet_g5v0d10v5", WRITE_W, WRITE_L, WRITE_X, write_y,
-                   vertical=True)
+                   vertical=True, end_gaps=(SN_GAP, 0.055))
     sn_contact, wbl_contact = write["sd"]
     gate = write["gates"][0]
     wwl_x = write["diff"].x1 + 0.19 + 0.085
@@ -101,9 +103,13 @@ def draw_bitcell(library, name, pad_x):
     rect(cell, "poly", Box(rwl_gate.x1 - 0.01, rwl_gate.y0, rwl_poly["poly"].x0 + 0.01,
                            rwl_gate.y1))
 
-    # storage MIM, bottom plate merged with the neighbour pair's across the boundary
+    # storage MIM, bottom plate merged with the neighbour pair's across the
+    # boundary. The plate reaches left over the write gate because it shields
+    # wwl's poly from sn's top plate: 0.052 fF of wwl-to-sn coupling becomes
+    # 0.042 fF (Magic, one pair). Its edge stays CAPM_MET3_SPACE from the
+    # left neighbour's capm.
     mim = mim_cap(cell, MIM_X, MIM_Y, MIM_SIZE, MIM_SIZE)
-    rect(cell, "met3", Box(mim["met3"].x0, mim["met3"].y0, mim["met3"].x1, height + 0.165))
+    rect(cell, "met3", Box(PLATE_X0, mim["met3"].y0, mim["met3"].x1, height + 0.165))
 
     # sn: write contact, read gate and the MIM pad, joined on li
     sn_via_x, sn_via_y = 1.535, 1.20
@@ -252,8 +258,7 @@ def draw_periphery(library):
 
     # vref MIM, bottom plate merged with the array's; top plate down to a pad
     mim = mim_cap(cell, VREF_MIM_X, VREF_MIM_TOP - VREF_MIM, VREF_MIM, VREF_MIM)
-    array_plate = MIM_X - MET3_ENCLOSE_CAPM
-    rect(cell, "met3", Box(array_plate, mim["met3"].y1, COLUMN_WIDTH - array_plate, 0))
+    rect(cell, "met3", Box(PLATE_X0, mim["met3"].y1, MIM_X + MIM_SIZE + MET3_ENCLOSE_CAPM, 0))
     via_stack(cell, VREF_PAD_X, PAD_Y, "met3", "met4")
     rect(cell, "met4", Box(VREF_PAD_X - SN_PAD / 2, PAD_Y - SN_PAD / 2,
                            VREF_PAD_X + SN_PAD / 2, mim["capm"].y0 + 0.5))
@@ -277,23 +282,31 @@ LATCH_HEIGHT = 30.0                     # slot until the sense latch is drawn
 def draw_column(library):
     column = library.new_cell("escram_column")
     base = LATCH_HEIGHT + PERIPHERY_HEIGHT
-    rows = draw_array(library, column, base)
-    for name, y in rows.items():
-        label(column, "met1", name, COLUMN_WIDTH / 2, y)
+    pins = {}
+    for name, y in draw_array(library, column, base).items():
+        pins[name] = ("met1", COLUMN_WIDTH / 2, y)
 
     periphery, exits = draw_periphery(library)
     column.add(gdstk.Reference(periphery, (0, base)))
 
     d_b_x, d_b_y = exits["d_b_pad"]
     d_b = rect(column, "met3", Box(d_b_x - 0.15, 0, d_b_x + 0.15, base + d_b_y))
-    label(column, "met3", "d_b", d_b.cx, 0.2)
-    label(column, "met1", "pre_b", COLUMN_WIDTH / 2, base + PRE_B_Y)
-    label(column, "met1", "vdd", COLUMN_WIDTH / 2, base + VDD_Y)
-    label(column, "met1", "vss", COLUMN_WIDTH / 2, base + VSS_Y)
-    label(column, "met2", "wbl", WBL_X, base + 2.0)
-    label(column, "met2", "rbl", RBL_X, base + 2.0)
     vref_x, vref_y = exits["vref_pad"]
-    label(column, "met4", "vref", vref_x, base + vref_y)
+    pins.update({
+        "d_b":   ("met3", d_b.cx, 0.2),
+        "pre_b": ("met1", COLUMN_WIDTH / 2, base + PRE_B_Y),
+        "vref":  ("met4", vref_x, base + vref_y),
+        "wbl":   ("met2", WBL_X, base + 2.0),
+        "rbl":   ("met2", RBL_X, base + 2.0),
+        "vdd":   ("met1", COLUMN_WIDTH / 2, base + VDD_Y),
+        "vss":   ("met1", COLUMN_WIDTH / 2, base + VSS_Y),
+    })
+
+    # labels in the subcircuit's port order
+    for name in PORTS:
+        if name in pins:
+            layer, x, y = pins[name]
+            label(column, layer, name, x, y)
     return column
 
 

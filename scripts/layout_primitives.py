@@ -309,7 +309,7 @@ def poly_contact(cell, x, y, horizontal=True):
 # MOSFET
 # -----------------------------------------------------------------------------
 def mosfet(cell, kind, w, l, x, y, vertical=False, contacts=None, well=True,
-           stack_space=DIFF_GATE_EXTENSION, li_along="width"):
+           stack_space=DIFF_GATE_EXTENSION, li_along="width", end_gaps=None):
     """Draw a MOSFET with its lower-left diffusion corner at (x, y).
 
     The gates run across the diffusion; with vertical=False the channel
@@ -318,6 +318,7 @@ def mosfet(cell, kind, w, l, x, y, vertical=False, contacts=None, well=True,
     is contacted; a region without contact is the shared node of a series
     stack, stack_space long. The number of gates is len(contacts) - 1.
     Gates get only their poly.8 extension; the caller adds poly contacts.
+    end_gaps sets the licon-to-gate distance of the first and last region.
     The li over a contact column runs across the channel (li_along
     "width") or, kept inside the diffusion's width, along it ("channel").
 
@@ -327,7 +328,7 @@ def mosfet(cell, kind, w, l, x, y, vertical=False, contacts=None, well=True,
     implant, in_well, thick = DEVICES[kind]
     contacts = [True, True] if contacts is None else list(contacts)
     contacted = LICON_GATE_SPACE + LICON_SIZE + LICON_GATE_SPACE
-    end = LICON_GATE_SPACE + LICON_SIZE + DIFF_ENCLOSE_LICON_1D
+    end_gaps = (LICON_GATE_SPACE, LICON_GATE_SPACE) if end_gaps is None else end_gaps
     if thick and l < MV_GATE_LENGTH_MIN:
         raise ValueError(f"{kind} needs l >= {MV_GATE_LENGTH_MIN} um")
     if w < FET_WIDTH_MIN:
@@ -345,6 +346,7 @@ def mosfet(cell, kind, w, l, x, y, vertical=False, contacts=None, well=True,
     last = len(contacts) - 1
     for index, has_contact in enumerate(contacts):
         if index in (0, last):
+            end = end_gaps[0 if index == 0 else 1] + LICON_SIZE + DIFF_ENCLOSE_LICON_1D
             length = max(end, DIFF_GATE_EXTENSION) if has_contact else stack_space
         else:
             length = contacted if has_contact else stack_space
@@ -374,9 +376,9 @@ def mosfet(cell, kind, w, l, x, y, vertical=False, contacts=None, well=True,
             sd.append(None)
             continue
         if index == 0:
-            uc = u1 - LICON_GATE_SPACE - LICON_SIZE / 2
+            uc = u1 - end_gaps[0] - LICON_SIZE / 2
         elif index == last:
-            uc = u0 + LICON_GATE_SPACE + LICON_SIZE / 2
+            uc = u0 + end_gaps[1] + LICON_SIZE / 2
         else:
             uc = (u0 + u1) / 2
         column = place(uc - LICON_SIZE / 2, DIFF_ENCLOSE_LICON,
