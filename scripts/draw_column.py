@@ -189,8 +189,6 @@ VREF_MIM = 3.3
 VREF_MIM_X = (COLUMN_WIDTH - VREF_MIM) / 2
 VREF_MIM_TOP = -CAPM_SPACE / 2          # bottom plate merges with the array's
 PAD_Y = VREF_MIM_TOP - VREF_MIM - CAPM_MET3_SPACE - SN_PAD / 2
-VREF_PAD_X = 3.60
-D_B_X = 1.575
 
 PRE_B_Y = -0.55
 NWELL_TOP = -1.05                       # hvi.5 and diff/tap.20 from the last write device
@@ -199,12 +197,23 @@ NWELL_BOTTOM = -2.35
 NFET_Y = -3.41
 VDD_Y = -1.955
 VSS_Y = -3.265
-PERIPHERY_HEIGHT = 5.80                 # down to the sense latch's top edge
+D_B_CONTACT = (1.575, -2.55)
+D_B_JOG_Y = -4.00
+PERIPHERY_HEIGHT = 5.60                 # down to the sense latch's top edge
+
+# Exits to the latch and the column's lower edge (centre x). d_b and vdd
+# cross the latch on met3, which the latch leaves free; d_b runs over the
+# latch's vss strap at the right edge rather than over its inner nodes.
+LATCH_RBL_X = 2.295
+LATCH_VREF_X = 3.305
+D_B_STRAP_X = 5.28
+VDD_STRAP_X = 0.97
+STRAP = 0.34                            # met3 straps, via2 plus met3.4 either side
 
 
-def draw_periphery(library):
-    """Precharge, write-bitline driver and the vref MIM. Returns the cell and
-    the points where its nets leave it."""
+def draw_periphery(library, rbl_x=LATCH_RBL_X, vref_x=LATCH_VREF_X):
+    """Precharge, write-bitline driver and the vref MIM, with the nets that
+    leave for the latch brought down to its top edge."""
     cell = library.new_cell("col_periphery")
 
     # n-well across the full width, so neighbours merge
@@ -220,7 +229,14 @@ def draw_periphery(library):
     rect(cell, "li", Box(4.635, pre_b_contact["li"].y0, 4.805, PRE_B_Y + 0.17))
     via_stack(cell, 4.72, PRE_B_Y, "li", "met1", skip=("li", "met1"))
     full_width(cell, "met1", PRE_B_Y, ROW_WIRE)
+
+    # rbl: array track to the precharge drain, then over to the latch's input
     via_stack(cell, RBL_X, pre_drain.cy, "li", "met2")
+    half = TRACK_WIDTH / 2
+    rect(cell, "met2", Box(RBL_X - half, pre_drain.cy, RBL_X + half, 0))
+    rect(cell, "met2", Box(min(rbl_x, RBL_X) - half, pre_drain.cy - half,
+                           max(rbl_x, RBL_X) + half, pre_drain.cy + half))
+    rect(cell, "met2", Box(rbl_x - half, -PERIPHERY_HEIGHT, rbl_x + half, pre_drain.cy))
 
     # wbl driver: 1/0.3 pfet over a 0.5/0.15 nfet, gates joined by poly on the right
     pull_up = mosfet(cell, "pfet_01v8", 1.0, 0.3, 0.40, PFET_Y, vertical=True, well=False)
@@ -231,71 +247,162 @@ def draw_periphery(library):
     rect(cell, "poly", Box(1.50, down_gate.y0, 1.65, up_gate.y1))
     rect(cell, "poly", Box(down_gate.x1 - 0.01, down_gate.y0, 1.65, down_gate.y1))
     rect(cell, "poly", Box(up_gate.x1 - 0.01, up_gate.y0, 1.65, up_gate.y1))
-    d_b_y = -2.55
-    poly_contact(cell, D_B_X, d_b_y)
-    via_stack(cell, D_B_X, d_b_y, "li", "met2", skip=("li",))
 
     wbl_low_y = -2.60
     via_stack(cell, WBL_X, up_drain.cy, "li", "met2")
     rect(cell, "li", Box(WBL_X - 0.085, down_drain.y0, down_drain.x1, down_drain.y1))
     via_stack(cell, WBL_X, wbl_low_y, "li", "met2")
-    rect(cell, "met2", Box(WBL_X - TRACK_WIDTH / 2, wbl_low_y, WBL_X + TRACK_WIDTH / 2, 0))
+    rect(cell, "met2", Box(WBL_X - half, wbl_low_y, WBL_X + half, 0))
 
-    # vdd rail with the n-well tap
+    # d_b: gate contact, met1 across the rbl and vss tracks, met3 pad clear of the MIM
+    d_b_x, d_b_y = D_B_CONTACT
+    poly_contact(cell, d_b_x, d_b_y)
+    via_stack(cell, d_b_x, d_b_y, "li", "met2", skip=("li",))
+    rect(cell, "met2", Box(d_b_x - half, D_B_JOG_Y, d_b_x + half, d_b_y))
+    via_stack(cell, d_b_x, D_B_JOG_Y, "met1", "met2")
+    via_stack(cell, D_B_STRAP_X, D_B_JOG_Y, "met1", "met2")
+    rect(cell, "met1", Box(d_b_x, D_B_JOG_Y - 0.115, D_B_STRAP_X, D_B_JOG_Y + 0.115))
+    rect(cell, "met2", Box(D_B_STRAP_X - half, PAD_Y, D_B_STRAP_X + half, D_B_JOG_Y))
+    via_stack(cell, D_B_STRAP_X, PAD_Y, "met2", "met3", skip=("met3",))
+    rect(cell, "met3", Box(D_B_STRAP_X - STRAP / 2, -PERIPHERY_HEIGHT,
+                           D_B_STRAP_X + STRAP / 2, PAD_Y + 0.17))
+
+    # vdd rail with the n-well tap, and its way down to the latch
     full_width(cell, "met1", VDD_Y, VSS_RAIL)
     for x in (0.9, 2.8, 3.4, 4.0):
         via_stack(cell, x, VDD_Y, "li", "met1", skip=("met1",))
     well_tap = tap(cell, "n", Box(1.75, VDD_Y - 0.205, 2.13, VDD_Y + 0.205))
     via_stack(cell, well_tap.cx, VDD_Y, "li", "met1", skip=("met1",))
+    via_stack(cell, VDD_STRAP_X, VDD_Y, "met1", "met2", skip=("met1",))
+    rect(cell, "met2", Box(VDD_STRAP_X - half, PAD_Y, VDD_STRAP_X + half, VDD_Y))
+    via_stack(cell, VDD_STRAP_X, PAD_Y, "met2", "met3", skip=("met3",))
+    rect(cell, "met3", Box(VDD_STRAP_X - STRAP / 2, -PERIPHERY_HEIGHT,
+                           VDD_STRAP_X + STRAP / 2, PAD_Y + 0.17))
 
-    # vss rail with a substrate tap, joined to the array's vss spine
+    # vss rail with a substrate tap, on the array's vss spine, which runs on
+    # to the latch's upper rail
     full_width(cell, "met1", VSS_Y, VSS_RAIL)
     via_stack(cell, down_source.cx, VSS_Y, "li", "met1", skip=("met1",))
     substrate_tap = tap(cell, "p", Box(2.00, VSS_Y - 0.205, 2.41, VSS_Y + 0.205))
     via_stack(cell, substrate_tap.cx, VSS_Y, "li", "met1", skip=("met1",))
     via_stack(cell, VSS_X, VSS_Y, "met1", "met2")
-    rect(cell, "met2", Box(VSS_X - TRACK_WIDTH / 2, VSS_Y, VSS_X + TRACK_WIDTH / 2, 0))
+    rect(cell, "met2", Box(VSS_X - half, -PERIPHERY_HEIGHT, VSS_X + half, 0))
 
-    # vref MIM, bottom plate merged with the array's; top plate down to a pad
+    # vref MIM, bottom plate merged with the array's; top plate down to a
+    # pad over the latch's vref input, met2 from there
     mim = mim_cap(cell, VREF_MIM_X, VREF_MIM_TOP - VREF_MIM, VREF_MIM, VREF_MIM)
     rect(cell, "met3", Box(PLATE_X0, mim["met3"].y1, MIM_X + MIM_SIZE + MET3_ENCLOSE_CAPM, 0))
-    via_stack(cell, VREF_PAD_X, PAD_Y, "met3", "met4")
-    rect(cell, "met4", Box(VREF_PAD_X - SN_PAD / 2, PAD_Y - SN_PAD / 2,
-                           VREF_PAD_X + SN_PAD / 2, mim["capm"].y0 + 0.5))
+    via_stack(cell, vref_x, PAD_Y, "met2", "met4")
+    rect(cell, "met4", Box(vref_x - SN_PAD / 2, PAD_Y - SN_PAD / 2,
+                           vref_x + SN_PAD / 2, mim["capm"].y0 + 0.5))
+    rect(cell, "met2", Box(vref_x - half, -PERIPHERY_HEIGHT, vref_x + half, PAD_Y))
+    return cell
 
-    # d_b leaves on met3, which must clear the MIM like the cell's sn pad
-    via_stack(cell, D_B_X, PAD_Y, "met2", "met3")
-    rect(cell, "met2", Box(D_B_X - 0.1, PAD_Y, D_B_X + 0.1, d_b_y))
 
-    # rbl runs on to the latch
-    rect(cell, "met2", Box(RBL_X - TRACK_WIDTH / 2, -PERIPHERY_HEIGHT,
-                           RBL_X + TRACK_WIDTH / 2, 0))
-    return cell, {"vref_pad": (VREF_PAD_X, PAD_Y), "d_b_pad": (D_B_X, PAD_Y)}
+# -----------------------------------------------------------------------------
+# Sense latch
+# -----------------------------------------------------------------------------
+LATCH_SLOT = 30.0                       # height reserved while no latch is drawn
+
+
+def load_latch(library):
+    """The sense latch block and its pins, or None while its script is absent."""
+    try:
+        import layout_sense_latch
+    except ImportError:
+        return None
+    cell, pins = layout_sense_latch.draw_sense_latch(library)
+    (x0, y0), (x1, _) = cell.bounding_box()
+    if abs(x0) > 1e-6 or abs(x1 - COLUMN_WIDTH) > 1e-6 or abs(y0) > 1e-6:
+        raise ValueError("sense latch block must be 5.6 um wide with its foot at y = 0")
+    return cell, {name: (layer, Box(*shape)) for name, (layer, shape) in pins.items()}
+
+
+def check_clear(block, layer, box, joins=(), space=0.14):
+    """Refuse a shape that comes within space of the block's own shapes on
+    layer, other than those it is meant to join (boxes in joins)."""
+    number, datatype = LAYERS[layer]
+    for polygon in block.get_polygons(layer=number, datatype=datatype):
+        (x0, y0), (x1, y1) = polygon.bounding_box()
+        if any(x0 < j.x1 and j.x0 < x1 and y0 < j.y1 and j.y0 < y1 for j in joins):
+            continue
+        dx = max(x0 - box.x1, box.x0 - x1, 0)
+        dy = max(y0 - box.y1, box.y0 - y1, 0)
+        if (dx * dx + dy * dy) ** 0.5 < space - 1e-6:
+            raise ValueError(f"{layer} at {box} meets the latch's shape at "
+                             f"({x0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f})")
+
+
+def join_latch(column, latch, latch_pins, top):
+    """Straps between the periphery's exits (top = latch top edge) and the
+    latch. Returns the label points of the latch's ports."""
+    _, vdd = latch_pins["vdd"]
+    _, vss = latch_pins["vss"]
+    _, q = latch_pins["q"]
+    _, vref = latch_pins["vref"]
+    _, sae = latch_pins["sae"]
+
+    # vdd: met3 from the periphery's pad down onto the latch's vdd rail
+    landing = Box.centered(VDD_STRAP_X, vdd.cy, 0.37, 0.37)
+    check_clear(latch, "met2", landing)
+    via_stack(column, VDD_STRAP_X, vdd.cy, "met1", "met3", skip=("met1", "met3"))
+    rect(column, "met3", Box(VDD_STRAP_X - STRAP / 2, vdd.cy - 0.17,
+                             VDD_STRAP_X + STRAP / 2, top))
+
+    # vss: the spine lands on the latch's upper rail, which the latch ties to vss
+    upper_rail = top - (vss.y1 - vss.y0) / 2
+    via_stack(column, VSS_X, upper_rail, "met1", "met2", skip=("met1",))
+    rect(column, "met2", Box(VSS_X - TRACK_WIDTH / 2, upper_rail, VSS_X + TRACK_WIDTH / 2, top))
+
+    # vref: met2 from the periphery onto the vref bus, over the latch's own via
+    check_clear(latch, "met2", Box(LATCH_VREF_X - 0.1, vref.cy, LATCH_VREF_X + 0.1, top),
+                joins=[Box.centered(LATCH_VREF_X, vref.cy, 0.2, 0.2)])
+    via_stack(column, LATCH_VREF_X, vref.cy, "met1", "met2", skip=("met1",))
+    rect(column, "met2", Box(LATCH_VREF_X - TRACK_WIDTH / 2, vref.cy,
+                             LATCH_VREF_X + TRACK_WIDTH / 2, top))
+
+    # q: up to met3 at the end of the latch's q wire and down to the lower edge
+    q_x, q_y = q.x1 - 0.1, q.cy
+    check_clear(latch, "met2", Box.centered(q_x, q_y, 0.37, 0.37), joins=[q])
+    via_stack(column, q_x, q_y, "met2", "met3", skip=("met3",))
+    q_strap = rect(column, "met3", Box(q_x - STRAP / 2, 0, q_x + STRAP / 2, q_y + 0.17))
+
+    return {
+        "q":    ("met3", q_strap.cx, 0.2),
+        "sae":  ("met1", sae.cx, sae.cy),
+        "vref": ("met1", vref.cx, vref.cy),
+    }
 
 
 # -----------------------------------------------------------------------------
 # Column
 # -----------------------------------------------------------------------------
-LATCH_HEIGHT = 30.0                     # slot until the sense latch is drawn
-
-
 def draw_column(library):
     column = library.new_cell("escram_column")
-    base = LATCH_HEIGHT + PERIPHERY_HEIGHT
+    latch = load_latch(library)
+    top = latch[0].bounding_box()[1][1] if latch else LATCH_SLOT
+    base = top + PERIPHERY_HEIGHT
+
     pins = {}
     for name, y in draw_array(library, column, base).items():
         pins[name] = ("met1", COLUMN_WIDTH / 2, y)
 
-    periphery, exits = draw_periphery(library)
+    if latch:
+        latch_cell, latch_pins = latch
+        rbl_x = latch_pins["rbl"][1].cx
+        column.add(gdstk.Reference(latch_cell, (0, 0)))
+        pins.update(join_latch(column, latch_cell, latch_pins, top))
+    else:
+        rbl_x = LATCH_RBL_X
+        rect(column, "met3", Box(VDD_STRAP_X - STRAP / 2, top - 0.5, VDD_STRAP_X + STRAP / 2, top))
+        pins["vref"] = ("met2", LATCH_VREF_X, top + 0.1)
+    periphery = draw_periphery(library, rbl_x=rbl_x)
     column.add(gdstk.Reference(periphery, (0, base)))
 
-    d_b_x, d_b_y = exits["d_b_pad"]
-    d_b = rect(column, "met3", Box(d_b_x - 0.15, 0, d_b_x + 0.15, base + d_b_y))
-    vref_x, vref_y = exits["vref_pad"]
+    d_b = rect(column, "met3", Box(D_B_STRAP_X - STRAP / 2, 0, D_B_STRAP_X + STRAP / 2, top))
     pins.update({
         "d_b":   ("met3", d_b.cx, 0.2),
         "pre_b": ("met1", COLUMN_WIDTH / 2, base + PRE_B_Y),
-        "vref":  ("met4", vref_x, base + vref_y),
         "wbl":   ("met2", WBL_X, base + 2.0),
         "rbl":   ("met2", RBL_X, base + 2.0),
         "vdd":   ("met1", COLUMN_WIDTH / 2, base + VDD_Y),
