@@ -15,9 +15,8 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from layout_primitives import (  # noqa: E402
-    CAPM_MET3_SPACE, CAPM_SPACE, HVI_ENCLOSE_MV_DIFF, IMPLANT_ENCLOSE_DIFF,
-    LAYERS, MET3_ENCLOSE_CAPM, NWELL_ENCLOSE_PDIFF, Box, label, mim_cap, mosfet,
-    poly_contact, rect, tap, via_stack)
+    CAPM_MET3_SPACE, CAPM_SPACE, LAYERS, MET3_ENCLOSE_CAPM, Box, label, mim_cap,
+    mosfet, poly_contact, rect, tap, via_stack)
 
 ROWS = 16
 PORTS = ([f"wwl{row}" for row in range(ROWS)] + [f"rwl{row}" for row in range(ROWS)]
@@ -40,9 +39,23 @@ MIM_X = (COLUMN_WIDTH - MIM_SIZE) / 2
 MIM_Y = SN_PAD / 2 + CAPM_MET3_SPACE
 PLATE_X0 = MIM_X + MIM_SIZE + CAPM_MET3_SPACE + 0.01 - COLUMN_WIDTH    # 0.25
 
+# Storage nodes of neighbouring cells couple through their MIM top plates,
+# pads and straps, and a write to one row moves the other rows' sn by the
+# coupling ratio. Four measures bring the largest pair in Magic from 0.30 fF
+# to 0.17 fF: met4 only over the middle of each capm (top plates 2.6 um
+# apart across the pair boundary instead of 0.84 um, at the cost of 0.8 fF of
+# sn's wiring to vss), each via3 in the upper part of its pad, vss met3 and
+# met4 filling the gap around the pads, and the pads 1.35 um apart.
+MIM_TOP_INSET = 0.9
+SN_PAD_X = (1.20, 2.55)                # upper and lower cell of a pair
+SN_VIA3_Y = 0.09
+SN_STRAP = 0.34                        # met4, via3 plus met4.3 either side
+GAP_MET3_Y = SN_PAD / 2 + 0.40         # met3.3d from the pads
+GAP_MET4_Y = MIM_Y - 0.45              # met4.5b from the top plates
+GAP_VIA3_Y = 0.90
+
 # Vertical met2 tracks (centre x)
 WBL_X = 0.30
-SN_PAD_X = (1.30, 2.30)                # upper and lower cell of a pair
 RBL_X = 3.00
 VSS_X = 4.30
 TRACK_WIDTH = 0.20
@@ -56,7 +69,6 @@ READ_X = 2.00
 READ_W, READ_L = 0.60, 0.15
 READ_MID = 0.40                        # room for the sn and rwl poly contacts
 TAP_X = 3.70
-SN_GAP = 0.055
 
 # Row wires on met1 (centre y in the cell's frame, y = 0 at the pair centre)
 RWL_Y = 0.765
@@ -80,9 +92,8 @@ def draw_bitcell(library, name, pad_x):
     height = CELL_HEIGHT
 
     # write device: sn contact at the bottom, wbl contact centred on the boundary
-    write_y = height - WRITE_L - SN_GAP - 0.23 - 0.14
-    write = mosfet(cell, "nfet_g5v0d10v5", WRITE_W, WRITE_L, WRITE_X, write_y,
-                   vertical=True, end_gaps=(SN_GAP, 0.055))
+    write_y = height - WRITE_L - 0.285 - 0.14
+    write = mosfet(cell, "nfet_g5v0d10v5", WRITE_W, WRITE_L, WRITE_X, write_y, vertical=True)
     sn_contact, wbl_contact = write["sd"]
     gate = write["gates"][0]
     wwl_x = write["diff"].x1 + 0.19 + 0.085
@@ -104,26 +115,47 @@ def draw_bitcell(library, name, pad_x):
                            rwl_gate.y1))
 
     # storage MIM, bottom plate merged with the neighbour pair's across the
-    # boundary. The plate reaches left over the write gate because it shields
-    # wwl's poly from sn's top plate: 0.052 fF of wwl-to-sn coupling becomes
-    # 0.042 fF (Magic, one pair). Its edge stays CAPM_MET3_SPACE from the
-    # left neighbour's capm.
-    mim = mim_cap(cell, MIM_X, MIM_Y, MIM_SIZE, MIM_SIZE)
+    # boundary. The plate reaches left over the write gate to shield wwl's
+    # poly from sn, and its edge stays CAPM_MET3_SPACE from the left
+    # neighbour's capm.
+    mim = mim_cap(cell, MIM_X, MIM_Y, MIM_SIZE, MIM_SIZE, top_inset=MIM_TOP_INSET)
     rect(cell, "met3", Box(PLATE_X0, mim["met3"].y0, mim["met3"].x1, height + 0.165))
 
-    # sn: write contact, read gate and the MIM pad, joined on li
+    # sn: write contact, read gate and the MIM pad, joined on li. rwl's met1
+    # crosses this li; Magic gives 0.15 to 0.17 fF from rwl to sn, which lifts
+    # sn by about 12 mV only while rwl is high.
     sn_via_x, sn_via_y = 1.535, 1.20
     rect(cell, "li", Box(sn_contact.x0, sn_contact.y0, sn_via_x + 0.085, sn_contact.y1))
     rect(cell, "li", Box(sn_via_x - 0.085, sn_poly["li"].y0, sn_via_x + 0.085, 1.37))
     via_stack(cell, sn_via_x, sn_via_y, "li", "met2")
-    via_stack(cell, pad_x, 0, "met2", "met4")
-    rect(cell, "met2", Box(pad_x - 0.1, 0, pad_x + 0.1, sn_via_y + 0.1))
-    rect(cell, "met2", Box(min(pad_x, sn_via_x) - 0.1, sn_via_y - 0.1,
-                           max(pad_x, sn_via_x) + 0.1, sn_via_y + 0.1))
-    rect(cell, "met4", Box(pad_x - SN_PAD / 2, -SN_PAD / 2, pad_x + SN_PAD / 2,
-                           mim["capm"].y0 + 0.5))
+    # gap shield, identical in both cells of the pair
+    pad_right = SN_PAD_X[1]
+    rect(cell, "met3", Box(PLATE_X0, GAP_MET3_Y, mim["met3"].x1, mim["met3"].y0))
+    side = rect(cell, "met3", Box(pad_right + SN_PAD / 2 + 0.40, -GAP_MET3_Y, mim["met3"].x1,
+                                  GAP_MET3_Y))
+    shield = rect(cell, "met4", Box(pad_right + SN_STRAP / 2 + 0.40, -GAP_MET4_Y,
+                                    COLUMN_WIDTH - 0.15, GAP_MET4_Y))
+    for y in (-GAP_VIA3_Y, 0, GAP_VIA3_Y):
+        rect(cell, "via3", Box.centered((side.x0 + side.x1) / 2, y, 0.2, 0.2))
 
-    # wwl: its met1 stays 3.3 um from sn's li and met1, across the write channel
+    # met2 turns towards the sn via just above the pad, to keep clear of rbl
+    route_y = 0.45
+    rect(cell, "met2", Box(pad_x - 0.1, 0, pad_x + 0.1, route_y + 0.1))
+    rect(cell, "met2", Box(min(pad_x, sn_via_x) - 0.1, route_y - 0.1,
+                           max(pad_x, sn_via_x) + 0.1, route_y + 0.1))
+    rect(cell, "met2", Box(sn_via_x - 0.1, route_y - 0.1, sn_via_x + 0.1, sn_via_y))
+    via_stack(cell, pad_x, 0, "met2", "met3")
+    rect(cell, "via3", Box.centered(pad_x, SN_VIA3_Y, 0.2, 0.2))
+    top = mim["met4"]
+    rect(cell, "met4", Box(pad_x - SN_STRAP / 2, SN_VIA3_Y - 0.165, pad_x + SN_STRAP / 2,
+                           top.y0 + SN_STRAP))
+    rect(cell, "met4", Box(min(pad_x - SN_STRAP / 2, top.x0), top.y0,
+                           max(pad_x + SN_STRAP / 2, top.x0 + SN_STRAP), top.y0 + SN_STRAP))
+
+    # wwl: its met1 is 3.3 um from sn's li and met1, across the write channel,
+    # and under the vss plate where it passes the MIM. What Magic still finds
+    # between wwl and sn (0.04 fF) is mostly the sn contact's li beside the
+    # write gate.
     via_stack(cell, wwl_x, WWL_Y, "li", "met1", skip=("li", "met1"))
     full_width(cell, "met1", WWL_Y, ROW_WIRE)
 

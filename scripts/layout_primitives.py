@@ -434,16 +434,18 @@ def tap(cell, kind, box, implant=True):
 # -----------------------------------------------------------------------------
 # MIM capacitor
 # -----------------------------------------------------------------------------
-def mim_cap(cell, x, y, w, l):
+def mim_cap(cell, x, y, w, l, top_inset=0.0):
     """cap_mim_m3_1 of w x l with its capm corner at (x, y).
 
     The top plate (capm) is contacted by a via3 array to met4 over the
-    capm; the bottom plate is the met3 under it. Returns capm, met3 and met4
-    boxes. Unrelated met3 must stay CAPM_MET3_SPACE from capm."""
+    capm, top_inset inside its edge; the bottom plate is the met3 under it.
+    Returns capm, met3 and met4 boxes. Unrelated met3 must stay
+    CAPM_MET3_SPACE from capm."""
     capm = rect(cell, "capm", Box(x, y, x + w, y + l))
     met3 = rect(cell, "met3", capm.grow(MET3_ENCLOSE_CAPM))
-    cut_array(cell, "via3", capm.grow(-CAPM_ENCLOSE_VIA3), VIA3_SIZE, VIA3_SPACE)
-    met4 = rect(cell, "met4", capm)
+    met4 = rect(cell, "met4", capm.grow(-top_inset))
+    inner = met4.grow(-MET4_ENCLOSE_VIA3) if top_inset else capm.grow(-CAPM_ENCLOSE_VIA3)
+    cut_array(cell, "via3", inner, VIA3_SIZE, VIA3_SPACE)
     return {"capm": capm, "met3": met3, "met4": met4}
 
 
