@@ -383,6 +383,7 @@ def join_latch(column, latch, latch_pins, top):
 
     # vss: the spine lands on the latch's upper rail, which the latch ties to vss
     upper_rail = top - (vss.y1 - vss.y0) / 2
+    check_clear(latch, "met2", Box(VSS_X - 0.16, upper_rail - 0.16, VSS_X + 0.16, top))
     via_stack(column, VSS_X, upper_rail, "met1", "met2", skip=("met1",))
     rect(column, "met2", Box(VSS_X - TRACK_WIDTH / 2, upper_rail, VSS_X + TRACK_WIDTH / 2, top))
 
