@@ -60,9 +60,10 @@ RBL_X = 3.00
 VSS_X = 4.30
 TRACK_WIDTH = 0.20
 
-# Cell devices. The write device runs along y so that its 4 um channel
-# separates the sn contact (near the pair centre) from the wwl contact and
-# the shared wbl contact (at the pair boundary).
+# Cell devices, sized in cells/escram_cell.spice. The write device runs
+# along y so that its 4 um channel separates the sn contact (near the pair
+# centre) from the wwl contact and the shared wbl contact (at the pair
+# boundary).
 WRITE_X = 0.55
 WRITE_W, WRITE_L = 0.42, 4.0
 READ_X = 2.00
@@ -128,15 +129,6 @@ def draw_bitcell(library, name, pad_x):
     rect(cell, "li", Box(sn_contact.x0, sn_contact.y0, sn_via_x + 0.085, sn_contact.y1))
     rect(cell, "li", Box(sn_via_x - 0.085, sn_poly["li"].y0, sn_via_x + 0.085, 1.37))
     via_stack(cell, sn_via_x, sn_via_y, "li", "met2")
-    # gap shield, identical in both cells of the pair
-    pad_right = SN_PAD_X[1]
-    rect(cell, "met3", Box(PLATE_X0, GAP_MET3_Y, mim["met3"].x1, mim["met3"].y0))
-    side = rect(cell, "met3", Box(pad_right + SN_PAD / 2 + 0.40, -GAP_MET3_Y, mim["met3"].x1,
-                                  GAP_MET3_Y))
-    shield = rect(cell, "met4", Box(pad_right + SN_STRAP / 2 + 0.40, -GAP_MET4_Y,
-                                    COLUMN_WIDTH - 0.15, GAP_MET4_Y))
-    for y in (-GAP_VIA3_Y, 0, GAP_VIA3_Y):
-        rect(cell, "via3", Box.centered((side.x0 + side.x1) / 2, y, 0.2, 0.2))
 
     # met2 turns towards the sn via just above the pad, to keep clear of rbl
     route_y = 0.45
@@ -151,6 +143,16 @@ def draw_bitcell(library, name, pad_x):
                            top.y0 + SN_STRAP))
     rect(cell, "met4", Box(min(pad_x - SN_STRAP / 2, top.x0), top.y0,
                            max(pad_x + SN_STRAP / 2, top.x0 + SN_STRAP), top.y0 + SN_STRAP))
+
+    # vss shield in the pad gap, identical in both cells of the pair
+    pad_right = SN_PAD_X[1]
+    rect(cell, "met3", Box(PLATE_X0, GAP_MET3_Y, mim["met3"].x1, mim["met3"].y0))
+    side = rect(cell, "met3", Box(pad_right + SN_PAD / 2 + 0.40, -GAP_MET3_Y, mim["met3"].x1,
+                                  GAP_MET3_Y))
+    rect(cell, "met4", Box(pad_right + SN_STRAP / 2 + 0.40, -GAP_MET4_Y,
+                           COLUMN_WIDTH - 0.15, GAP_MET4_Y))
+    for y in (-GAP_VIA3_Y, 0, GAP_VIA3_Y):
+        rect(cell, "via3", Box.centered(side.cx, y, 0.2, 0.2))
 
     # wwl: its met1 is 3.3 um from sn's li and met1, across the write channel,
     # and under the vss plate where it passes the MIM. What Magic still finds
@@ -251,7 +253,7 @@ def draw_periphery(library, rbl_x=LATCH_RBL_X, vref_x=LATCH_VREF_X):
     # n-well across the full width, so neighbours merge
     rect(cell, "nwell", Box(0, NWELL_BOTTOM, COLUMN_WIDTH, NWELL_TOP))
 
-    # precharge: 2/0.3 pfet, drain to rbl on top, source to vdd
+    # precharge: 2/0.3 pfet as in escram_precharge.spice, drain to rbl on top
     precharge = mosfet(cell, "pfet_01v8", 2.0, 0.3, 2.40, PFET_Y, vertical=True, well=False)
     pre_source, pre_drain = precharge["sd"]
     pre_gate = precharge["gates"][0]
@@ -270,7 +272,8 @@ def draw_periphery(library, rbl_x=LATCH_RBL_X, vref_x=LATCH_VREF_X):
                            max(rbl_x, RBL_X) + half, pre_drain.cy + half))
     rect(cell, "met2", Box(rbl_x - half, -PERIPHERY_HEIGHT, rbl_x + half, pre_drain.cy))
 
-    # wbl driver: 1/0.3 pfet over a 0.5/0.15 nfet, gates joined by poly on the right
+    # wbl driver (escram_wbl_driver.spice): 1/0.3 pfet over a 0.5/0.15 nfet,
+    # gates joined by poly on the right
     pull_up = mosfet(cell, "pfet_01v8", 1.0, 0.3, 0.40, PFET_Y, vertical=True, well=False)
     pull_down = mosfet(cell, "nfet_01v8", 0.5, 0.15, 0.40, NFET_Y, vertical=True)
     up_source, up_drain = pull_up["sd"]
