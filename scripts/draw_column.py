@@ -123,8 +123,8 @@ def draw_bitcell(library, name, pad_x):
     rect(cell, "met3", Box(PLATE_X0, mim["met3"].y0, mim["met3"].x1, height + 0.165))
 
     # sn: write contact, read gate and the MIM pad, joined on li. rwl's met1
-    # crosses this li; Magic gives 0.15 to 0.17 fF from rwl to sn, which lifts
-    # sn by about 12 mV only while rwl is high.
+    # crosses this li; Magic gives 0.15 to 0.18 fF from rwl to sn, which lifts
+    # sn by about 13 mV only while rwl is high.
     sn_via_x, sn_via_y = 1.535, 1.20
     rect(cell, "li", Box(sn_contact.x0, sn_contact.y0, sn_via_x + 0.085, sn_contact.y1))
     rect(cell, "li", Box(sn_via_x - 0.085, sn_poly["li"].y0, sn_via_x + 0.085, 1.37))
