@@ -61,7 +61,6 @@ xcol vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 + d_b pre_b sae vref_pin q wbl rbl_pin vdd vss escram_column
 cwire_q q vss 20f
-cwire_rbl rbl_pin vss 18f   $ 90 um x 0.2 fF/um
 
 .nodeset v(q)=0
 
