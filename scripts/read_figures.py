@@ -54,10 +54,15 @@ def load(path):
 
 
 def column(columns, node):
-    key = f"v({node})".lower()
-    if key not in columns:
-        raise FigureError(f"no column {key} in the waveforms")
-    return columns[key]
+    """A node's column, by its schematic name (xcol.xsense.out_rbl) or, from an
+    extracted column, by its flattened one (xcol.xsense_out_rbl)."""
+    first, _, rest = node.partition(".")
+    names = [node] + ([f"{first}.{rest.replace('.', '_')}"] if "." in rest else [])
+    for name in names:
+        key = f"v({name})".lower()
+        if key in columns:
+            return columns[key]
+    raise FigureError(f"no column v({node}) in the waveforms, nor its extracted name")
 
 
 def time_axis(columns):

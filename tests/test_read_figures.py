@@ -207,3 +207,14 @@ def test_load_refuses_a_garbled_file(tmp_path, text):
 
 def test_a_missing_file_exits_non_zero(tmp_path, capsys):
     assert figures.main(["hold", str(tmp_path / "absent.dat")]) == 1
+
+
+def test_a_node_is_found_by_its_schematic_or_its_extracted_name():
+    schematic = {"v(xcol.xsense.out_rbl)": [1.0]}
+    extracted = {"v(xcol.xsense_out_rbl)": [2.0]}
+    assert figures.column(schematic, "xcol.xsense.out_rbl") == [1.0]
+    assert figures.column(extracted, "xcol.xsense.out_rbl") == [2.0]
+    # a top-level node has no extracted form, and another node is no match
+    assert figures.column({"v(rbl)": [3.0]}, "rbl") == [3.0]
+    with pytest.raises(figures.FigureError):
+        figures.column({"v(xcol.xsense_out_ref)": [2.0]}, "xcol.xsense.out_rbl")
