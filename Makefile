@@ -34,6 +34,7 @@ decks:
 
 gds:
 	$(PYTHON) scripts/draw_column.py --out build/gds/escram_column.gds
+	$(PYTHON) scripts/layout_sense_latch.py --out build/gds/escram_sense_latch.gds
 
 # The committed netlists and decks must equal what their generators write.
 generated:

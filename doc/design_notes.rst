@@ -163,3 +163,63 @@ but wwl_width_margin still read 4.76 (`signoff sim signoff/escram.toml wwl
 the difference of the two rise times) showed the drift but was not a row, so
 the margin row guarded only the copy. It is now the project row
 wwl_probe_match (at most 1 ps at fs).
+
+5 Drawn column
+==============
+
+The column was drawn by scripts/draw_column.py (gdstk) and checked with
+`signoff run signoff/column.toml --only drc,lvs,pex` after each change. The
+rules named below are those that KLayout's deck or Magic's full rules
+reported.
+
+5.1 MIM plates and their spacing
+--------------------------------
+
+The first storage MIM drew its met4 smaller than the via3 array needed
+(m4.3); the met4 now encloses the array. Two MIMs 0.84 um apart left a 0.56 um
+gap between their met3 enclosures, so the plates were separate shapes: Magic
+reported capm.2b and capm.11, and LVS split vss. met3 now fills the gap, so
+the bottom plates of neighbouring cells merge. The join between the vref MIM's
+plate and the array's plate was narrower than the plate (capm.2b) and is now
+full width.
+
+5.2 Contacts and wires that came too close
+------------------------------------------
+
+The mcon landing pad on rwl came 0.13 um from the rbl via pad (met1.2); the
+pad is left out where the row wire itself encloses the mcon. A horizontal li
+pad on the precharge gate sat about 0.12 um from the drain and source li
+(li.3); the contact is vertical now. A 0.075 um notch between the sn stub and
+its via pad broke met2.2; the route is as wide as the pad. In the latch, an li
+jog that overlapped by 0.10 um left inner corners 0.156 um apart (li.1), and li
+bars shorter than the dummy gate pads left notches (li.3); both were
+lengthened.
+
+5.3 Latch block joined short of its vias
+----------------------------------------
+
+met2 stopped at the latch block's top edge while the vss and vref vias sat
+below it, which gave met2.2 and left the vref MIM's top plate unconnected in
+LVS. met2 now runs down to each via. The vdd strap existed only when the latch
+was drawn, so the column without it failed m3.4_a and met3.6 while the latch
+was still missing; the periphery now draws its own strap stubs.
+
+5.4 Storage-node coupling
+-------------------------
+
+The first extraction gave 0.30 fF from one storage node to its pair neighbour
+and 0.23 fF across the pair boundary, enough for a full-swing write to move a
+neighbour by about 15 mV. Putting met4 only over the middle of each capm,
+moving each via3 to the upper part of its pad, filling the pad gap with a vss
+met3 and met4 shield and routing sn's met2 away from rbl cut these to 0.17 and
+0.047 fF (signoff extract, build/extracted/escram_column.spice). The shield
+met wide-metal spacing (met3.3c), met4.5a/b, via3 enclosure and met4 width,
+each cleared by keeping 0.45 um from the top plates and 0.4 um from the
+straps.
+
+What remains is enough to move the write level. The write bench at ss gives
+195.86 mV on the extracted column against 181.95 mV on the schematic
+(`signoff sim signoff/escram.toml write --corner ss`), and under 30 mismatch
+samples 204.17 mV against 194.55 mV. The extraction shows 0.086 fF from sn to
+wbl and 0.040 fF from sn to wwl, which move a 23 fF node by about 6 and 5 mV
+when wbl and wwl fall after the write.
