@@ -14,7 +14,7 @@ block by itself. draw_column.py imports draw_sense_latch().
 import argparse
 import sys
 from collections import defaultdict
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import gdstk
@@ -148,7 +148,7 @@ class Place:
     y0: int
     y1: int
     licon: tuple = None                    # (x0, x1) of the contact column
-    li: tuple = field(default=None)        # (y0, y1) of the li over it
+    li: tuple = None                       # (y0, y1) of the li over it
 
 
 def device_row(cell, x, y, items):
@@ -210,6 +210,12 @@ def li_column(cell, place, y0, y1):
     box(cell, "li", x0, min(y0, place.li[0]), x1, max(y1, place.li[1]))
 
 
+def tap_li(strip):
+    """y span of the li over a tap strip's one row of licons."""
+    margin = (strip[1] - strip[0] - LICON) // 2
+    return strip[0] + margin, strip[1] - margin
+
+
 def full_width(cell, layer, y0, y1):
     return box(cell, layer, 0, y0, WIDTH, y1)
 
@@ -256,7 +262,7 @@ def draw_half(cell):
         Region("tail_node", 140, licon=GATE_CLEARANCE),
     ])
     box(cell, "poly", tail["tail"].x0, TAIL_PAD - 135, CENTRE, TAIL_PAD + 135)
-    li_column(cell, tail["vss"], tail["vss"].li[0], TOP_TAP[0] + 60 + LICON)
+    li_column(cell, tail["vss"], tail["vss"].li[0], tap_li(TOP_TAP)[1])
 
     # input pair, 3.0/0.5 each, one finger each side of the shared tail
     # node: L = 0.5 for the 8 mV offset sigma (Pelgrom, offset bench); one
@@ -305,7 +311,7 @@ def draw_half(cell):
         dummy["vss_inner"].licon[1], channel_b + 85)
     for region in ("vss_outer", "vss_inner"):
         li_column(cell, cross_dummy[region], CROSS_N_Y - 440, channel_b + 85)
-    li_column(cell, dummy["vss_outer"], channel_b - 85, TOP_TAP[0] + 60 + LICON)
+    li_column(cell, dummy["vss_outer"], channel_b - 85, tap_li(TOP_TAP)[1])
     li_column(cell, dummy["vss_inner"], channel_b - 85, INPUT_PAD + 85)
 
     # di from the input pair down to the cross-coupled nfet
@@ -340,7 +346,7 @@ def draw_half(cell):
     dummy_x = (p_row["dummy"].x0 + p_row["dummy"].x1) // 2
     poly_pad(cell, dummy_x, SAE_Y)
     box(cell, "li", p_row["vdd_outer"].licon[0], SAE_Y - 165, dummy_x + 85, SAE_Y + 165)
-    li_column(cell, p_row["vdd_outer"], NTAP[0] + 60, p_row["vdd_outer"].li[1])
+    li_column(cell, p_row["vdd_outer"], tap_li(NTAP)[0], p_row["vdd_outer"].li[1])
 
     # vdd strap over the pfet row, joining the inner vdd regions to the outer one
     strap_y = P_Y + 250
@@ -352,7 +358,7 @@ def draw_half(cell):
     # out: nfet drain to pfet drain, jogged left clear of the gate pad
     out_n, out_p = cross_n["out"], p_row["out"]
     li_column(cell, out_p, out_p.li[0], P_Y + 1000)
-    box(cell, "li", OUT_RBL_X - 85, P_Y + 830, OUT_RBL_X + 85, out_n.li[0] + 200)
+    box(cell, "li", OUT_RBL_X - 85, P_Y + 1000 - LICON, OUT_RBL_X + 85, out_n.li[0] + 200)
 
     # di: nfet source to the reset pfet, over the top of channel C
     di_p = p_row["di"]
@@ -404,8 +410,8 @@ def draw_set_reset(cell):
 
     # supplies
     for name in ("vdd_left", "vdd_centre", "vdd_right"):
-        li_column(cell, p_row[name], p_row[name].li[0], NTAP[0] + 60 + LICON)
-    li_column(cell, n_row["vss"], BOTTOM_TAP[0] + 60, n_row["vss"].li[1])
+        li_column(cell, p_row[name], p_row[name].li[0], tap_li(NTAP)[1])
+    li_column(cell, n_row["vss"], tap_li(BOTTOM_TAP)[0], n_row["vss"].li[1])
 
     # out_rbl and out_ref from the StrongARM stage
     for x in (OUT_RBL_X, OUT_REF_X):
