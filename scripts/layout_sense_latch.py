@@ -48,7 +48,6 @@ DIFF_ENCLOSURE = nm(primitives.DIFF_ENCLOSE_LICON_1D)
 LI_OVERHANG = nm(primitives.LI_ENCLOSE_LICON_1D)
 ENDCAP = nm(primitives.POLY_GATE_EXTENSION)
 END_REGION = DIFF_ENCLOSURE + LICON + GATE_CLEARANCE            # 285
-INNER_REGION = 2 * GATE_CLEARANCE + LICON                       # 280
 
 # A region between gates of unequal width steps down. The wide part keeps
 # poly.7 (0.25) plus 10 nm beside the wide gate; the rest keeps poly.4 (0.075)
