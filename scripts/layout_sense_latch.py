@@ -62,46 +62,49 @@ MCON_PITCH = nm(primitives.MCON_SIZE + primitives.MCON_SPACE)
 # -----------------------------------------------------------------------------
 BOTTOM_RAIL = (0, 480)                     # vss
 BOTTOM_TAP = (95, 385)
-SR_N_Y = 660                               # set-reset nfets, w 1.0
-SR_LOW = 1935                              # qb feedback pad and track
-SR_HIGH = 2385                             # q feedback pad and track
-SR_P_Y = 2705                              # set-reset pfets, w 1.5
-SR_INPUT = 4525                            # out_rbl and out_ref land here
-VDD_RAIL = (4825, 5305)
-NTAP = (4920, 5210)
+SR_N_Y = 660                               # inverter and NOR nfets, w 0.5 and 0.75
+SR_Q_Y = 1640                              # q and qb drains joined, q out on met2
+SR_IN_Y = 2070                             # reset_q and set_q pads
+SR_P_Y = 2440                              # inverter and NOR pfets, w 1.5 and 3.0
+OUT_PAD_Y = 4300                           # out_rbl and out_ref land here
+SR_FB_LOW = 5760                           # q to the qb-side feedback gate
+SR_FB_HIGH = 6260                          # qb to the q-side feedback gate
+QB_VIA_Y = 5000
+VDD_RAIL = (6560, 7040)
+NTAP = (6655, 6945)
 NTAP_X = (180, WIDTH - 180)                # well encloses it by 0.18 at the block edges
-SAE_BUS = (5445, 5735)
-SAE_Y = 5590
-P_Y = 5910                                 # cross-coupled and reset pfets
-CROSS_LOW = 7230                           # out_ref to the rbl-side gates
-CROSS_HIGH = 7680                          # out_rbl to the ref-side gates
-CROSS_N_Y = 8205                           # cross-coupled nfets, w 2.0
-INPUT_Y = 10755                            # input pair, w 3.0
-INPUT_PAD = 14030
-TAIL_Y = 14535                             # tail, w 2 x 1.0
-TAIL_PAD = 15810
-VREF_BUS = (16110, 16400)
-VREF_Y = 16255
-TOP_RAIL = (16540, 17020)                  # vss
-TOP_TAP = (16635, 16925)
+SAE_BUS = (7180, 7470)
+SAE_Y = 7325
+P_Y = 7645                                 # cross-coupled and reset pfets
+CROSS_LOW = 8965                           # out_ref to the rbl-side gates
+CROSS_HIGH = 9415                          # out_rbl to the ref-side gates
+CROSS_N_Y = 9940                           # cross-coupled nfets, w 2.0
+INPUT_Y = 12490                            # input pair, w 3.0
+INPUT_PAD = 15765
+TAIL_Y = 16270                             # tail, w 2 x 1.0
+TAIL_PAD = 17545
+VREF_BUS = (17845, 18135)
+VREF_Y = 17990
+TOP_RAIL = (18275, 18755)                  # vss
+TOP_TAP = (18370, 18660)
 HEIGHT = TOP_RAIL[1]
 
-NWELL = (2300, 7480)
+NWELL = (SR_P_Y - 405, 9215)
 
 # Implant bands across the full width, so abutting columns merge them
 IMPLANT_BANDS = (
     ("psdm", 0, 510),
-    ("nsdm", 510, 2180),
-    ("psdm", 2180, 4560),
-    ("nsdm", 4560, 5560),
-    ("psdm", 5560, 7480),
-    ("nsdm", 7480, 16510),
-    ("psdm", 16510, HEIGHT),
+    ("nsdm", 510, 1925),
+    ("psdm", 1925, 6295),
+    ("nsdm", 6295, 7295),
+    ("psdm", 7295, 9215),
+    ("nsdm", 9215, 18245),
+    ("psdm", 18245, HEIGHT),
 )
 
 # Vertical met2 tracks
 RBL_X = 2295                               # input pad of xin_rbl; vref mirrors it
-OUT_RBL_X = 1475                           # out_rbl down to the set-reset latch
+OUT_RBL_X = 1475                           # out_rbl down to its inverter
 OUT_REF_X = WIDTH - OUT_RBL_X
 Q_X = 3835
 VSS_STRAP = (130, 390)                     # joins the two vss rails, mirrored at the right edge
@@ -373,71 +376,99 @@ def draw_half(cell):
 
 
 # -----------------------------------------------------------------------------
-# Set-reset latch
+# Out inverters and NOR set-reset latch
 # -----------------------------------------------------------------------------
-# Two NAND2s side by side; inputs from the left: out_rbl, q, qb, out_ref, so
-# that each out node drives the gate on its own side. The pfets (1.5/0.2)
-# and nfets (1/0.15) of an input share one poly column.
-SR_COLUMNS = (1325, 2200, 3400, 4275)
+# Left half, mirrored like the StrongARM stage: the out_rbl inverter and the
+# q-side NOR, whose pfets sit in series (input at vdd, feedback at q). Each
+# input's nfet and pfet share one poly column. The right half holds the
+# out_ref inverter and the qb-side NOR.
+INV_X = 1085
+IN_X = 1600
+FB_X = 2035
+OUT_PAD_X = 800
+
+
+def draw_set_reset_half(cell):
+    p_row = device_row(cell, INV_X - 100 - END_REGION, SR_P_Y, [
+        Region("reset_q", END_REGION),
+        Gate("inv", 200, 1500),
+        Region("vdd", STEP_REGION),
+        Gate("in", 150, 3000),
+        Region("q_mid", 260, contact=False),
+        Gate("fb", 200, 3000),
+        Region("q", END_REGION),
+    ])
+    n_row = device_row(cell, INV_X - 75 - END_REGION, SR_N_Y, [
+        Region("reset_q", END_REGION),
+        Gate("inv", 150, 500),
+        Region("vss", 365),
+        Gate("in", 150, 750),
+        Region("q", 285),
+        Gate("fb", 150, 750),
+        Region("vss_inner", END_REGION),
+    ])
+    for name, x in (("inv", INV_X), ("in", IN_X), ("fb", FB_X)):
+        assert p_row[name].x0 + p_row[name].x1 == n_row[name].x0 + n_row[name].x1 == 2 * x
+        box(cell, "poly", x - 75, n_row[name].y1, x + 75, SR_P_Y - ENDCAP)
+
+    # supplies
+    li_column(cell, p_row["vdd"], p_row["vdd"].li[0], tap_li(NTAP)[1])
+    for name in ("vss", "vss_inner"):
+        li_column(cell, n_row[name], tap_li(BOTTOM_TAP)[0], n_row[name].li[1])
+
+    # out_rbl: met2 jog to a pad left of the inverter, clear of the vdd column
+    # One poly block from the gate's end cap over to the pad, so that no
+    # notch under poly.2 is left between the two.
+    gate = p_row["inv"]
+    box(cell, "poly", OUT_PAD_X - 135, gate.y1 + ENDCAP, gate.x1, OUT_PAD_Y + 165)
+    poly_pad(cell, OUT_PAD_X, OUT_PAD_Y)
+    stack(cell, OUT_PAD_X, OUT_PAD_Y, "li", "met2", skip=("li",))
+    box(cell, "met2", OUT_PAD_X, OUT_PAD_Y - TRACK // 2, OUT_RBL_X + TRACK // 2, OUT_PAD_Y + TRACK // 2)
+
+    # reset_q: inverter drains to the NOR input column
+    li_column(cell, n_row["reset_q"], n_row["reset_q"].li[0], SR_IN_Y + 85)
+    li_column(cell, p_row["reset_q"], SR_IN_Y - 85, p_row["reset_q"].li[1])
+    box(cell, "li", p_row["reset_q"].licon[0], SR_IN_Y - 85, IN_X, SR_IN_Y + 85)
+    poly_pad(cell, IN_X, SR_IN_Y)
+
+    # q: nfet drains to the pfet drain, under the feedback column
+    li_column(cell, n_row["q"], n_row["q"].li[0], SR_Q_Y + 85)
+    li_column(cell, p_row["q"], SR_Q_Y - 85, p_row["q"].li[1])
+    box(cell, "li", n_row["q"].licon[0], SR_Q_Y - 85, p_row["q"].licon[1], SR_Q_Y + 85)
+    return p_row, n_row
 
 
 def draw_set_reset(cell):
-    p_row = device_row(cell, SR_COLUMNS[0] - 100 - END_REGION, SR_P_Y, [
-        Region("vdd_left", END_REGION),
-        Gate("out_rbl", 200, 1500, above=SR_INPUT + 165 - SR_P_Y - 1500),
-        Region("qb", 675),
-        Gate("q", 200, 1500),
-        Region("vdd_centre", 1000),
-        Gate("qb_in", 200, 1500),
-        Region("q_node", 675),
-        Gate("out_ref", 200, 1500, above=SR_INPUT + 165 - SR_P_Y - 1500),
-        Region("vdd_right", END_REGION),
-    ])
-    n_row = device_row(cell, SR_COLUMNS[0] - 75 - END_REGION, SR_N_Y, [
-        Region("qb", END_REGION),
-        Gate("out_rbl", 150, 1000, above=ENDCAP + 60),
-        Region("qb_mid", 725, contact=False),
-        Gate("q", 150, 1000, above=ENDCAP + 60),
-        Region("vss", 1050),
-        Gate("qb_in", 150, 1000, above=ENDCAP + 60),
-        Region("q_mid", 725, contact=False),
-        Gate("out_ref", 150, 1000, above=ENDCAP + 60),
-        Region("q_node", END_REGION),
-    ])
-    for x in SR_COLUMNS:
-        box(cell, "poly", x - 100, SR_N_Y + 1000 + ENDCAP, x + 100, SR_P_Y)
+    half = gdstk.Cell("set_reset_half")
+    p_row, _ = draw_set_reset_half(half)
+    for polygon in half.polygons:
+        cell.add(polygon.copy())
+        cell.add(polygon.copy().mirror((um(CENTRE), 0), (um(CENTRE), 1)))
 
-    # supplies
-    for name in ("vdd_left", "vdd_centre", "vdd_right"):
-        li_column(cell, p_row[name], p_row[name].li[0], tap_li(NTAP)[1])
-    li_column(cell, n_row["vss"], tap_li(BOTTOM_TAP)[0], n_row["vss"].li[1])
+    q_x = (p_row["q"].licon[0] + p_row["q"].licon[1]) // 2
+    qb_x = WIDTH - q_x
+    q_fb_x = WIDTH - FB_X
 
-    # out_rbl and out_ref from the StrongARM stage
-    for x in (OUT_RBL_X, OUT_REF_X):
-        poly_pad(cell, x, SR_INPUT)
-        stack(cell, x, SR_INPUT, "li", "met2", skip=("li",))
+    # q on met1 to the qb-side feedback gate
+    box(cell, "li", p_row["q"].licon[0], p_row["q"].li[1], p_row["q"].licon[1], SR_FB_LOW + 85)
+    box(cell, "poly", q_fb_x - 100, SR_P_Y + 3000, q_fb_x + 100, SR_FB_LOW)
+    poly_pad(cell, q_fb_x, SR_FB_LOW)
+    for x in (q_x, q_fb_x):
+        stack(cell, x, SR_FB_LOW, "li", "met1", skip=("li", "met1"))
+    box(cell, "met1", q_x - 145, SR_FB_LOW - 115, q_fb_x + 145, SR_FB_LOW + 115)
 
-    # qb: pfet drain to nfet drain, then on met1 to the q-side gate
-    qb_p, qb_n = p_row["qb"], n_row["qb"]
-    qb_x = (qb_p.licon[0] + qb_p.licon[1]) // 2
-    li_column(cell, qb_p, SR_LOW - 85, qb_p.li[1])
-    box(cell, "li", qb_n.licon[0], SR_LOW - 85, qb_p.licon[1], SR_LOW + 85)
-    li_column(cell, qb_n, qb_n.li[0], SR_LOW)
-    poly_pad(cell, SR_COLUMNS[2], SR_LOW)
-    stack(cell, qb_x, SR_LOW, "li", "met1", skip=("li", "met1"))
-    stack(cell, SR_COLUMNS[2], SR_LOW, "li", "met1", skip=("li", "met1"))
-    box(cell, "met1", qb_x - 145, SR_LOW - 115, SR_COLUMNS[2] + 145, SR_LOW + 115)
+    # qb on met2 to the q-side feedback gate
+    box(cell, "poly", FB_X - 100, SR_P_Y + 3000, FB_X + 100, SR_FB_HIGH)
+    poly_pad(cell, FB_X, SR_FB_HIGH)
+    stack(cell, qb_x, QB_VIA_Y, "li", "met2", skip=("li",))
+    stack(cell, FB_X, SR_FB_HIGH, "li", "met2", skip=("li",))
+    box(cell, "met2", qb_x - TRACK // 2, QB_VIA_Y, qb_x + TRACK // 2, SR_FB_HIGH + TRACK // 2)
+    box(cell, "met2", FB_X, SR_FB_HIGH - TRACK // 2, qb_x + TRACK // 2, SR_FB_HIGH + TRACK // 2)
 
-    # q: pfet drain to nfet drain, then on met2 to the qb-side gate and out
-    q_p, q_n = p_row["q_node"], n_row["q_node"]
-    li_column(cell, q_p, SR_HIGH - 85, q_p.li[1])
-    box(cell, "li", q_p.licon[0], SR_HIGH - 85, q_n.licon[1], SR_HIGH + 85)
-    li_column(cell, q_n, q_n.li[0], SR_HIGH)
-    poly_pad(cell, SR_COLUMNS[1], SR_HIGH)
-    stack(cell, SR_COLUMNS[1], SR_HIGH, "li", "met2", skip=("li",))
-    stack(cell, Q_X, SR_HIGH, "li", "met2", skip=("li",))
-    box(cell, "met2", SR_COLUMNS[1], SR_HIGH - TRACK // 2, Q_X, SR_HIGH + TRACK // 2)
-    return box(cell, "met2", Q_X - TRACK // 2, 0, Q_X + TRACK // 2, SR_HIGH)
+    # q out on met2 to the bottom edge
+    stack(cell, q_x, SR_Q_Y, "li", "met2", skip=("li",))
+    box(cell, "met2", q_x, SR_Q_Y - TRACK // 2, Q_X, SR_Q_Y + TRACK // 2)
+    return box(cell, "met2", Q_X - TRACK // 2, 0, Q_X + TRACK // 2, SR_Q_Y + TRACK // 2)
 
 
 # -----------------------------------------------------------------------------
@@ -497,8 +528,8 @@ def draw_sense_latch(library):
     stack(cell, OUT_REF_X, CROSS_LOW, "li", "met2", skip=("li",))
     box(cell, "met1", OUT_RBL_X, CROSS_HIGH - 115, ref_gates + 145, CROSS_HIGH + 115)
     box(cell, "met1", rbl_gates - 145, CROSS_LOW - 115, OUT_REF_X, CROSS_LOW + 115)
-    box(cell, "met2", OUT_RBL_X - TRACK // 2, SR_INPUT, OUT_RBL_X + TRACK // 2, CROSS_HIGH)
-    box(cell, "met2", OUT_REF_X - TRACK // 2, SR_INPUT, OUT_REF_X + TRACK // 2, CROSS_LOW)
+    box(cell, "met2", OUT_RBL_X - TRACK // 2, OUT_PAD_Y, OUT_RBL_X + TRACK // 2, CROSS_HIGH)
+    box(cell, "met2", OUT_REF_X - TRACK // 2, OUT_PAD_Y, OUT_REF_X + TRACK // 2, CROSS_LOW)
 
     q = draw_set_reset(cell)
     tidy(cell)

@@ -82,20 +82,25 @@ def test_every_pin_lies_on_drawn_metal(block):
         assert area(outside) < 1e-6, name
 
 
+WIRED_LAYERS = ["diff", "poly", "licon", "li", "mcon", "met1", "via1", "met2"]
+DEVICE_LAYERS = ["diff", "poly", "licon", "li"]
 BANDS = {
     # cross-coupled and reset pfets, their gate contacts and the sae bus
-    "pfet row": (latch.VDD_RAIL[1], latch.CROSS_LOW - 400),
+    "pfet row": ((latch.VDD_RAIL[1], latch.CROSS_LOW - 400), WIRED_LAYERS),
     # cross-coupled nfets, input pair, tail and the rbl and vref wires
-    "input stage": (latch.CROSS_N_Y - 100, latch.VREF_Y - 200),
+    "input stage": ((latch.CROSS_N_Y - 100, latch.VREF_Y - 200), WIRED_LAYERS),
+    # inverter and NOR nfets and the NOR input pads; q leaves this band on met2
+    "set-reset nfets": ((latch.SR_N_Y - 100, latch.SR_P_Y - 100), DEVICE_LAYERS),
+    # inverter and NOR pfets with the out pads, below the cross-coupled feedback wiring
+    "set-reset pfets": ((latch.SR_P_Y - 100, latch.SR_P_Y + 2800), DEVICE_LAYERS),
 }
+CASES = [(band, layer) for band, (_, layers) in BANDS.items() for layer in layers]
 
 
-@pytest.mark.parametrize("band", BANDS)
-@pytest.mark.parametrize("layer", ["diff", "poly", "licon", "li", "mcon", "met1", "via1",
-                                   "met2"])
-def test_matched_stage_is_mirror_symmetric_about_the_centre_line(block, band, layer):
+@pytest.mark.parametrize("band, layer", CASES)
+def test_matched_devices_are_mirror_symmetric_about_the_centre_line(block, band, layer):
     cell, _ = block
-    y0, y1 = (value / 1000 for value in BANDS[band])
+    y0, y1 = (value / 1000 for value in BANDS[band][0])
     window = gdstk.rectangle((0, y0), (WIDTH, y1))
     drawn = gdstk.boolean(shapes(cell, layer), window, "and", precision=1e-4)
     mirrored = [polygon.copy().mirror((WIDTH / 2, 0), (WIDTH / 2, 1)) for polygon in drawn]
