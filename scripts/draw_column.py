@@ -242,6 +242,7 @@ LATCH_RBL_X = 2.295
 LATCH_VREF_X = 3.305
 D_B_STRAP_X = 5.28
 VDD_STRAP_X = 0.97
+VDD_LANDING_X = (0.97, 2.30, 1.75, 3.70)  # via places tried on the latch's vdd rail, in order
 STRAP = 0.34                            # met3 straps, via2 plus met3.4 either side
 
 
@@ -353,9 +354,9 @@ def load_latch(library):
     return cell, {name: (layer, Box(*shape)) for name, (layer, shape) in pins.items()}
 
 
-def check_clear(block, layer, box, joins=(), space=0.14):
-    """Refuse a shape that comes within space of the block's own shapes on
-    layer, other than those it is meant to join (boxes in joins)."""
+def crowding(block, layer, box, joins=(), space=0.14):
+    """The first of the block's shapes on layer that comes within space of
+    box, other than those it is meant to join (boxes in joins), or None."""
     number, datatype = LAYERS[layer]
     for polygon in block.get_polygons(layer=number, datatype=datatype):
         (x0, y0), (x1, y1) = polygon.bounding_box()
@@ -364,8 +365,19 @@ def check_clear(block, layer, box, joins=(), space=0.14):
         dx = max(x0 - box.x1, box.x0 - x1, 0)
         dy = max(y0 - box.y1, box.y0 - y1, 0)
         if (dx * dx + dy * dy) ** 0.5 < space - 1e-6:
-            raise ValueError(f"{layer} at {box} meets the latch's shape at "
-                             f"({x0:.3f}, {y0:.3f}, {x1:.3f}, {y1:.3f})")
+            return x0, y0, x1, y1
+    return None
+
+
+def clear(block, layer, box, joins=(), space=0.14):
+    return crowding(block, layer, box, joins, space) is None
+
+
+def check_clear(block, layer, box, joins=(), space=0.14):
+    """Refuse a shape that comes within space of the block's own shapes."""
+    if shape := crowding(block, layer, box, joins, space):
+        raise ValueError(f"{layer} at {box} meets the latch's shape at "
+                         "({:.3f}, {:.3f}, {:.3f}, {:.3f})".format(*shape))
 
 
 def join_latch(column, latch, latch_pins, top):
@@ -377,12 +389,17 @@ def join_latch(column, latch, latch_pins, top):
     _, vref = latch_pins["vref"]
     _, sae = latch_pins["sae"]
 
-    # vdd: met3 from the periphery's pad down onto the latch's vdd rail
-    landing = Box.centered(VDD_STRAP_X, vdd.cy, 0.37, 0.37)
-    check_clear(latch, "met2", landing)
-    via_stack(column, VDD_STRAP_X, vdd.cy, "met1", "met3", skip=("met1", "met3"))
+    # vdd: met3 from the periphery's pad down to the latch's vdd rail, then
+    # along it to the first place where the latch leaves room for a via
+    landing_x = next((x for x in VDD_LANDING_X if clear(latch, "met2", Box.centered(x, vdd.cy, 0.37, 0.37))),
+                     None)
+    if landing_x is None:
+        raise ValueError(f"no room for the vdd via on the latch's rail at y = {vdd.cy:.3f}")
+    via_stack(column, landing_x, vdd.cy, "met1", "met3", skip=("met1", "met3"))
     rect(column, "met3", Box(VDD_STRAP_X - STRAP / 2, vdd.cy - 0.17,
                              VDD_STRAP_X + STRAP / 2, top))
+    rect(column, "met3", Box(min(VDD_STRAP_X, landing_x) - STRAP / 2, vdd.cy - 0.17,
+                             max(VDD_STRAP_X, landing_x) + STRAP / 2, vdd.cy + 0.17))
 
     # vss: the spine lands on the latch's upper rail, which the latch ties to vss
     upper_rail = top - (vss.y1 - vss.y0) / 2
