@@ -66,17 +66,24 @@ cwire_q q vss 20f
 
 .control
 save v(vdd) v(q)
+
+* Every tran opens a new plot, and only vectors made before the first one
+* (in the const plot) last through the searches.
 let half = 0
+let after = 0
+let failed = 0
+let threshold_q0 = 0
+let threshold_q1 = 0
 
 * ------------------------------------------------------------------------------
 * Offset search
 * ------------------------------------------------------------------------------
-* Bisection of rbl - vref over +-60 mV, 12 steps (0.03 mV), one decision each.
-let low   = -0.06
-let high  = 0.06
+* Bisection of rbl - vref over +-150 mV, 13 steps (0.04 mV), one decision each.
+let low   = -0.15
+let high  = 0.15
 let step  = 0
 let fuzzy = 0
-while step < 12
+while step < 13
   let middle = (low + high) / 2
   alterparam diff_a = $&middle
   reset
@@ -97,12 +104,70 @@ end
 if fuzzy > 0
   echo "offset search: $&fuzzy decisions left q between the rails"
 else
-  if high < 0.06 and low > -0.06
+  if high < 0.15 and low > -0.15
     let offset_mv = 1000 * (low + high) / 2
     echo "offset_mv = $&offset_mv"
   else
-    echo "offset search: the flip lies outside +-60 mV"
+    echo "offset search: the flip lies outside +-150 mV"
   end
+end
+
+* ------------------------------------------------------------------------------
+* Threshold after a read 0 and after a read 1
+* ------------------------------------------------------------------------------
+* The first decision reads 0 (rbl 100 mV over vref) or 1 (100 mV under), and
+* the second is searched as above. Their difference is the latch's memory of
+* its last decision, which a read 0 after a read 1 meets in every refresh.
+while after < 2
+  if after = 0
+    alterparam diff_a = 0.1
+  else
+    alterparam diff_a = -0.1
+  end
+  let low   = -0.15
+  let high  = 0.15
+  let step  = 0
+  while step < 13
+    let middle = (low + high) / 2
+    alterparam diff_b = $&middle
+    reset
+    tran 5p 13n
+    rusage time
+    let half = v(vdd)[0] / 2
+    let first = v(q)[length(v(q)) - 1]
+    meas tran first_read find v(q) at=10n
+    if abs(first - half) < 0.4 * half
+      let failed = failed + 1
+    end
+    if (after = 0 and first_read > half) or (after = 1 and first_read < half)
+      let failed = failed + 1
+    end
+    if first > half
+      let low = middle
+    else
+      let high = middle
+    end
+    let step = step + 1
+  end
+  if high > 0.149 or low < -0.149
+    let failed = failed + 1
+  end
+  if after = 0
+    let threshold_q0 = (low + high) / 2
+  else
+    let threshold_q1 = (low + high) / 2
+  end
+  let after = after + 1
+end
+if failed > 0
+  echo "memory search: $&failed decisions were wrong, undecided or out of range"
+else
+  let offset_q0_mv = 1000 * threshold_q0
+  let offset_q1_mv = 1000 * threshold_q1
+  let memory_mv = offset_q1_mv - offset_q0_mv
+  echo "offset_q0_mv = $&offset_q0_mv"
+  echo "offset_q1_mv = $&offset_q1_mv"
+  echo "memory_mv = $&memory_mv"
 end
 
 * ------------------------------------------------------------------------------
