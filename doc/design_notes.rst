@@ -223,3 +223,52 @@ What remains is enough to move the write level. The write bench at ss gives
 samples 204.17 mV against 194.55 mV. The extraction shows 0.086 fF from sn to
 wbl and 0.040 fF from sn to wwl, which move a 23 fF node by about 6 and 5 mV
 when wbl and wwl fall after the write.
+
+6 Sense latch
+=============
+
+6.1 Threshold that remembered the last decision
+-----------------------------------------------
+
+Started from q = 0, a single decision of the first sense latch flipped at
+-7.2 mV (schematic, tt); started from q = 1 it still read 1 up to +59.8 mV, a
+memory of 67 mV (44 to 91 mV over the five corners, and 51 mV on the extracted
+latch at tt). A read 0 that follows a read 1, the case of every refresh and of
+the checkerboard, lost most of its margin, and the offset bench never saw it,
+since it searched from q = 0 alone. The cause was the NAND set-reset latch on
+the out nodes: the NAND input whose series node was held low showed 1.02 fF of
+gate capacitance and the one whose series node floated 0.24 fF (operating point
+and AC at 10 MHz, sae low), so the out node of the last winner was the lighter
+one (6.93 against 7.77 fF). Adding 0.84 fF to one out node alone moved both
+thresholds by 32 to 38 mV, about half of the memory; the rest was the low NAND
+output starting to switch and kicking its out node back. Each out node now
+drives an identical inverter (0.5/0.15 and 1.5/0.2 um), and the two inverters
+set a NOR latch, so both out nodes see the same load in the same state at
+every decision. The memory is -1.3 to -1.8 mV at all five corners, schematic
+and extracted, and the decision is 28 to 42 ps faster; sae to q is 60 to
+100 ps slower, at most 711 ps (extracted, ss). These figures came from hand
+decks around the latch alone, with signoff's .spiceinit, in a scratch folder.
+The offset bench now searches the threshold after a read 0 and after a read 1
+and prints their difference, the project row latch_memory (within +-5 mV).
+
+6.2 Offset that follows the bench's kickback
+--------------------------------------------
+
+The offset bench feeds rbl through 10 kohm into the column's bitline and vref
+through 2 kohm with the column's MIM, so the latch's kickback moves rbl by
+about 175 mV and vref by about 105 mV (tt). Its nominal offset therefore
+carries a part that belongs to the bench network: +14.8 mV at ss, -3.2 mV at
+tt and +2.6 mV at sf on the first latch (`signoff sim signoff/escram.toml
+offset --corner ss,tt,sf --samples 0`, schematic column), whose NAND imbalance
+happened to cancel much of it at tt. With the new latch the first decision
+flips near +25 mV at tt, while rbl fed like vref gives +0.02 mV on the latch
+alone. The locked row judges the offset's spread, and the hold bench, where
+rbl floats as in a read, judges the margin and the errors.
+
+6.3 Hand runs without signoff's settings
+----------------------------------------
+
+A first comparison of the schematic and the extracted latch under mismatch
+drew different samples, because the hand decks lacked signoff's .spiceinit
+(ngbehavior=hsa). Every hand run was repeated with it, and the nominal figures
+then matched signoff's exactly.
