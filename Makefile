@@ -47,10 +47,10 @@ generated:
 test: setup generated
 	$(PYTHON) -m pytest -q tests
 
-pattern: setup generated
+pattern: setup generated gds
 	$(SIGNOFF) sim $(CONFIG) pattern --corner $(CORNER) --samples 0
 
-bench: setup generated
+bench: setup generated gds
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # -----------------------------------------------------------------------------
@@ -60,7 +60,7 @@ bench: setup generated
 # thread, JOBS of them at once.
 JOBS ?= 4
 
-crossings: setup generated
+crossings: setup generated gds
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
 # Retention spread: one cell's 8 ms hold over fixed seeds, against the lowest
@@ -69,7 +69,7 @@ SAMPLES   ?= 200
 RETENTION := build/retention
 OWN       := benches/crossings.toml
 
-retention-spread: setup generated
+retention-spread: setup generated gds
 	$(SIGNOFF) sim $(OWN) read_level --corner fs --samples 0 -j 1 --out $(RETENTION)/read_level_fs
 	$(SIGNOFF) sim $(OWN) retention_cell --corner sf,sf_cap_low --samples 0 -j 1 --out $(RETENTION)/nominal
 	$(SIGNOFF) sim $(OWN) retention_cell --corner ff --at vdd=1.62 --samples 0 -j 1 --out $(RETENTION)/nominal_ff
