@@ -1,6 +1,6 @@
-Escram row drivers: wwl level shifter and rwl inverter, each on one row of cells
+Escram row drivers: bootstrapped wwl driver and rwl inverter, each on one row of cells
 * =============================================================================
-* wwl_driver.sp    row driver timing, shifter margin and leakage
+* wwl_driver.sp    row driver timing, boost, shifter margin and leakage
 * =============================================================================
 
 .param kprobe  = 1
@@ -121,10 +121,39 @@ xpul x y vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w={0.42*kpu} l=1.0
 + ad={0.1218*kpu} as={0.1218*kpu} pd={2*(0.42*kpu+0.29)} ps={2*(0.42*kpu+0.29)}
 xpur y x vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w={0.42*kpu} l=1.0
 + ad={0.1218*kpu} as={0.1218*kpu} pd={2*(0.42*kpu+0.29)} ps={2*(0.42*kpu+0.29)}
-xoutp wwl x vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w=8.0 l=0.5
+xoutp wwl x vb vb sky130_fd_pr__pfet_g5v0d10v5 w=8.0 l=0.5
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 xoutn wwl x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.0 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrail vb rail_gate vwr vb sky130_fd_pr__pfet_g5v0d10v5 w=12.0 l=0.5
++ ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdelp delay_b y vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdeln delay_b y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.0
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdelc vss delay_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2.0
++ ad=0.725 as=0.725 pd=5.58 ps=5.58
+xbstp boost delay_b vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbstn boost delay_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbsbp boost_b boost vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xbsbn boost_b boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrgp rail_gate boost_b vb vb sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrgn rail_gate boost_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkkbp kick_b rail_gate vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xkkbn kick_b rail_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkickp kick kick_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkickn kick kick_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xboost vb kick sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5
 .ends wwl_shifter_probe
 
 xprobe enprb wwlprb vdd vwrprb 0 wwl_shifter_probe kpu={kprobe}
@@ -187,6 +216,22 @@ echo "rwl_fall_ns = $&rwl_fall_ns"
 echo "wwl_leak_vdd_pa = $&wwl_leak_vdd_pa"
 echo "wwl_leak_vwr_pa = $&wwl_leak_vwr_pa"
 echo "rwl_leak_vdd_pa = $&rwl_leak_vdd_pa"
+
+* boost
+* The level is taken just before en falls; its half-way point times the kick.
+meas tran vwwl_set  find v(wwl) at=10n
+meas tran vwwl_end  find v(wwl) at=26.9n
+meas tran vwwl_peak max v(wwl) from=2n to=60n
+let boost_mv       = (vwwl_end - vwrc)*1000
+let boost_droop_mv = (vwwl_set - vwwl_end)*1000
+let wwl_peak_v     = vwwl_peak
+let boosthalf      = vwrc + (vwwl_end - vwrc)/2
+meas tran tboost when v(wwl)=$&boosthalf rise=1
+let boost_ns = (tboost - ten_up)*1e9
+echo "boost_mv = $&boost_mv"
+echo "boost_ns = $&boost_ns"
+echo "boost_droop_mv = $&boost_droop_mv"
+echo "wwl_peak_v = $&wwl_peak_v"
 
 * probe check
 meas tran tprb_up when v(wwlprb)=$&wwlhigh rise=1
