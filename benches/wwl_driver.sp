@@ -139,7 +139,7 @@ xbstn boost delay_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbsbp boost_b boost vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbsbn boost_b boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+xbsbn boost_b boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.0
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrgp rail_gate boost_b vb vb sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -147,7 +147,7 @@ xrgn rail_gate boost_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkkbp kick_b rail_gate vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xkkbn kick_b rail_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+xkkbn kick_b rail_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.0
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkickp kick kick_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -44,6 +44,8 @@ xoutn wwl x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.0 l=0.5
 * 1.6 mA at Vsg 3.3 V (gmid_pfet_g5v0d10v5_0.5, 135 uA/um). At 8 um the rail
 * sagged as the row charged and wwl took 2.4 ns to reach vwr - 50 mV at fs.
 * Its well is vb, the higher of its two terminals once the rail is boosted.
+* While the row charges, vb still dips up to 0.46 V under vwr (ff), which
+* briefly forward-biases the source junction; keep the well tap close.
 xrail vb rail_gate vwr vb sky130_fd_pr__pfet_g5v0d10v5 w=12.0 l=0.5
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
 
@@ -53,7 +55,9 @@ xrail vb rail_gate vwr vb sky130_fd_pr__pfet_g5v0d10v5 w=12.0 l=0.5
 * rail. The 0.42/1 pull-down (gmid_nfet_g5v0d10v5_1: 159 uA/um at 3.0 V, so
 * about 65 uA) discharges the 15 fF MOS cap only as fast as y rises through
 * the weak shifter pull-up, which holds the boost off until wwl has reached
-* vwr. The pfet resets it at once.
+* vwr. The pfet resets it at once. xbsbn here and xkkbn in the kick sit off
+* with vwr on their drains in standby, so they are 1 um long: at 0.5 um each
+* leaked 126 pA at ff, 70 C (ioff.csv: 66 against 5.9 pA/um at 1.62 V).
 xdelp delay_b y vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdeln delay_b y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.0
@@ -66,7 +70,7 @@ xbstn boost delay_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbsbp boost_b boost vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbsbn boost_b boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+xbsbn boost_b boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.0
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * rail switch gate
@@ -85,7 +89,7 @@ xrgn rail_gate boost_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1.0 l=0.5
 * reaches vwr, hence thick oxide. delay_inv_g5v0: 327 ps into 50 fF.
 xkkbp kick_b rail_gate vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xkkbn kick_b rail_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+xkkbn kick_b rail_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.0
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkickp kick kick_b vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
