@@ -118,6 +118,8 @@ end
 * The first decision reads 0 (rbl 100 mV over vref) or 1 (100 mV under), and
 * the second is searched as above. Their difference is the latch's memory of
 * its last decision, which a read 0 after a read 1 meets in every refresh.
+* q is read 2.9 ns after the second sae, just before it falls: near the
+* threshold the decision slows, and 2 ns left q between the rails at ss.
 while after < 2
   if after = 0
     alterparam diff_a = 0.1
@@ -131,7 +133,7 @@ while after < 2
     let middle = (low + high) / 2
     alterparam diff_b = $&middle
     reset
-    tran 5p 13n
+    tran 5p 13.9n
     rusage time
     let half = v(vdd)[0] / 2
     let first = v(q)[length(v(q)) - 1]

@@ -402,3 +402,16 @@ netlist parameter expression, so the retention deck passes thold through
 What was not run: the crossings on an extracted column (nothing is drawn),
 vref impedances above 10 kohm, the retention spread on the whole column, and
 the read level under mismatch.
+
+12 After the crossings
+=====================
+
+The column was drawn after these runs, and the write wordline driver was then
+bootstrapped above vwr because the drawn column missed the write level under
+mismatch (doc/design_notes.rst, sections 5.4 and 7). The write cases of
+section 2 describe the first driver. With the bootstrapped driver on the
+extracted column, the write bench gives 97.29 mV at ss, 98.09 mV for the worst
+of 30 samples at ss, and 132.61 and 149.92 mV at ss and fs with vdd 1.98 V and
+vwr 3.0 V (`make ci` on a clone of e1af205, rows write_level,
+write_level_mismatch and write_level_high_vdd). `make crossings` and `make
+retention-spread` now run on the extracted column; they were not run again.

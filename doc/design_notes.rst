@@ -4,10 +4,11 @@ Escram design notes
 
 Each note gives a failure met while designing, its cause and its fix, and names
 the run that showed it. Runs named "by hand" were single ngspice runs of a deck
-that signoff had written, outside CI. Nothing is drawn yet: every figure here
-comes from the schematic, or, in section 1, from single devices in the device
-tables (scripts/device_tables.py); none comes from an extracted netlist or the
-model.
+that signoff had written, outside CI. Sections 1 to 4 come from the schematic,
+or, in section 1, from single devices in the device tables
+(scripts/device_tables.py). From section 5 on, a figure from a bench that holds
+the column comes from the extracted column, with the row drivers as schematics,
+unless it says otherwise. None comes from the model, which is not built.
 
 1 Device tables
 ===============
@@ -136,9 +137,8 @@ project, and none was kept:
    off a 21 fF node in 8 ms, so it fails retention long before it meets the
    write level.
 
-The mend is a write wordline boosted about 0.5 V above vwr, a new block. Until
-it is built, the case is the project row write_level_high_vdd, listed in
-signoff/pending with its figure.
+The mend is a write wordline boosted above vwr, which escram_wwl_driver now
+does (section 7). The case is the project row write_level_high_vdd.
 
 4.2 Bitline kickback in the latch's own column
 ----------------------------------------------
@@ -265,10 +265,63 @@ flips near +25 mV at tt, while rbl fed like vref gives +0.02 mV on the latch
 alone. The locked row judges the offset's spread, and the hold bench, where
 rbl floats as in a read, judges the margin and the errors.
 
-6.3 Hand runs without signoff's settings
+6.3 Memory search read too early
+--------------------------------
+
+In the first CI run with the memory search, the offset bench at ss printed no
+memory_mv: two decisions of the search left q between the rails when it was
+read, 2 ns after the second sae, because a decision close to the threshold
+slows down and ss is the slowest corner (`make ci` on a clone of e1af205). q is
+now read 2.9 ns after sae, just before sae falls, and the search gives
+-1.28 mV at ss and -0.99 to -1.21 mV at the other corners (`signoff sim
+signoff/escram.toml offset --corner tt,ss,ff,sf,fs --samples 0`).
+
+6.4 Hand runs without signoff's settings
 ----------------------------------------
 
 A first comparison of the schematic and the extracted latch under mismatch
 drew different samples, because the hand decks lacked signoff's .spiceinit
 (ngbehavior=hsa). Every hand run was repeated with it, and the nominal figures
 then matched signoff's exactly.
+
+7 Bootstrapped write wordline
+=============================
+
+On the drawn column the written 1 fell to 195.86 mV below vdd at ss, and 25 of
+30 mismatch samples missed 200 mV (section 5.4), so the driver now boosts wwl
+above vwr for the rest of the write window. The output pfet runs from a local
+rail vb, fed from vwr through a 12/0.5 um switch. Once wwl has reached vwr, a
+delay chain from the shifter's y node turns the switch off and drives a kick
+from 0 to vdd into a 5.5 x 5.5 um MIM on vb, which lifts vb and wwl together
+by 384 to 444 mV (wwl bench, boost_mv at fs, tt and ff). The output pfet's
+source and well, the switch's well and the switch gate's inverter all sit on
+vb, so no junction of theirs is forward-biased by the boost. With the boost
+the write bench at ss gives 97.29 mV, 98.11 mV for the worst of 30 samples,
+and 141.18 mV at vdd 1.98 V, vwr 3.0 V (`signoff sim signoff/escram.toml
+write --corner ss`, extracted column, schematic drivers). The largest voltage
+across a thick-oxide device is 4.23 V, gate to drain of the output pair at ff
+as en falls, inside the 5 V rating (write deck at ff, by hand).
+
+The failures met on the way:
+
+1. A kick that swung to vwr made the boost grow with vwr, where it is not
+   needed, and the fall of a strongly-on write device dumped its channel
+   charge onto sn: 184 mV at ff, 1.62/3.6 V against 137 mV before. The last
+   kick stage is supplied from vdd, so the boost follows the level that the
+   written 1 must reach (167 mV there).
+2. A two-phase release, ramping the kick down before wwl falls, gained only 7
+   to 15 mV for 13 more devices and 5 to 10 ns of delay, and was dropped.
+3. An 8 um rail switch let vb sag as the row charged, and wwl_rise at fs was
+   2.40 ns. 12 um gives 1.27 ns.
+4. The delay chain driven from x left the rail floating as x rose slowly at
+   en fall, and the output pair drained it to 0.58 V below vwr. Driven from y,
+   which falls at once, the switch is on again first (0.11 V).
+5. Two 0.42/0.5 um nfets with vwr on their drains in standby leaked 410 pA at
+   ff, 70 C. At L = 1 um the driver's vwr leakage is 168 pA.
+
+Two costs remain. Where vwr is already 3.6 V the extra kickback lowers the
+written 1 (fs, 1.62/3.6 V: 136.45 mV against 104.47 mV; ff at vdd 1.62 V:
+167.82 mV against 135.93 mV), and a written 0 settles near -0.30 V at ff. The
+switch's source junction is forward-biased by 0.46 V for a fraction of a ns
+at en rise at ff, while vb sags; the driver's layout needs a well tap close to
+it. The standby figure rises from 25.50 to 29.39 nW at tt (E_row 7.04 pJ).

@@ -40,10 +40,11 @@ exist yet, and the finding stays open until it does.
        vwr 3.0 V. At vdd 1.98 V on that corner the deficit is near 340 mV.
      - high
      - Write level met at the locked corner; the crossing at ss and fs, 0 C,
-       vwr 3.0 V, vdd 1.62, 1.8 and 1.98 V is run before the corners close.
+       vwr 3.0 V, vdd 1.62, 1.8 and 1.98 V was run before the corners closed,
+       and the write wordline is now boosted above vwr.
      - write bench (write_level row); the crossings of `make crossings`
-       (doc/crossings.rst, write cases) and the project row
-       write_level_high_vdd, which is missed and listed (see T1)
+       (doc/crossings.rst, write cases, first driver) and the project row
+       write_level_high_vdd with the bootstrapped driver (see T1)
    * - R4
      - With a 0.42 x 0.5 um write device the worst of 256 cells leaks about four
        times the nominal one and reads 0 after 8 ms.
@@ -172,18 +173,21 @@ that are not built yet and are carried as rules (section 4).
      - At ss and fs, 0 C, vwr 3.0 V the written 1 stops near 1.47 V whatever
        the core supply, so the deficit is about 510 mV at vdd 1.98 V.
      - high
-     - Three attempts inside the cell and the driver (doc/design_notes.rst,
-       4.1) reached 386.89 mV at best, and the shortest one leaks too much to
-       hold a 1. A write wordline boosted about 0.5 V above vwr is the mend,
-       a new block, not built. Open.
-     - `make crossings` (write cases); project row write_level_high_vdd at ss
-       and fs, vdd 1.98 V, vwr 3.0 V, missed and listed in signoff/pending
+     - Three attempts inside the cell and the existing driver
+       (doc/design_notes.rst, 4.1) reached 386.89 mV at best, and the
+       shortest device leaks too much to hold a 1. Once the drawn column
+       missed the limit under mismatch, the write wordline driver was
+       bootstrapped above vwr (design notes, section 7).
+     - `make crossings` (write cases, first driver); project row
+       write_level_high_vdd at ss and fs, vdd 1.98 V, vwr 3.0 V, on the
+       extracted column
    * - T2
      - The locked write level holds by 5.7 mV for the worst of 480 cells, and
        drawn wwl-to-sn coupling adds kickback.
      - medium
      - Project row on the write bench at ss with 30 samples; wwl drawn away
-       from sn.
+       from sn. The drawn column still added about 14 mV and missed 200 mV in
+       25 of 30 samples, which the bootstrapped driver mends.
      - project row write_level_mismatch on the extracted column
    * - T3
      - A written 0 settles near -0.27 V as wwl falls and forward-biases the

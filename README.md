@@ -27,40 +27,56 @@ compared with a reference by one StrongARM latch per column.
 
 ## 2 Results
 
-Every figure below comes from the schematic: the leaf blocks as hand-written
-transistor netlists with estimated wire loads, no layout. Each was printed by
-`signoff sim signoff/escram.toml BENCH --corner C` on 2026-12-24, nominal devices
-unless samples are given; the whole `signoff run` of CI prints the same rows at
-every corner and sample, and its verdict is the one that counts.
+The figures below come from one run of `make ci` (the test command of .ci/run)
+on a fresh clone of commit e1af205 with an empty HOME. Benches that hold the
+column (pattern, hold, write, standby, offset) simulate escram_column extracted
+from its drawn layout, with the sense latch drawn on its own for the stand-in
+latches on vref; the row drivers, the rest of the periphery's stand-ins and the
+write-back gates stay schematics with estimated wires between the blocks. The
+wwl bench is schematic only. Nothing here comes from the model, which is not
+built. Nominal devices unless samples are given.
 
-| Row | Limit | Worst figure | Where | Bench run |
-|---|---|---|---|---|
-| function_tt | 0 bits | 0 errors | tt | pattern at tt |
-| pattern_bits | at least 512 | 512 bits read | tt | pattern at tt |
-| function | 0 bits | 0 errors at every corner | tt, ss, ff, sf, fs | pattern at each corner |
-| retention | 0 bits after 8 ms | 0 errors (storage node of a 1 drooped 26.4 mV) | ff, 1.62 V | hold at ff, vdd 1.62 V |
-| access | at most 6 ns | 3.71 ns | fs | hold at each corner |
-| read_margin | at least 100 mV, 20 samples | 158.72 mV nominal; 159.23 mV worst of 20 samples | ss | hold at each corner nominal; hold at ss, 20 samples |
-| latch_offset | sigma at most 12 mV, 30 samples | 7.31 mV | tt | offset at tt, 30 samples |
-| write_level | at most 200 mV | 182.09 mV | ss | write at ss |
-| standby | at most 300 nW | 23.36 nW (1.41 nW leakage, 5.49 pJ a row refresh) | tt | standby at tt |
-| standby_errors (project) | 0 bits | 0 errors | tt | standby at tt |
-| wwl_rise (project) | at most 3 ns | 1.12 ns | fs | wwl at fs |
-| wwl_width_margin (project) | at least 1.5 times | 4.76 times | fs | wwl at fs |
-| retention_50ms (stretch) | 0 bits after 50 ms | 0 errors | tt, 1.62 V | hold at tt |
-| standby_100nw (stretch) | at most 100 nW | 23.36 nW | tt | standby at tt |
-| model_droop | at most 1 of allowance | not built | | |
-| ctrl_bench, ctrl_reset | 0 | not built | | |
-| flow_drc, flow_setup, flow_hold | 0 violations, 0 ns slack | not built | | |
+| Row | Limit | Worst figure | Where | Source | Bench |
+|---|---|---|---|---|---|
+| function_tt | 0 bits | 0 errors | tt | extracted column | pattern |
+| pattern_bits | at least 512 | 512 bits read | tt | extracted column | pattern |
+| function | 0 bits | 0 errors at every corner | tt, ss, ff, sf, fs | extracted column | pattern |
+| retention | 0 bits after 8 ms | 0 errors (a 1 drooped 21.95 mV) | ff, 1.62 V | extracted column | hold |
+| access | at most 6 ns | 3.94 ns | ss | extracted column | hold |
+| access, column alone | at most 6 ns | 4.16 ns | ss | extracted column, row lines from sources | column hold (signoff/column.toml) |
+| read_margin | at least 100 mV, 20 samples | 184.09 mV | ss, sample 15 | extracted column | hold |
+| latch_offset | sigma at most 12 mV, 30 samples | 7.85 mV | tt | extracted column | offset |
+| write_level | at most 200 mV | 97.29 mV | ss | extracted column | write |
+| standby | at most 300 nW | 31.64 nW (1.14 nW leakage, 7.63 pJ a row refresh) | tt | extracted column | standby |
+| model_droop, ctrl_bench, ctrl_reset, flow_drc, flow_setup, flow_hold | | not built | | | |
+| retention_50ms (stretch) | 0 bits after 50 ms | 0 errors | tt, 1.62 V | extracted column | hold |
+| standby_100nw (stretch) | at most 100 nW | 31.64 nW | tt | extracted column | standby |
 
-Nominal read margins by corner (hold, worst of 16 cells, fast and late sae):
-tt 182.29, ss 158.72, ff 207.98, sf 168.74 and fs 177.66 mV. Under mismatch only
-the lowest corner, ss, was run while designing; CI runs 20 samples at every
-corner.
+The project's own rows, from the design reviews, are below.
 
-Nothing is drawn yet, so no figure comes from an extracted column. The rows that
-the specification holds on the extracted column (retention, access, model droop)
-stay open until the drawn column passes its own configuration.
+| Row | Limit | Worst figure | Where | Source | Bench |
+|---|---|---|---|---|---|
+| write_level_high_vdd | at most 200 mV | 149.92 mV | fs, vdd 1.98 V, vwr 3.0 V | extracted column | write |
+| write_level_mismatch | at most 200 mV, 30 samples | 98.09 mV | ss, sample 28 | extracted column | write |
+| held_data | 0 bits | 0 errors at every corner | all five | extracted column | hold |
+| read_margin_vref_10k | at least 100 mV | 196.74 mV | ss, vref through 10 kohm | extracted column | hold |
+| access_vref_10k | at most 6 ns | 3.94 ns | ss, vref through 10 kohm | extracted column | hold |
+| latch_memory | within 5 mV | -1.28 mV | ss | extracted column | offset (see below) |
+| standby_errors | 0 bits | 0 errors | tt | extracted column | standby |
+| wwl_rise | at most 3 ns | 1.27 ns | fs | schematic | wwl |
+| wwl_width_margin | at least 1.5 times | 4.82 times | fs | schematic | wwl |
+| wwl_probe_match | at most 1 ps | 0 ps | fs | schematic | wwl |
+
+In that run latch_memory printed no figure at ss, because its search read q
+2 ns after sae, before a decision near the threshold had settled (doc/design_notes.rst,
+6.3). With the read moved to 2.9 ns the offset bench gives -0.99 to -1.28 mV at
+the five corners (`signoff sim signoff/escram.toml offset --corner
+tt,ss,ff,sf,fs --samples 0`, extracted column); the CI run of the closing
+commit judges it again. The crossings of the specification's ranges and the
+retention spread were run on the schematic before the column was drawn, with the
+first write wordline driver, and are recorded in doc/crossings.rst. The CPU time
+of each bench is printed at the end of every CI run: the run above used
+10,955 s of ngspice analysis time in 188 runs, and make ci took 26 min on 8 cores.
 
 ## 3 Blocks
 
@@ -73,19 +89,36 @@ subcircuit order.
 | Block | Ports | Contents |
 |---|---|---|
 | escram_cell | wwl wbl rwl rbl vss | nfet_g5v0d10v5 0.42/4 write device, cap_mim_m3_1 3.4 x 3.4 um, read stack of two nfet_01v8 0.6/0.15 |
-| escram_wwl_driver | en wwl vdd vwr vss | 1.8 V input inverter, cross-coupled g5v0d10v5 level shifter, g5v0d10v5 output inverter |
+| escram_wwl_driver | en wwl vdd vwr vss | 1.8 V input inverter, cross-coupled g5v0d10v5 level shifter, g5v0d10v5 output inverter on a local rail that a 5.5 x 5.5 um MIM boosts about 0.4 V above vwr during the write |
 | escram_rwl_driver | en_b rwl vdd vss | one CMOS inverter |
 | escram_precharge | pre_b rbl vdd | pfet_01v8 2/0.3 |
 | escram_wbl_driver | d_b wbl vdd vss | one CMOS inverter |
-| escram_sense_latch | sae rbl vref q vdd vss | StrongARM latch and NAND set-reset latch, q = 1 when rbl < vref |
-| escram_column | wwl0..15 rwl0..15 d_b pre_b sae vref q wbl rbl vdd vss | 16 cells, precharge, wbl driver, sense latch, 20 fF of vref MIM |
-| escram_macro | wwl_en0..15 rwl_b0..15 d_b0..15 pre_b sae vref q0..15 vdd vwr vss | 16 columns, 16 wwl and 16 rwl drivers, estimated wire loads |
+| escram_sense_latch | sae rbl vref q vdd vss | StrongARM latch, matched inverters on its out nodes and a NOR set-reset latch, q = 1 when rbl < vref |
+| escram_column | wwl0..15 rwl0..15 d_b pre_b sae vref q wbl rbl vdd vss | 16 cells, precharge, wbl driver, sense latch, 20 fF of vref MIM; drawn |
+| escram_macro | wwl_en0..15 rwl_b0..15 d_b0..15 pre_b sae vref q0..15 vdd vwr vss | 16 columns, 16 wwl and 16 rwl drivers, estimated hookup wires |
 
 Data is written through wbl = not d_b, and a stored 1 reads as q = 1. A refresh
 reads a row and writes it back with d_b = not q. vref is vdd - 0.2 V, fed through
-2 kohm. The power-up order is vdd before vwr.
+2 kohm in the benches; at ss, the corner of least margin, the margin and access
+also hold with 10 kohm (rows read_margin_vref_10k and access_vref_10k). The power-up order is vdd before vwr.
 
-## 4 Timing
+## 4 Layout
+
+One column (escram_column) is drawn by scripts/draw_column.py with gdstk, and the
+sense latch on its own by scripts/layout_sense_latch.py, both on shared
+primitives (scripts/layout_primitives.py). `make gds` writes build/gds/; no GDS
+is committed. The column is 5.6 um wide, so that 16 columns abut side by side,
+and each cell is 5.41 um tall, set by the 3.4 um MIM and its spacings. From top
+to bottom it holds 8 mirrored pairs of cells (86.56 um), the precharge, write
+driver and vref MIM (5.6 um), and the sense latch (18.755 um). wwl and rwl run
+across on met1, wbl and rbl down on met2, and the MIMs' vss bottom plates merge
+into one met3 sheet. The latch's input and cross-coupled pairs are mirrored
+about the column's centre line, with shorted dummies at the ends of each row.
+signoff gives escram_column.area_um2 = 622.97 um2 and escram_sense_latch.area_um2
+= 105.03 um2 (`signoff run signoff/column.toml`). doc/escram_column_layout.png
+shows the column on its side, cut into four strips (scripts/plot_layout.py).
+
+## 5 Timing
 
 A row operation takes two cycles of the 50 ns controller clock. A write sets d_b on
 a clock rise and raises wwl_en for the next half cycle. A read ends precharge on a
@@ -93,10 +126,12 @@ clock rise, raises rwl on the fall, fires sae on the next rise, and ends on the
 following fall, with precharge back 2 ns after rwl and sae are low. The benches'
 fast read raises rwl 2 ns after precharge ends and fires sae 3.5 ns after rwl.
 
-## 5 Tools and commands
+## 6 Tools and commands
 
-The project needs ngspice, Python 3 with pytest, GNU make, the SKY130 PDK under
-PDK_ROOT, and `signoff`, the sign-off command of this machine (`signoff help`).
+The project needs ngspice, Python 3 with pytest and gdstk, GNU make, the SKY130
+PDK under PDK_ROOT, and `signoff`, the sign-off command of this machine (`signoff
+help`), which runs Magic, netgen and KLayout for the drawn column. The layout
+picture needs KLayout's Python module ($PYTHON_EXE).
 Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN
 means that everything that failed is on the pending list, signoff/pending.
 
@@ -106,12 +141,19 @@ On a fresh machine these two commands do all the set-up:
     make ci          # the tests: tables, generated sources, script tests, signoff run, pending, CPU times
 
 `make bench BENCH=hold CORNER=sf` runs one bench at one corner, nominal.
-`make tables`, `make netlists` and `make decks` rewrite the generated files.
+`make tables`, `make netlists` and `make decks` rewrite the generated files, and
+`make gds` draws the column. `make crossings` and `make retention-spread` run the
+crossings of the specification's ranges and the single-cell retention spread,
+outside CI; doc/crossings.rst records them. `make ci` runs `signoff run` on
+signoff/column.toml (DRC, LVS, extraction and the access row of the drawn
+column) and on signoff/escram.toml (every row, with the extracted column in
+every bench that holds it).
 
-## 6 Open items
+## 7 Open items
 
 signoff/pending lists every row that is not met, with its figure, and every part
 of the specification that is not built yet: the real-number model, the refresh
-controller with its bench and flow, the drawn column, and the four planted faults.
+controller with its bench and flow, the standby refresh through the controller,
+the datasheet, and the two planted faults of the model and the logic.
 doc/design_review.rst gives the review findings and the runs that cover them.
 doc/design_notes.rst keeps the design failures met so far.
