@@ -30,10 +30,13 @@ compared with a reference by one StrongARM latch per column.
 The figures below come from one run of `make ci` (the test command of .ci/run)
 on a fresh clone of commit e1af205 with an empty HOME. Benches that hold the
 column (pattern, hold, write, standby, offset) simulate escram_column extracted
-from its drawn layout, with the sense latch drawn on its own for the stand-in
-latches on vref; the row drivers, the rest of the periphery's stand-ins and the
-write-back gates stay schematics with estimated wires between the blocks. The
-wwl bench is schematic only. Nothing here comes from the model, which is not
+from its drawn layout; the row drivers, the stand-in latches on vref and the
+write-back gates were schematics there too, with estimated wires between the
+blocks. In that run the stand-in latches were extracted from the latch's own
+layout; they are schematics since, which took a fifth off the hold bench's time
+(hold at tt, 319 against 245 s of analysis CPU, run side by side), and the
+column's own configuration keeps them extracted. The wwl bench is schematic
+only. Nothing here comes from the model, which is not
 built. Nominal devices unless samples are given.
 
 | Row | Limit | Worst figure | Where | Source | Bench |
