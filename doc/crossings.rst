@@ -411,7 +411,7 @@ bootstrapped above vwr because the drawn column missed the write level under
 mismatch (doc/design_notes.rst, sections 5.4 and 7). The write cases of
 section 2 describe the first driver. With the bootstrapped driver on the
 extracted column, the write bench gives 97.29 mV at ss, 98.09 mV for the worst
-of 30 samples at ss, and 132.61 and 149.92 mV at ss and fs with vdd 1.98 V and
-vwr 3.0 V (`make ci` on a clone of e1af205, rows write_level,
+of 30 samples at ss, and 155.00 mV at fs with vdd 1.98 V and vwr 3.0 V
+(`make ci` on a clone of 5e01f67, rows write_level,
 write_level_mismatch and write_level_high_vdd). `make crossings` and `make
 retention-spread` now run on the extracted column; they were not run again.

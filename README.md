@@ -28,15 +28,11 @@ compared with a reference by one StrongARM latch per column.
 ## 2 Results
 
 The figures below come from one run of `make ci` (the test command of .ci/run)
-on a fresh clone of commit e1af205 with an empty HOME. Benches that hold the
+on a fresh clone of commit 5e01f67 with an empty HOME. Benches that hold the
 column (pattern, hold, write, standby, offset) simulate escram_column extracted
 from its drawn layout; the row drivers, the stand-in latches on vref and the
-write-back gates were schematics there too, with estimated wires between the
-blocks. In that run the stand-in latches were extracted from the latch's own
-layout; they are schematics since, which took a fifth off the hold bench's time
-(hold at tt, 319 against 245 s of analysis CPU, run side by side), and the
-column's own configuration keeps them extracted. The wwl bench is schematic
-only. Nothing here comes from the model, which is not
+write-back gates stay schematics, with estimated wires between the blocks. The
+wwl bench is schematic only. Nothing here comes from the model, which is not
 built. Nominal devices unless samples are given.
 
 | Row | Limit | Worst figure | Where | Source | Bench |
@@ -45,9 +41,9 @@ built. Nominal devices unless samples are given.
 | pattern_bits | at least 512 | 512 bits read | tt | extracted column | pattern |
 | function | 0 bits | 0 errors at every corner | tt, ss, ff, sf, fs | extracted column | pattern |
 | retention | 0 bits after 8 ms | 0 errors (a 1 drooped 21.95 mV) | ff, 1.62 V | extracted column | hold |
-| access | at most 6 ns | 3.94 ns | ss | extracted column | hold |
+| access | at most 6 ns | 3.91 ns | ss | extracted column | hold |
 | access, column alone | at most 6 ns | 4.16 ns | ss | extracted column, row lines from sources | column hold (signoff/column.toml) |
-| read_margin | at least 100 mV, 20 samples | 184.09 mV | ss, sample 15 | extracted column | hold |
+| read_margin | at least 100 mV, 20 samples | 203.40 mV | ss, sample 15 | extracted column | hold |
 | latch_offset | sigma at most 12 mV, 30 samples | 7.85 mV | tt | extracted column | offset |
 | write_level | at most 200 mV | 97.29 mV | ss | extracted column | write |
 | standby | at most 300 nW | 31.64 nW (1.14 nW leakage, 7.63 pJ a row refresh) | tt | extracted column | standby |
@@ -59,27 +55,23 @@ The project's own rows, from the design reviews, are below.
 
 | Row | Limit | Worst figure | Where | Source | Bench |
 |---|---|---|---|---|---|
-| write_level_high_vdd | at most 200 mV | 149.92 mV | fs, vdd 1.98 V, vwr 3.0 V | extracted column | write |
+| write_level_high_vdd | at most 200 mV | 155.00 mV | fs, vdd 1.98 V, vwr 3.0 V | extracted column | write |
 | write_level_mismatch | at most 200 mV, 30 samples | 98.09 mV | ss, sample 28 | extracted column | write |
 | held_data | 0 bits | 0 errors at every corner | all five | extracted column | hold |
-| read_margin_vref_10k | at least 100 mV | 196.74 mV | ss, vref through 10 kohm | extracted column | hold |
-| access_vref_10k | at most 6 ns | 3.94 ns | ss, vref through 10 kohm | extracted column | hold |
-| latch_memory | within 5 mV | -1.28 mV | ss | extracted column | offset (see below) |
+| read_margin_vref_10k | at least 100 mV | 218.48 mV | ss, vref through 10 kohm | extracted column | hold |
+| access_vref_10k | at most 6 ns | 3.92 ns | ss, vref through 10 kohm | extracted column | hold |
+| latch_memory | within 5 mV | -1.28 mV | ss | extracted column | offset |
 | standby_errors | 0 bits | 0 errors | tt | extracted column | standby |
 | wwl_rise | at most 3 ns | 1.27 ns | fs | schematic | wwl |
 | wwl_width_margin | at least 1.5 times | 4.82 times | fs | schematic | wwl |
 | wwl_probe_match | at most 1 ps | 0 ps | fs | schematic | wwl |
 
-In that run latch_memory printed no figure at ss, because its search read q
-2 ns after sae, before a decision near the threshold had settled (doc/design_notes.rst,
-6.3). With the read moved to 2.9 ns the offset bench gives -0.99 to -1.28 mV at
-the five corners (`signoff sim signoff/escram.toml offset --corner
-tt,ss,ff,sf,fs --samples 0`, extracted column); the CI run of the closing
-commit judges it again. The crossings of the specification's ranges and the
-retention spread were run on the schematic before the column was drawn, with the
-first write wordline driver, and are recorded in doc/crossings.rst. The CPU time
-of each bench is printed at the end of every CI run: the run above used
-10,955 s of ngspice analysis time in 188 runs, and make ci took 26 min on 8 cores.
+The crossings of the specification's ranges and the retention spread were run on
+the schematic before the column was drawn, with the first write wordline driver,
+and are recorded in doc/crossings.rst. The CPU time of each bench is printed at
+the end of every CI run: the run above used 10,360 s of ngspice analysis time in
+188 runs (hold 6,967 s in 108, offset 1,382 s, pattern 1,187 s, write 550 s,
+the column's own hold 117 s), and make ci took 24 min 45 s on 8 cores.
 
 ## 3 Blocks
 
