@@ -136,15 +136,15 @@ while after < 2
     tran 5p 13.9n
     rusage time
     let half = v(vdd)[0] / 2
-    let first = v(q)[length(v(q)) - 1]
+    let final = v(q)[length(v(q)) - 1]
     meas tran first_read find v(q) at=10n
-    if abs(first - half) < 0.4 * half
+    if abs(final - half) < 0.4 * half
       let failed = failed + 1
     end
     if (after = 0 and first_read > half) or (after = 1 and first_read < half)
       let failed = failed + 1
     end
-    if first > half
+    if final > half
       let low = middle
     else
       let high = middle

@@ -85,6 +85,19 @@ reset before each. Every analysis in the offset and wwl benches is now followed
 by its own `rusage time`, and scripts/bench_times.py adds every such line of a
 run. Parsing and output writing are still not counted.
 
+2.5 CI over its time aim
+------------------------
+
+With the extracted column, the bootstrapped drivers and the 15 stand-in latches
+extracted from the latch's own layout, `make ci` took 33 min 19 s on 8 cores
+(clone of 6b4b6f0), over the 30 minutes that CI aims at; the hold bench alone
+used 9,927 s of its 14,008 s of analysis CPU. The stand-in latches only load
+vref and sae, and the macro's configuration now takes them as schematics, as it
+does the column's other children: the hold at tt then took 245 s of analysis
+CPU for its four runs against 319 s, run side by side. The next run took
+24 min 45 s (clone of 5e01f67). The column's own configuration keeps them
+extracted, since its access row needs every block it simulates drawn.
+
 3 Blocks on their own benches
 =============================
 
