@@ -10,7 +10,7 @@ SPECS   := build/signoff/escram_column/spec build/signoff/escram/spec
 CORNER  ?= tt
 
 .PHONY: all setup tables netlists decks generated gds test pattern bench crossings retention-spread \
-        signoff cpu-times ci clean
+        curves signoff cpu-times ci clean
 
 all: generated tables gds
 
@@ -82,6 +82,22 @@ retention-spread: setup generated gds
 	    --read-level $(RETENTION)/read_level_fs/spec/read_level/fs/run.log \
 	    sf=$(RETENTION)/sf/spec/retention_cell sf_cap_low=$(RETENTION)/sf_cap_low/spec/retention_cell \
 	    ff_1.62=$(RETENTION)/ff_1.62/spec/retention_cell
+
+# -----------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# -----------------------------------------------------------------------------
+# The written level over the core supply at ss and fs with vwr at 3.0 V, and
+# the read margin against the sense delay after the hold at ss (least margin)
+# and fs (slow n, cold). The PNGs are committed; the runs stay in build/curves.
+CURVES := build/curves
+
+curves: setup generated gds
+	$(SIGNOFF) sim $(CONFIG) write --corner ss,fs --at vdd=1.62,1.8,1.98 --at vwr=3.0 --samples 0 \
+	    -j $(JOBS) --out $(CURVES)/write
+	$(SIGNOFF) sim $(CONFIG) hold --corner ss,fs --samples 0 -j $(JOBS) --out $(CURVES)/hold
+	$(PYTHON) scripts/datasheet_curves.py write $(CURVES)/write/spec/values.csv doc/curve_write_level.png
+	$(PYTHON) scripts/datasheet_curves.py margin doc/curve_read_margin.png \
+	    ss 1.62 $(CURVES)/hold/spec/hold/ss/hold.dat fs 1.62 $(CURVES)/hold/spec/hold/fs/hold.dat
 
 # -----------------------------------------------------------------------------
 # Sign-off

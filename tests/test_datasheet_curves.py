@@ -1,0 +1,114 @@
+# =============================================================================
+# test_datasheet_curves.py    known-answer tests of the datasheet curves
+# =============================================================================
+import pytest
+
+import control_waves as waves
+import datasheet_curves as curves
+from read_figures import FigureError
+
+VDD = 1.8
+STEP = 0.25e-9
+
+
+# -----------------------------------------------------------------------------
+# Read margin against the sense delay
+# -----------------------------------------------------------------------------
+def late_reads():
+    """A hold of no length, then late reads of a 1 and a 0."""
+    schedule = waves.Schedule(columns=1)
+    schedule.hold()
+    schedule.read_fast(0, [1], sense_ns=waves.LATE_SENSE_NS)
+    schedule.read_fast(1, [0], sense_ns=waves.LATE_SENSE_NS)
+    return schedule
+
+
+def bitline_ramps(schedule, slopes):
+    """rbl leaves vref - 0 at rwl rise and moves by slopes[k] volts a ns, away from vref on the read's side."""
+    end = schedule.seconds(schedule.end)
+    time = [index * STEP for index in range(int(end / STEP) + 2)]
+    vref = [VDD - 0.2] * len(time)
+    rbl = [VDD - 0.2] * len(time)
+    rwl = {row: [0.0] * len(time) for row in range(waves.ROWS)}
+    for read, slope in zip(schedule.reads, slopes):
+        start, done = read.rwl * 1e-9, read.end * 1e-9
+        side = -1 if read.expected else 1
+        for k, t in enumerate(time):
+            if start <= t < done:
+                rwl[read.row][k] = VDD if t > start else 0.0
+                rbl[k] = vref[k] + side * slope * (t - start) * 1e9
+    columns = {"time": time, "v(vref)": vref, "v(rbl)": rbl}
+    columns |= {f"v(rwl{row})": values for row, values in rwl.items()}
+    return columns
+
+
+def test_margin_grows_with_the_delay_at_the_known_slope():
+    schedule = late_reads()
+    worst = curves.margin_against_delay(bitline_ramps(schedule, [0.04, 0.01]), schedule, VDD, 0.0,
+                                        delays_ns=[0.0, 2.0, 10.0])
+    # rwl's 50% point is half a sample after its start, so margins lag by 0.125 ns
+    assert worst[1] == pytest.approx([0.04 * 0.125, 0.04 * 2.125, 0.04 * 10.125], abs=1e-6)
+    assert worst[0] == pytest.approx([0.01 * 0.125, 0.01 * 2.125, 0.01 * 10.125], abs=1e-6)
+
+
+def test_a_bitline_on_the_wrong_side_gives_a_negative_margin():
+    schedule = late_reads()
+    worst = curves.margin_against_delay(bitline_ramps(schedule, [0.04, -0.01]), schedule, VDD, 0.0,
+                                        delays_ns=[10.0])
+    assert worst[0][0] == pytest.approx(-0.01 * 10.125, abs=1e-6)
+    assert worst[1][0] > 0
+
+
+def test_the_worst_of_two_reads_of_a_1_in_either_order():
+    for slopes in ([0.04, 0.02], [0.02, 0.04]):
+        schedule = waves.Schedule(columns=1)
+        schedule.hold()
+        schedule.read_fast(0, [1], sense_ns=waves.LATE_SENSE_NS)
+        schedule.read_fast(2, [1], sense_ns=waves.LATE_SENSE_NS)
+        schedule.read_fast(1, [0], sense_ns=waves.LATE_SENSE_NS)
+        worst = curves.margin_against_delay(bitline_ramps(schedule, slopes + [0.01]), schedule, VDD, 0.0,
+                                            delays_ns=[4.0])
+        assert worst[1][0] == pytest.approx(0.02 * 4.125, abs=1e-6)
+
+
+def test_no_late_read_or_no_rwl_fails():
+    schedule = waves.Schedule(columns=1)
+    schedule.hold()
+    schedule.read_fast(0, [1])
+    with pytest.raises(FigureError):
+        curves.margin_against_delay(bitline_ramps(schedule, [0.04]), schedule, VDD, 0.0, delays_ns=[4.0])
+    schedule = late_reads()
+    columns = bitline_ramps(schedule, [0.04, 0.01])
+    columns["v(rwl0)"] = [0.0] * len(columns["time"])
+    with pytest.raises(FigureError):
+        curves.margin_against_delay(columns, schedule, VDD, 0.0, delays_ns=[4.0])
+
+
+# -----------------------------------------------------------------------------
+# Written level against the core supply
+# -----------------------------------------------------------------------------
+def test_write_levels_sorted_by_supply(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\n"
+                      "write_level,ss vdd=1.98 vwr=3.0,150.5,mV,schematic\n"
+                      "write_level,ss vdd=1.62 vwr=3.0,90.25,mV,schematic\n"
+                      "write_level_high_vdd,ss vdd=1.98 vwr=3.0,150.5,mV,schematic\n"
+                      "write_level,fs vdd=1.62 vwr=3.0,80,mV,schematic\n")
+    levels = curves.write_levels(values)
+    assert levels == {("ss", 3.0): [(1.62, 90.25), (1.98, 150.5)], ("fs", 3.0): [(1.62, 80.0)]}
+
+
+@pytest.mark.parametrize("text", ["", "row,where\nwrite_level,ss vdd=1.62 vwr=3.0\n",
+                                  "row,where,value\nwrite_level,ss,90\n",
+                                  "row,where,value\nwrite_level,ss vdd=1.62 vwr=3.0,ninety\n",
+                                  "row,where,value\nread_margin,ss vdd=1.62 vwr=3.0,90\n"])
+def test_a_garbled_values_file_fails(tmp_path, text):
+    values = tmp_path / "values.csv"
+    values.write_text(text)
+    with pytest.raises(FigureError):
+        curves.write_levels(values)
+
+
+def test_a_missing_values_file_fails(tmp_path):
+    with pytest.raises(FigureError):
+        curves.write_levels(tmp_path / "none.csv")
