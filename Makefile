@@ -10,7 +10,7 @@ SPECS   := build/signoff/escram_column/spec build/signoff/escram/spec
 CORNER  ?= tt
 
 .PHONY: all setup tables netlists decks generated gds test pattern bench crossings retention-spread \
-        signoff cpu-times ci clean
+        signoff cpu-times ci clean flow ctrl
 
 all: generated tables gds
 
@@ -52,6 +52,15 @@ pattern: setup generated gds
 
 bench: setup generated gds
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# -----------------------------------------------------------------------------
+# Refresh controller
+# -----------------------------------------------------------------------------
+flow:
+	$(SIGNOFF) sim $(CONFIG) flow --samples 0 -j 1 --out build/flow_bench
+
+ctrl:
+	$(SIGNOFF) sim $(CONFIG) ctrl --samples 0 -j 1 --out build/ctrl_bench
 
 # -----------------------------------------------------------------------------
 # Crossings, outside CI

@@ -1,0 +1,92 @@
+# =============================================================================
+# test_flow.py    parsers of the controller's flow bench
+# =============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import flow  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def case(name):
+    return (CASES / name).read_text()
+
+
+# -----------------------------------------------------------------------------
+# Route violations
+# -----------------------------------------------------------------------------
+def test_route_violations_counted():
+    assert flow.parse_route_violations(case("flow_route_drc.rpt"), case("flow_route.log")) == 2
+
+
+def test_clean_route_is_zero():
+    log = case("flow_route.log").replace("= 2.", "= 0.")
+    assert flow.parse_route_violations("", log) == 0
+
+
+def test_route_report_and_log_must_agree():
+    with pytest.raises(flow.FlowError):
+        flow.parse_route_violations("", case("flow_route.log"))
+
+
+def test_unfinished_route_fails():
+    log = case("flow_route.log").replace("Complete detail routing", "")
+    with pytest.raises(flow.FlowError):
+        flow.parse_route_violations(case("flow_route_drc.rpt"), log)
+
+
+def test_empty_route_log_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_route_violations("", "")
+
+
+# -----------------------------------------------------------------------------
+# Slack
+# -----------------------------------------------------------------------------
+def test_setup_and_hold_slack_read_apart():
+    text = case("flow_sta_slow.log")
+    assert flow.parse_worst_slack(text, "max") == pytest.approx(11.2593)
+    assert flow.parse_worst_slack(text, "min") == pytest.approx(-0.0412)
+
+
+@pytest.mark.parametrize("garbled", ["", "worst slack max\n", "worst slack max INF\n",
+                                     "worst slack max 1.0\nworst slack max 2.0\n",
+                                     "worst slack max nan\n"])
+def test_garbled_slack_fails(garbled):
+    with pytest.raises(flow.FlowError):
+        flow.parse_worst_slack(garbled, "max")
+
+
+@pytest.mark.parametrize("slacks, expected", [({"slow": 1.5, "fast": -0.2}, (-0.2, "fast")),
+                                              ({"slow": -0.2, "fast": 1.5}, (-0.2, "slow"))])
+def test_worst_corner_in_both_orders(slacks, expected):
+    assert flow.worst(slacks) == expected
+
+
+def test_no_corner_fails():
+    with pytest.raises(flow.FlowError):
+        flow.worst({})
+
+
+# -----------------------------------------------------------------------------
+# Power
+# -----------------------------------------------------------------------------
+def test_total_power():
+    assert flow.parse_total_power(case("flow_sta_power.log")) == pytest.approx(2.558815e-4, rel=1e-6)
+
+
+def test_power_columns_must_add_up():
+    text = case("flow_sta_power.log").replace("2.558815e-04 100.0%", "5.117630e-04 100.0%")
+    with pytest.raises(flow.FlowError):
+        flow.parse_total_power(text)
+
+
+@pytest.mark.parametrize("garbled", ["", "Total nan\n", "Annotated 0 pin activities.\n"])
+def test_garbled_power_fails(garbled):
+    with pytest.raises(flow.FlowError):
+        flow.parse_total_power(garbled)
