@@ -10,7 +10,7 @@ SPECS   := build/signoff/escram_column/spec build/signoff/escram/spec
 CORNER  ?= tt
 
 .PHONY: all setup tables netlists decks generated gds test pattern bench crossings retention-spread \
-        signoff cpu-times ci clean flow ctrl
+        signoff cpu-times ci clean flow
 
 all: generated tables gds
 
@@ -58,9 +58,6 @@ bench: setup generated gds
 # -----------------------------------------------------------------------------
 flow:
 	$(SIGNOFF) sim $(CONFIG) flow --samples 0 -j 1 --out build/flow_bench
-
-ctrl:
-	$(SIGNOFF) sim $(CONFIG) ctrl --samples 0 -j 1 --out build/ctrl_bench
 
 # -----------------------------------------------------------------------------
 # Crossings, outside CI
