@@ -10,7 +10,7 @@ SPECS   := build/signoff/escram_column/spec build/signoff/escram/spec
 CORNER  ?= tt
 
 .PHONY: all setup tables netlists decks generated gds test pattern bench crossings retention-spread \
-        signoff cpu-times ci clean
+        signoff cpu-times ci clean model
 
 all: generated tables gds
 
@@ -52,6 +52,11 @@ pattern: setup generated gds
 
 bench: setup generated gds
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
+
+# The model bench at one corner: characterisation, the model's 8 ms hold in
+# Icarus and the column's own, one ngspice thread.
+model: setup generated gds
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER) --samples 0 -j 1 --out build/model_$(CORNER)
 
 # -----------------------------------------------------------------------------
 # Crossings, outside CI
