@@ -205,10 +205,12 @@ module escram_model (
     // -------------------------------------------------------------------------
     // A sae that lands exactly t_rs after rwl or t_float after pre_b meets the
     // delayed copies in the same time step, so those rules are checked again
-    // here whatever the order of the events.
+    // here whatever the order of the events. The check waits 1 ps, so that a
+    // sae raised on the very edge that raises rwl sees selected_from updated.
     initial q = '0;
 
     always @(posedge sae) begin
+        #0.001;
         if (pre_b === 1'b1) begin
             if ($realtime - float_from >= t_float_ns)
                 rbl_high = '0;

@@ -2,13 +2,16 @@
 # =============================================================================
 # ctrl_bench.py    refresh controller reset test in Icarus
 # =============================================================================
-"""Compile and run the controller's reset test, and print its figures.
+"""Run the controller's testbench around the model, and its reset test.
 
-    ctrl_bench.py [--work DIR]
+    ctrl_bench.py [--work DIR] [--reset-only]
 
-The work folder is $SIGNOFF_DIR under signoff, else build/ctrl. Prints
-reset_unknowns and reset_order_failures; exits 1 when the test cannot be
-built or run, times out, or leaves a figure unprinted.
+The work folder is $SIGNOFF_DIR under signoff, else build/ctrl. The model's
+parameters come from this run's own characterisation of the extracted column
+at the leakiest corner (sf), whose header is made from the one that signoff
+gives, with the corner's values from the locked limits. Prints failures,
+reset_unknowns and reset_order_failures; exits 1 when a test cannot be built
+or run, times out, or leaves a figure unprinted.
 """
 
 import argparse
@@ -16,11 +19,19 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "escram_ctrl.sv", ROOT / "tb" / "escram_ctrl_reset_tb.sv"]
+BENCH_SOURCES = [ROOT / "rtl" / "escram_ctrl.sv", ROOT / "model" / "escram_model.sv", ROOT / "tb" / "escram_ctrl_tb.sv"]
+LIMITS = ROOT / "signoff" / "escram.limits.toml"
 FIGURES = ("reset_unknowns", "reset_order_failures")
+LEAKIEST = "sf"
+HOLD_S = 8e-3
 TIMEOUT_S = 300
 
 
@@ -44,6 +55,74 @@ def parse_reset_log(text):
     return figures
 
 
+# -----------------------------------------------------------------------------
+# Corner header
+# -----------------------------------------------------------------------------
+def corner_values(name, limits=LIMITS):
+    """process, vdd, temp and vwr of a locked corner."""
+    corners = [corner for corner in tomllib.loads(Path(limits).read_text()).get("corner", []) if corner.get("name") == name]
+    if len(corners) != 1:
+        raise BenchError(f"{limits} holds {len(corners)} corners named {name}, not one")
+    corner = corners[0]
+    try:
+        return corner["process"], float(corner["vdd"]), float(corner["temp"]), float(corner["params"]["vwr"])
+    except (KeyError, TypeError, ValueError):
+        raise BenchError(f"corner {name} lacks process, vdd, temp or vwr") from None
+
+
+def corner_header(text, process, vdd, temp, vwr):
+    """The typical corner's header moved to another process, supply and temperature.
+
+    Every line that names the typical process or sets temp, vdd and vwr must be
+    found exactly once, so that a header of another shape fails.
+    """
+    rules = [(r"^\* tt$", f"* {process}"),
+             (r"parameters_fet_tt\.spice$", f"parameters_fet_{process}.spice"),
+             (r"corners/tt\.spice$", f"corners/{process}.spice"),
+             (r"corners/tt/specialized_cells\.spice$", f"corners/{process}/specialized_cells.spice"),
+             (r"^\.temp \S+$", f".temp {temp:g}"),
+             (r"^\.param vdd=\S+$", f".param vdd={vdd:g}"),
+             (r"^\.param vwr=\S+$", f".param vwr={vwr:g}")]
+    for pattern, replacement in rules:
+        text, count = re.subn(pattern, replacement, text, flags=re.M)
+        if count != 1:
+            raise BenchError(f"the header has {count} lines matching '{pattern}', not one")
+    return text
+
+
+# -----------------------------------------------------------------------------
+# Runs
+# -----------------------------------------------------------------------------
+def parse_bench_log(text):
+    """failures, from the testbench's output; every FAIL line must be counted in it."""
+    found = re.findall(r"^failures = (\S+)\s*$", text, flags=re.M)
+    if len(found) != 1 or not found[0].isdigit():
+        raise BenchError(f"the testbench printed failures {len(found)} times or not as a count")
+    failures = int(found[0])
+    failed_lines = len(re.findall(r"^FAIL\b", text, flags=re.M))
+    if failed_lines != failures:
+        raise BenchError(f"the testbench printed {failed_lines} FAIL lines for {failures} failures")
+    lost = re.findall(r"^rows lost without refresh = (\d+)\s*$", text, flags=re.M)
+    if len(lost) != 1:
+        raise BenchError("the testbench did not print the rows lost without refresh")
+    return {"failures": failures, "rows_lost_without_refresh": int(lost[0])}
+
+
+def run_bench(work, params_path, leak_scale):
+    image = work / "ctrl_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, BENCH_SOURCES)],
+                           capture_output=True, text=True, timeout=TIMEOUT_S)
+    if build.returncode != 0:
+        raise BenchError(f"iverilog failed:\n{build.stdout}{build.stderr}")
+    run = subprocess.run(["vvp", "-n", str(image), f"+escram_params={params_path}",
+                          f"+escram_leak_scale={leak_scale:.6g}"],
+                         capture_output=True, text=True, cwd=work, timeout=TIMEOUT_S)
+    (work / "ctrl_tb.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"the testbench exited {run.returncode}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    return parse_bench_log(run.stdout)
+
+
 def run_reset_test(work):
     work.mkdir(parents=True, exist_ok=True)
     image = work / "reset_tb.vvp"
@@ -64,14 +143,29 @@ def run_reset_test(work):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.strip().split("\n\n")[0])
     parser.add_argument("--work", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "ctrl")))
+    parser.add_argument("--reset-only", action="store_true", help="run the reset test alone")
     args = parser.parse_args(argv)
     try:
         figures = run_reset_test(args.work)
-    except (BenchError, subprocess.TimeoutExpired, OSError) as error:
+        if not args.reset_only:
+            for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+                if not os.environ.get(name):
+                    raise BenchError(f"${name} is not set")
+            process, vdd, temp, vwr = corner_values(LEAKIEST)
+            header = args.work / f"header_{LEAKIEST}.spice"
+            header.write_text(corner_header(Path(os.environ["SIGNOFF_HEADER"]).read_text(), process, vdd, temp, vwr))
+            params = characterise.characterise(header, os.environ["SIGNOFF_NETLIST"], args.work / "characterise",
+                                               vdd, vwr)
+            params_path = args.work / "params.txt"
+            characterise.write_params(params, params_path)
+            scale = characterise.leak_scale_for(params, HOLD_S)
+            figures |= run_bench(args.work, params_path.resolve(), scale)
+            figures["leak_scale"] = scale
+    except (BenchError, characterise.CharacteriseError, subprocess.TimeoutExpired, OSError) as error:
         print(f"ctrl_bench: {error}", file=sys.stderr)
         return 1
-    for name in FIGURES:
-        print(f"{name} = {figures[name]}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
 
 
