@@ -99,7 +99,8 @@ retention-spread: setup generated gds
 # -----------------------------------------------------------------------------
 # The written level over the core supply at ss and fs with vwr at 3.0 V, and
 # the read margin against the sense delay after the hold at ss (least margin)
-# and fs (slow n, cold). The PNGs are committed; the runs stay in build/curves.
+# and fs (slow n, cold), and the storage-node droop of the model bench, model
+# against extracted column, at the five corners. The PNGs are committed; the runs stay in build/curves.
 CURVES := build/curves
 
 curves: setup generated gds
@@ -109,6 +110,9 @@ curves: setup generated gds
 	$(PYTHON) scripts/datasheet_curves.py write $(CURVES)/write/spec/values.csv doc/curve_write_level.png
 	$(PYTHON) scripts/datasheet_curves.py margin doc/curve_read_margin.png \
 	    ss 1.62 $(CURVES)/hold/spec/hold/ss/hold.dat fs 1.62 $(CURVES)/hold/spec/hold/fs/hold.dat
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,ss,ff,sf,fs --samples 0 -j $(JOBS) --out $(CURVES)/model
+	$(PYTHON) scripts/datasheet_curves.py droop doc/curve_droop.png \
+	    $(foreach corner,tt ss ff sf fs,$(corner) $(CURVES)/model/spec/model/$(corner))
 
 # -----------------------------------------------------------------------------
 # Sign-off

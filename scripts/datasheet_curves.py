@@ -6,7 +6,7 @@
 
     datasheet_curves.py margin OUT.png CORNER VDD HOLD_DAT [CORNER VDD HOLD_DAT ...]
     datasheet_curves.py write VALUES_CSV OUT.png
-    datasheet_curves.py droop MODEL_RUNS OUT.png
+    datasheet_curves.py droop OUT.png CORNER RUN_FOLDER [CORNER RUN_FOLDER ...]
 
 Each command prints the figures that it plots, so the datasheet can quote
 them, and exits 1 on a missing or garbled input.
@@ -135,6 +135,56 @@ def plot_write(levels, out):
 
 
 # -----------------------------------------------------------------------------
+# Storage-node droop, model against extracted column
+# -----------------------------------------------------------------------------
+HOLD_POINTS = 41
+
+
+def droop_curves(columns, schedule, params, points=HOLD_POINTS, row=0):
+    """Droop of a written 1 (V) at evenly spaced times of the hold (s), column and model.
+
+    The column's comes from the model bench's own column hold; the model's from
+    its equation integrated from its written level with the same parameters.
+    """
+    import characterise
+
+    time = read_figures.time_axis(columns)
+    thold = read_figures.column(columns, "thold_probe")[0]
+    if not 0 < thold < 1:
+        raise FigureError(f"thold of {thold} s is not a hold time")
+    if schedule.hold_at is None:
+        raise FigureError("the schedule has no hold")
+    sn = read_figures.column(columns, f"xcol.xcell{row}.sn")
+    start = schedule.seconds(schedule.hold_at)
+    level = read_figures.value_at(time, sn, start)
+    marks = [thold * index / (points - 1) for index in range(points)]
+    column = [level - read_figures.value_at(time, sn, start + mark) for mark in marks]
+    model = [params["v_write1"] - characterise.held_level(params, params["v_write1"], mark) for mark in marks]
+    return marks, column, model
+
+
+def plot_droop(curves, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=110)
+    for index, (corner, (marks, column, model)) in enumerate(curves.items()):
+        color = f"C{index}"
+        axes.plot([1000 * mark for mark in marks], [1000 * value for value in column], color=color,
+                  label=f"{corner}, extracted column")
+        axes.plot([1000 * mark for mark in marks], [1000 * value for value in model], color=color, linestyle="--",
+                  label=f"{corner}, model")
+    axes.set_xlabel("hold (ms)")
+    axes.set_ylabel("droop of a written 1 (mV)")
+    axes.set_title("Storage-node droop, clocks stopped, wbl low")
+    axes.legend(fontsize=6, ncol=2)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 def main(argv=None):
@@ -158,10 +208,23 @@ def main(argv=None):
                 for vdd, deficit in points:
                     print(f"written 1 at {corner}, vwr {vwr:g} V, vdd {vdd:g} V: {deficit:.2f} mV below vdd")
             plot_write(levels, argv[2])
+        elif argv[:1] == ["droop"] and len(argv) >= 4 and len(argv) % 2 == 0:
+            import characterise
+
+            curves = {}
+            for start in range(2, len(argv), 2):
+                corner, folder = argv[start], Path(argv[start + 1])
+                params = characterise.read_params(folder / "params.txt")
+                columns = read_figures.load(folder / "model_hold.dat")
+                marks, column, model = droop_curves(columns, control_waves.model_hold_schedule(), params)
+                print(f"droop after {marks[-1] * 1000:g} ms at {corner}: extracted column {column[-1] * 1000:.3f} mV, "
+                      f"model {model[-1] * 1000:.3f} mV")
+                curves[corner] = (marks, column, model)
+            plot_droop(curves, argv[1])
         else:
             print(__doc__.strip().split("\n\n")[1], file=sys.stderr)
             return 2
-    except (FigureError, ValueError) as error:
+    except (FigureError, ValueError, OSError, RuntimeError) as error:
         print(f"datasheet_curves: {error}", file=sys.stderr)
         return 1
     return 0

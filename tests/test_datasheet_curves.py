@@ -112,3 +112,40 @@ def test_a_garbled_values_file_fails(tmp_path, text):
 def test_a_missing_values_file_fails(tmp_path):
     with pytest.raises(FigureError):
         curves.write_levels(tmp_path / "none.csv")
+
+
+# -----------------------------------------------------------------------------
+# Storage-node droop
+# -----------------------------------------------------------------------------
+def constant_leak(current):
+    """Parameters whose leak is the same current at every level."""
+    return {"c_sn": 20e-15, "v_write1": 1.6, "v_read1": 0.8, "leak_points": 2,
+            "leak_v_0": -0.5, "leak_i_0": current, "leak_v_1": 2.0, "leak_i_1": current}
+
+
+def linear_hold(rate, thold=8e-3):
+    """A hold schedule's waveforms with the storage node falling at rate V/s from the hold on."""
+    schedule = waves.Schedule(columns=1)
+    schedule.write(0, [1])
+    schedule.hold()
+    schedule.idle(10.0)
+    start = schedule.seconds(schedule.hold_at)
+    time = [0.0, start] + [start + thold * k / 8 for k in range(1, 9)] + [schedule.seconds(schedule.end, thold)]
+    sn = [1.6 if t <= start else 1.6 - rate * min(t - start, thold) for t in time]
+    return schedule, {"time": time, "v(xcol.xcell0.sn)": sn, "v(thold_probe)": [thold] * len(time)}
+
+
+def test_droop_of_column_and_model_at_known_rates():
+    schedule, columns = linear_hold(5.0)                 # 40 mV in 8 ms
+    marks, column, model = curves.droop_curves(columns, schedule, constant_leak(10e-15), points=5)
+    assert marks == pytest.approx([0, 2e-3, 4e-3, 6e-3, 8e-3])
+    assert column == pytest.approx([0, 0.01, 0.02, 0.03, 0.04], abs=1e-9)
+    # 10 fA on 20 fF is 0.5 V/s: 4 mV in 8 ms
+    assert model == pytest.approx([0, 1e-3, 2e-3, 3e-3, 4e-3], abs=1e-6)
+
+
+def test_a_hold_without_thold_fails():
+    schedule, columns = linear_hold(5.0)
+    columns["v(thold_probe)"] = [0.0] * len(columns["time"])
+    with pytest.raises(FigureError):
+        curves.droop_curves(columns, schedule, constant_leak(10e-15))
