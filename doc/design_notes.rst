@@ -338,3 +338,74 @@ written 1 (fs, 1.62/3.6 V: 136.45 mV against 104.47 mV; ff at vdd 1.62 V:
 switch's source junction is forward-biased by 0.46 V for a fraction of a ns
 at en rise at ff, while vb sags; the driver's layout needs a well tap close to
 it. The standby figure rises from 25.50 to 29.39 nW at tt (E_row 7.04 pJ).
+
+8 Real-number model
+===================
+
+The model (model/escram_model.sv) takes every parameter from the model bench's
+own characterisation of the extracted column and its drivers at the corner
+(scripts/characterise.py, four short decks). The droop agreement at the five
+corners is 0.0864 (tt), 0.0162 (ss), 0.2165 (ff), 0.1742 (sf) and 0.0406 (fs)
+of the allowance, from `make curves` on commit 1f44264, about 70 s of CPU a
+corner.
+
+1. C_sn first came out at 168 fF. The rig with drivers draws about 210 uA
+   from vdd after the operating point that .ic starts from, until row 0's
+   first wwl pulse, and that current fell inside the first write's window.
+   Two writes now settle the rig, and C_sn is taken from a 0-to-1 write less
+   a 1-to-1 write: 28 fF at tt. The source of the 210 uA was not found, and
+   the committed decks, which start from a plain operating point, were not
+   checked for it.
+2. A fixed 1 us leak step took 20 s of Icarus time for an 8 ms hold. Each
+   node is now brought up to date only when it is written, sensed or probed,
+   in steps of at most 1 mV, which takes 0.04 s.
+3. The first read after the hold was wrong, because the delayed copies of
+   pre_b switched at time 0, before the blocks that wait on them had started.
+   They are held off until the parameter file has loaded.
+4. Icarus 13 gave wrong counts for $countones of an XOR of two words, and has
+   no real array indexed by string. Bits are counted in a loop, and the
+   parameters are kept in a bounded list.
+5. A sae raised on the same clock edge as rwl read correct data, because the
+   sense check ran before the process that records rwl's rise in the same
+   time step. The planted fault ctrl_sae_with_rwl passed the controller bench
+   until the check was made to wait 1 ps (328 failures after).
+
+9 Refresh controller and its flow
+=================================
+
+The controller (rtl/escram_ctrl.sv) runs every operation in a slot of four
+clock cycles and drives outputs that change on both edges as the AND or OR of
+a rising-edge and a falling-edge flop, only one of which moves at each edge.
+pre_b falls at R2, 25 ns after rwl, not at F1 as the plan's table gave, so
+that precharge and evaluate never overlap without a delay cell.
+
+1. A first plan started every burst at row 0. A stop requested just before a
+   timed refresh then reached the late rows about 3 us after they were due,
+   past 4 ms + 200 ns. Bursts start at the refresh pointer.
+2. A timer wrap on the edge that parked the controller set a due refresh, and
+   the next edge started it with stop_ack high. Due refreshes are gated off
+   while parked, and the timer is frozen.
+3. pre_b and d_b flops cleared by the asynchronous reset moved before the
+   clock fall. Their rising-edge flops now clear only once the fall copy of
+   the release is low.
+
+The flow bench (scripts/flow.py) routes the controller with no violation in
+about 3.5 min of CPU. The worst setup slack is 11.259 ns (slow) and the worst
+hold slack 0.114 ns (fast), with the 5% derate. Its power at the refresh
+activity is 255.9 uW at tt, half of it the clock tree, so the controller costs
+about 8,000 times the macro's standby (flow bench on branch commit 961ccd3).
+
+10 Standby through d_cosim
+==========================
+
+A standby bench with the controller's RTL in d_cosim was built on a side
+branch (commit df278b0). ivlng passes one 32-bit word a port, and a 40-bit
+output port hung ngspice until its time-out, so the wrapper used two output
+ports. Its one run at tt took 666 s of analysis CPU for 18 us and gave
+1.91 nW of leakage, 7.50 pJ a row and 31.92 nW. It printed 256 errors,
+although the logged q of row 0 reads the checkerboard that .ic stored, and a
+stop-cycle energy of two bursts that held only one, because the controller
+parks at once after a completed burst and the bench's stop followed the
+burst after reset. Neither was mended in time, and a run of 11 min would
+lengthen CI, so the standby bench still refreshes through standard-cell
+write-back gates, and the stop-cycle energy in the datasheet is an estimate.
