@@ -71,15 +71,17 @@ exist yet, and the finding stays open until it does.
        the row reads all 1s and the write-back stores them.
      - high
      - The clock stops only in the parked standby state.
-     - controller bench, to come with the refresh controller
+     - ctrl bench: a clock stop at each half cycle of a refresh slot, the
+       parked state checked at stop_ack; fault ctrl_park_precharge_off
    * - R8
      - Reset that drops wwl_en and raises d_b on one edge lets wbl fall while
        wwl is still high, and the row's 1s are lost.
      - medium
      - Reset clears wwl_en, rwl and sae at once and releases d_b and pre_b at
        the next clock fall.
-     - controller bench and a column bench at fs with reset mid-write-back, to
-       come with the refresh controller
+     - ctrl bench: reset at each half cycle of a refresh slot and the reset
+       test's order check; fault ctrl_reset_releases_d_b. The column bench at
+       fs with reset mid-write-back was not built.
    * - R9
      - A controller copying q to d_b inverts the row on every refresh, and
        checks after an even number of visits pass.
@@ -99,15 +101,15 @@ exist yet, and the finding stays open until it does.
        it runs on nominal devices.
      - none
      - No change.
-     - model_droop row, to come with the model
+     - model_droop row at the five corners
 
 2 Second review
 ===============
 
 A second reading of the plan and the specification found the cases below. None
-was simulated by the reviewer. S1 to S3 fall on parts that are not built yet, so
-each is carried as a rule for that part (section 4) and as a row of
-signoff/pending. S4 is closed by the drawn column.
+was simulated by the reviewer. S1 to S3 were carried as rules (section 4)
+until the controller and the model were built; S4 is closed by the drawn
+column.
 
 .. list-table::
    :header-rows: 1
@@ -125,21 +127,24 @@ signoff/pending. S4 is closed by the drawn column.
      - high
      - A burst refresh of all 16 rows before a stop is acknowledged and again
        after restart or reset; the longest stop is stated.
-     - controller bench with aged rows, to come
+     - ctrl bench: stops and resets at each half cycle, rows aged before
+       them, every row's age asserted from the wwl_en pulses
    * - S2
      - The plan gives the user no port for reads and writes while refresh
        runs. A user write between a refresh's read and write-back is
        overwritten with the old data.
      - high
      - A request and ready port on the controller, served between refreshes.
-     - controller bench with requests at every half cycle of a refresh, to come
+     - ctrl bench: a user write and read at each half cycle of a refresh
+       slot
    * - S3
      - The model has no floating rbl and no wwl fall delay, so the two
        controller faults of R7 and R8 pass the controller bench.
      - medium
      - The model follows wbl until a characterised wwl fall delay has passed
        and reads wrong data from a floated rbl; both faults are planted.
-     - model and controller bench, to come
+     - model (escram_model.sv) and ctrl bench; faults
+       ctrl_park_precharge_off and ctrl_reset_releases_d_b
    * - S4
      - Retention, access and model droop are judged in the schematic
        configuration of kind models, so a release could pass without a clean
@@ -158,7 +163,7 @@ The first cut was simulated at the crossings of the specification's ranges on th
 schematic, and the changed plan was read again for the controller, the model and
 the drawn column. T1 to T4 were reproduced by `make crossings` before the column
 was drawn; their figures are in doc/crossings.rst. T5 to T7 and T9 fall on parts
-that are not built yet and are carried as rules (section 4).
+that were not built then and were carried as rules (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -208,19 +213,21 @@ that are not built yet and are carried as rules (section 4).
        row, age a row past 8 ms.
      - high
      - Rule 1 of section 4.
-     - controller bench, to come with the controller
+     - ctrl bench: stop then reset and reset then reset, 1.7 ms each, ages
+       held under 7.6 ms
    * - T6
      - Data checks around the model cannot see a late refresh, since a 1
        lasts about 0.2 s at ff, 70 C on nominal models.
      - high
      - Rule 5 of section 4.
-     - controller bench and the planted logic fault, to come
+     - ctrl bench, leak scaled so that a 1 reaches the readable level at
+       8 ms (15.0 times at sf); fault ctrl_timer_full_width
    * - T7
      - A model that gives q from rwl passes controllers that raise sae with
        rwl or keep pre_b high between reads.
      - high
      - Rule 4 of section 4.
-     - controller bench, to come
+     - ctrl bench; fault ctrl_sae_with_rwl
    * - T8
      - Listing the drawn column in place of its children leaves the benches'
        stand-in latches, row loads and drivers undefined.
@@ -234,13 +241,16 @@ that are not built yet and are carried as rules (section 4).
        the standby figure does not count.
      - medium
      - Rule 6 of section 4.
-     - datasheet and the standby bench through d_cosim, to come
+     - datasheet, section 8, as an estimate of 32 row refreshes; the burst
+       measured on transistors waits for the standby bench through d_cosim
+       (pending)
 
-4 Rules for parts not yet built
-===============================
+4 Rules for the controller, the model and the datasheet
+=======================================================
 
-These rules bind the refresh controller, the model and the datasheet when they
-are built.
+These rules bind the refresh controller, the model and the datasheet. Rules 1
+to 5 are built and tested by the ctrl bench around the model, characterised at
+sf; rule 6 is met by the datasheet with an estimate, and stays pending.
 
 1. Before a clock-stop request is acknowledged, the controller refreshes all 16
    rows back to back (16 row refreshes, 3.2 us). After the clock restarts, and
