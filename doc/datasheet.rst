@@ -38,8 +38,10 @@ Every figure below names its source: the extracted column (the drawn
 escram_column, extracted, with schematic row drivers and stand-in latches on
 vref), the schematic, or the model. Margins are untrimmed. Unless a run is
 named, transistor figures come from the CI run of `make ci` on commit 5e01f67
-(the circuits have not changed since), and the controller's from the flow
-bench on commit 961ccd3.
+(the circuits have not changed since), the model's from `make curves` on
+commit 1f44264, the controller bench's from `signoff sim signoff/escram.toml
+ctrl` on the same commit, and the flow's from the flow bench on commit
+961ccd3.
 
 2 Pins
 ======
@@ -197,8 +199,8 @@ read_margin              at least 100 mV           203.40 mV, 20 samples        
 latch_offset             sigma at most 12 mV       7.85 mV, 30 samples           tt              extracted column     offset
 write_level              at most 200 mV            97.29 mV                      ss              extracted column     write
 standby                  at most 300 nW            31.64 nW                      tt              extracted column     standby
-model_droop              at most 1 of allowance    not measured                                  model                model
-ctrl_bench               0 checks                  not measured                                  model                ctrl
+model_droop              at most 1 of allowance    0.2165                        ff              model, extr. column  model
+ctrl_bench               0 checks                  0 failed checks               sf model        RTL around model     ctrl
 ctrl_reset               0 outputs                 0                             RTL             RTL in Icarus        ctrl
 flow_drc                 0 violations              0                             routed          flow                 flow
 flow_setup               at least 0 ns             11.259 ns                     slow, 5% derate routed netlist       flow
@@ -217,9 +219,16 @@ wwl_width_margin         at least 1.5 times        4.82 times                   
 wwl_probe_match          at most 1 ps              0 ps                          fs              schematic            wwl
 =======================  ========================  ============================  ==============  ===================  ===========
 
-model_droop and ctrl_bench are not measured, because the real-number model
-and the controller's self-checking testbench around it are not built. Both
-stand in the pending list, which CI prints.
+The model's droop after the 8 ms hold agrees with the extracted column's at
+every corner: 0.0864, 0.0162, 0.2165, 0.1742 and 0.0406 of the allowance at
+tt, ss, ff, sf and fs (the allowance is the larger of 15% of the column's droop
+and 10 mV). At sf the column droops 58.54 mV and the model 60.28 mV. The
+controller bench runs the controller around the model characterised at sf,
+with the leak scaled 15.0 times so that a 1 reaches the lowest readable level
+at exactly 8 ms, through three refresh periods, stops and resets at each half
+cycle of a refresh slot, the two chains of 3.4 ms, and user requests at each
+half cycle; it fails no check, and all 16 rows are lost when nothing refreshes
+for 9 ms.
 
 6 Crossings and listed misses
 =============================
@@ -290,7 +299,8 @@ stop cycle allowed is one stop every 4 ms, since a row must be refreshed every
 ========
 
 The curves below are drawn by scripts/datasheet_curves.py from the runs of
-`make curves` (commit 94f4d0b, extracted column).
+`make curves` (commit 94f4d0b for the write and hold benches, 1f44264 for the
+model bench; extracted column).
 
 .. image:: curve_write_level.png
 
@@ -307,5 +317,8 @@ rwl rise, at ss and fs, with sae held off for 25 ns. A stored 1 passes the
 
 The drawn column, on its side in four strips (scripts/plot_layout.py).
 
-The curve of storage-node droop against time, model against extracted
-column, is not drawn, because the model is not built.
+.. image:: curve_droop.png
+
+Droop of a written 1 over the 8 ms hold with clocks stopped and wbl low, model
+(dashed) against extracted column (solid), at the five corners, from the
+model bench's own runs.
