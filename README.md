@@ -32,8 +32,10 @@ on a fresh clone of commit 5e01f67 with an empty HOME. Benches that hold the
 column (pattern, hold, write, standby, offset) simulate escram_column extracted
 from its drawn layout; the row drivers, the stand-in latches on vref and the
 write-back gates stay schematics, with estimated wires between the blocks. The
-wwl bench is schematic only. Nothing here comes from the model, which is not
-built. Nominal devices unless samples are given.
+wwl bench is schematic only. The model and controller rows come from later
+runs named below the table. Nominal devices unless samples are given. The
+datasheet (doc/datasheet.rst) gives every row with its source, the timing,
+the operating conditions, area, power and the main curves.
 
 | Row | Limit | Worst figure | Where | Source | Bench |
 |---|---|---|---|---|---|
@@ -47,9 +49,18 @@ built. Nominal devices unless samples are given.
 | latch_offset | sigma at most 12 mV, 30 samples | 7.85 mV | tt | extracted column | offset |
 | write_level | at most 200 mV | 97.29 mV | ss | extracted column | write |
 | standby | at most 300 nW | 31.64 nW (1.14 nW leakage, 7.63 pJ a row refresh) | tt | extracted column | standby |
-| model_droop, ctrl_bench, ctrl_reset, flow_drc, flow_setup, flow_hold | | not built | | | |
+| model_droop | at most 1 of allowance | 0.2165 | ff | model against extracted column | model |
+| ctrl_bench | 0 checks | 0 failed checks | model characterised at sf | RTL around the model | ctrl |
+| ctrl_reset | 0 outputs | 0 unknown outputs | | RTL in Icarus | ctrl |
+| flow_drc | 0 violations | 0 | | routed netlist | flow |
+| flow_setup | at least 0 ns | 11.259 ns | slow, 5% derate | routed netlist | flow |
+| flow_hold | at least 0 ns | 0.114 ns | fast, 5% derate | routed netlist | flow |
 | retention_50ms (stretch) | 0 bits after 50 ms | 0 errors | tt, 1.62 V | extracted column | hold |
 | standby_100nw (stretch) | at most 100 nW | 31.64 nW | tt | extracted column | standby |
+
+The model row comes from `make curves` on commit 1f44264 (model bench at the
+five corners), the ctrl rows from `signoff sim signoff/escram.toml ctrl` on the
+same commit, and the flow rows from the flow bench on commit 961ccd3.
 
 The project's own rows, from the design reviews, are below.
 
@@ -144,11 +155,32 @@ signoff/column.toml (DRC, LVS, extraction and the access row of the drawn
 column) and on signoff/escram.toml (every row, with the extracted column in
 every bench that holds it).
 
-## 7 Open items
+## 7 Model, controller and flow
 
-signoff/pending lists every row that is not met, with its figure, and every part
-of the specification that is not built yet: the real-number model, the refresh
-controller with its bench and flow, the standby refresh through the controller,
-the datasheet, and the two planted faults of the model and the logic.
-doc/design_review.rst gives the review findings and the runs that cover them.
-doc/design_notes.rst keeps the design failures met so far.
+The real-number model (model/escram_model.sv) integrates each storage node's
+leak over its characterised curve and keeps a read bitline state per column,
+so that q changes only at sae rise and only when the phases were kept. The
+model bench (scripts/model_bench.py) characterises the extracted column and
+its drivers at the corner, holds 8 ms in Icarus and in ngspice, and prints
+droop_agreement. The refresh controller (rtl/escram_ctrl.sv) runs one row
+refresh every 250 us on a 20 MHz clock, bursts all 16 rows around clock stops
+and resets, and serves user reads and writes between refreshes. The ctrl
+bench (scripts/ctrl_bench.py) characterises the model at sf and runs the
+controller's testbench around it (tb/escram_ctrl_tb.sv) and its reset test in
+Icarus. The flow bench (scripts/flow.py) takes the controller through the
+kit's stock OpenROAD flow with sky130_fd_sc_hd at 20 MHz, slow and fast
+corners and a 5% derate. These need Icarus Verilog and the OpenROAD flow under
+FLOW_HOME; the curves (`make curves`) need matplotlib.
+
+## 8 Open items
+
+signoff/pending lists every row that is not met, with its figure, and every
+part of the specification that is not built yet: the standby refresh driven
+by the controller through d_cosim, and with it the clock-stop energy measured
+on transistors (the datasheet gives an estimate). Six planted faults are
+caught in CI: wwl_pulldown_narrow and wwl_boost_cap_short (circuits; the
+second moves the model's written level), sn_via3_missing (layout),
+rdata_no_reset (logic, reset test) and four controller slips of the design
+review caught by the ctrl bench. doc/design_review.rst gives the review
+findings and the runs that cover them. doc/design_notes.rst keeps the design
+failures met so far.
