@@ -177,7 +177,7 @@ FLOW_HOME; the curves (`make curves`) need matplotlib.
 signoff/pending lists every row that is not met, with its figure, and every
 part of the specification that is not built yet: the standby refresh driven
 by the controller through d_cosim, and with it the clock-stop energy measured
-on transistors (the datasheet gives an estimate). Six planted faults are
+on transistors (the datasheet gives an estimate). Eight planted faults are
 caught in CI: wwl_pulldown_narrow and wwl_boost_cap_short (circuits; the
 second moves the model's written level), sn_via3_missing (layout),
 rdata_no_reset (logic, reset test) and four controller slips of the design
