@@ -37,11 +37,9 @@ and writes of whole rows between its refreshes.
 Every figure below names its source: the extracted column (the drawn
 escram_column, extracted, with schematic row drivers and stand-in latches on
 vref), the schematic, or the model. Margins are untrimmed. Unless a run is
-named, transistor figures come from the CI run of `make ci` on commit 5e01f67
-(the circuits have not changed since), the model's from `make curves` on
-commit 1f44264, the controller bench's from `signoff sim signoff/escram.toml
-ctrl` on the same commit, and the flow's from the flow bench on commit
-961ccd3.
+named, every figure comes from the CI run of `make ci` on a fresh clone of
+commit dd8e066, which gave the same transistor figures as the run on 5e01f67
+before it, since no circuit has changed.
 
 2 Pins
 ======

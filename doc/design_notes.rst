@@ -347,6 +347,7 @@ own characterisation of the extracted column and its drivers at the corner
 (scripts/characterise.py, four short decks). The droop agreement at the five
 corners is 0.0864 (tt), 0.0162 (ss), 0.2165 (ff), 0.1742 (sf) and 0.0406 (fs)
 of the allowance, from `make curves` on commit 1f44264, about 70 s of CPU a
+corner. The CI run on dd8e066 gave the same five figures, 77 to 84 s of CPU a
 corner.
 
 1. C_sn first came out at 168 fF. The rig with drivers draws about 210 uA
@@ -403,7 +404,8 @@ branch (commit df278b0). ivlng passes one 32-bit word a port, and a 40-bit
 output port hung ngspice until its time-out, so the wrapper used two output
 ports. Its one run at tt took 666 s of analysis CPU for 18 us and gave
 1.91 nW of leakage, 7.50 pJ a row and 31.92 nW. It printed 256 errors,
-although the logged q of row 0 reads the checkerboard that .ic stored, and a
+although the logged q of row 0 reads the checkerboard that .ic stored: the
+generated check expects the inverse of the pattern that .ic sets. It also gave a
 stop-cycle energy of two bursts that held only one, because the controller
 parks at once after a completed burst and the bench's stop followed the
 burst after reset. Neither was mended in time, and a run of 11 min would

@@ -58,9 +58,9 @@ the operating conditions, area, power and the main curves.
 | retention_50ms (stretch) | 0 bits after 50 ms | 0 errors | tt, 1.62 V | extracted column | hold |
 | standby_100nw (stretch) | at most 100 nW | 31.64 nW | tt | extracted column | standby |
 
-The model row comes from `make curves` on commit 1f44264 (model bench at the
-five corners), the ctrl rows from `signoff sim signoff/escram.toml ctrl` on the
-same commit, and the flow rows from the flow bench on commit 961ccd3.
+The model, ctrl and flow rows come from the whole `make ci` on a fresh clone of
+commit dd8e066 with an empty HOME, which also gave every transistor figure
+above again unchanged (both configurations SIGNOFF PASS).
 
 The project's own rows, from the design reviews, are below.
 
@@ -80,9 +80,13 @@ The project's own rows, from the design reviews, are below.
 The crossings of the specification's ranges and the retention spread were run on
 the schematic before the column was drawn, with the first write wordline driver,
 and are recorded in doc/crossings.rst. The CPU time of each bench is printed at
-the end of every CI run: the run above used 10,360 s of ngspice analysis time in
-188 runs (hold 6,967 s in 108, offset 1,382 s, pattern 1,187 s, write 550 s,
-the column's own hold 117 s), and make ci took 24 min 45 s on 8 cores.
+the end of every CI run. The run on dd8e066 used 11,735 s of ngspice analysis
+time in 188 deck runs (hold 7,889 s in 108, offset 1,418 s, pattern 1,393 s,
+write 647 s, the column's own hold 198 s, standby 129 s, wwl 61 s). The
+command benches are not in that table, which reads ngspice's own timing: the
+model bench printed 77 to 84 s of CPU a corner, and the ctrl and flow benches
+took 116 s and 189 s of wall time, one run each. make ci took 30 min 34 s on
+8 cores, half a minute over the aim.
 
 ## 3 Blocks
 
