@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# ctrl_bench.py    refresh controller reset test in Icarus
+# ctrl_bench.py    refresh controller bench and reset test
 # =============================================================================
 """Run the controller's testbench around the model, and its reset test.
 
@@ -108,36 +108,32 @@ def parse_bench_log(text):
     return {"failures": failures, "rows_lost_without_refresh": int(lost[0])}
 
 
-def run_bench(work, params_path, leak_scale):
-    image = work / "ctrl_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, BENCH_SOURCES)],
+def run_icarus(work, name, sources, plusargs=()):
+    """Compile sources into work/NAME.vvp, run it there, keep its output in NAME.log and return it."""
+    work.mkdir(parents=True, exist_ok=True)
+    for source in sources:
+        if not source.exists():
+            raise BenchError(f"{source} does not exist")
+    image = work / f"{name}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, sources)],
                            capture_output=True, text=True, timeout=TIMEOUT_S)
     if build.returncode != 0:
         raise BenchError(f"iverilog failed:\n{build.stdout}{build.stderr}")
-    run = subprocess.run(["vvp", "-n", str(image), f"+escram_params={params_path}",
-                          f"+escram_leak_scale={leak_scale:.6g}"],
-                         capture_output=True, text=True, cwd=work, timeout=TIMEOUT_S)
-    (work / "ctrl_tb.log").write_text(run.stdout + run.stderr)
+    run = subprocess.run(["vvp", "-n", str(image), *plusargs], capture_output=True, text=True, cwd=work,
+                         timeout=TIMEOUT_S)
+    (work / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
-        raise BenchError(f"the testbench exited {run.returncode}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    return parse_bench_log(run.stdout)
+        raise BenchError(f"{name} exited {run.returncode}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
+    return run.stdout
+
+
+def run_bench(work, params_path, leak_scale):
+    return parse_bench_log(run_icarus(work, "ctrl_tb", BENCH_SOURCES,
+                                      [f"+escram_params={params_path}", f"+escram_leak_scale={leak_scale:.6g}"]))
 
 
 def run_reset_test(work):
-    work.mkdir(parents=True, exist_ok=True)
-    image = work / "reset_tb.vvp"
-    for source in SOURCES:
-        if not source.exists():
-            raise BenchError(f"{source} does not exist")
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), *map(str, SOURCES)],
-                           capture_output=True, text=True, timeout=TIMEOUT_S)
-    if build.returncode != 0:
-        raise BenchError(f"iverilog failed:\n{build.stdout}{build.stderr}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=work, timeout=TIMEOUT_S)
-    (work / "reset_tb.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise BenchError(f"the reset test exited {run.returncode}:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    return parse_reset_log(run.stdout)
+    return parse_reset_log(run_icarus(work, "reset_tb", SOURCES))
 
 
 def main(argv=None):
