@@ -27,6 +27,24 @@ SENSE_DELAYS_NS = [0.1 * step for step in range(0, 61)]       # 0 to 6 ns
 
 
 # -----------------------------------------------------------------------------
+# Plots
+# -----------------------------------------------------------------------------
+def new_axes():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    return plt.subplots(figsize=(5.0, 3.2), dpi=110)
+
+
+def save(figure, axes, out, **legend):
+    axes.legend(**legend)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+
+
+# -----------------------------------------------------------------------------
 # Read margin against the sense delay
 # -----------------------------------------------------------------------------
 def margin_against_delay(columns, schedule, vdd, thold, delays_ns=SENSE_DELAYS_NS):
@@ -62,11 +80,7 @@ def margin_against_delay(columns, schedule, vdd, thold, delays_ns=SENSE_DELAYS_N
 
 def plot_margin(curves, delays_ns, out):
     """curves: {corner: worst}, as margin_against_delay gives."""
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=110)
+    figure, axes = new_axes()
     for corner, worst in curves.items():
         axes.plot(delays_ns, [1000 * value for value in worst[1]], label=f"{corner}, stored 1 (vref - rbl)")
         axes.plot(delays_ns, [1000 * value for value in worst[0]], linestyle="--",
@@ -76,10 +90,7 @@ def plot_margin(curves, delays_ns, out):
     axes.set_xlabel("sense delay after rwl rise (ns)")
     axes.set_ylabel("worst read margin (mV)")
     axes.set_title("Read margin after the 8 ms hold, 16 cells")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out)
+    save(figure, axes, out, fontsize=7)
 
 
 # -----------------------------------------------------------------------------
@@ -116,11 +127,7 @@ def write_levels(path, row="write_level"):
 
 
 def plot_write(levels, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=110)
+    figure, axes = new_axes()
     for (corner, vwr), points in sorted(levels.items()):
         axes.plot([vdd for vdd, _ in points], [deficit for _, deficit in points], marker="o",
                   label=f"{corner}, 0 C, vwr {vwr:g} V")
@@ -128,10 +135,7 @@ def plot_write(levels, out):
     axes.set_xlabel("core supply vdd (V)")
     axes.set_ylabel("written 1 below vdd (mV)")
     axes.set_title("Written 1 after kickback")
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out)
+    save(figure, axes, out, fontsize=7)
 
 
 # -----------------------------------------------------------------------------
@@ -164,11 +168,7 @@ def droop_curves(columns, schedule, params, points=HOLD_POINTS, row=0):
 
 
 def plot_droop(curves, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=110)
+    figure, axes = new_axes()
     for index, (corner, (marks, column, model)) in enumerate(curves.items()):
         color = f"C{index}"
         axes.plot([1000 * mark for mark in marks], [1000 * value for value in column], color=color,
@@ -178,10 +178,7 @@ def plot_droop(curves, out):
     axes.set_xlabel("hold (ms)")
     axes.set_ylabel("droop of a written 1 (mV)")
     axes.set_title("Storage-node droop, clocks stopped, wbl low")
-    axes.legend(fontsize=6, ncol=2)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out)
+    save(figure, axes, out, fontsize=6, ncol=2)
 
 
 # -----------------------------------------------------------------------------
