@@ -9,7 +9,7 @@ COLUMN  := signoff/column.toml
 SPECS   := build/signoff/escram_column/spec build/signoff/escram/spec
 CORNER  ?= tt
 
-.PHONY: all setup tables netlists decks generated gds test pattern bench crossings retention-spread \
+.PHONY: all setup tables netlists decks generated gds cosim test pattern bench crossings retention-spread \
         curves signoff cpu-times ci clean flow model
 
 all: generated tables gds
@@ -36,6 +36,15 @@ gds:
 	$(PYTHON) scripts/draw_column.py --out build/gds/escram_column.gds
 	$(PYTHON) scripts/layout_sense_latch.py --out build/gds/escram_sense_latch.gds
 
+# Controller and sequencer for the standby bench's d_cosim
+COSIM_VVP := build/cosim/escram_standby_cosim.vvp
+
+cosim: $(COSIM_VVP)
+
+$(COSIM_VVP): benches/standby_cosim.sv rtl/escram_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
 # The committed netlists and decks must equal what their generators write.
 generated:
 	$(PYTHON) scripts/write_netlists.py --check
@@ -50,7 +59,7 @@ test: setup generated
 pattern: setup generated gds
 	$(SIGNOFF) sim $(CONFIG) pattern --corner $(CORNER) --samples 0
 
-bench: setup generated gds
+bench: setup generated gds cosim
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # The model bench at one corner: characterisation, the model's 8 ms hold in
@@ -117,13 +126,13 @@ curves: setup generated gds
 # -----------------------------------------------------------------------------
 # Sign-off
 # -----------------------------------------------------------------------------
-signoff: generated gds
+signoff: generated gds cosim
 	status=0; $(SIGNOFF) run $(COLUMN) || status=1; $(SIGNOFF) run $(CONFIG) || status=1; exit $$status
 
 cpu-times:
 	$(PYTHON) scripts/bench_times.py $(SPECS)
 
-ci: setup tables generated gds
+ci: setup tables generated gds cosim
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	$(SIGNOFF) run $(COLUMN) || status=1; \

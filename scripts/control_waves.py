@@ -464,67 +464,92 @@ def pattern_deck():
     return "\n".join(lines) + "\n"
 
 
-REFRESHED_ROW = 5
-IDLE_SETTLE_NS = 2000.0
-IDLE_WINDOW_NS = 5000.0
 REFRESH_RATE = 4000            # row refreshes a second: 16 rows every 4 ms
+LEAK_SETTLE_NS = 500.0         # after the clock stops, before leakage is averaged
+COSIM_VVP = "$ROOT/build/cosim/escram_standby_cosim.vvp"
+
+# Marks of the sequencer in benches/standby_cosim.sv, by crossing of v(mark)
+MARKS = {"stop_request": 1, "clock_stopped": 2, "restart": 3, "first_request": 4}
+READ_MARK = 5                  # ready of the user read of row 0; row r at READ_MARK + r
 
 
-def standby_schedule():
-    """Checkerboard written, one read to set the latches, idle, one row refreshed, then read back."""
-    schedule = Schedule(gates=True)
-    for row in range(ROWS):
-        schedule.write(row, checkerboard(row))
-    schedule.read(0, checkerboard(0))
-    idle_from = schedule.time + IDLE_SETTLE_NS
-    schedule.idle(IDLE_SETTLE_NS + IDLE_WINDOW_NS)
-    idle_to = schedule.time
-    refresh_from = schedule.time
-    schedule.read(REFRESHED_ROW)
-    schedule.write_back(REFRESHED_ROW)
-    refresh_to = schedule.time
-    schedule.idle(100.0)
-    first_check = len(schedule.reads)
-    schedule.read(REFRESHED_ROW, checkerboard(REFRESHED_ROW))
-    schedule.windows = {"idle": (idle_from, idle_to), "refresh": (refresh_from, refresh_to)}
-    schedule.checked = schedule.reads[first_check:]
-    return schedule
+def cosim_pins():
+    """The d_cosim ports in order, each vector MSB first as ivlng maps them."""
+    inputs = [f"dq{c}" for c in reversed(range(COLUMNS))]
+    rows = [f"dwwl_en{r}" for r in reversed(range(ROWS))] + [f"drwl_b{r}" for r in reversed(range(ROWS))]
+    columns = [f"dd_b{c}" for c in reversed(range(COLUMNS))] + ["dpre_b", "dsae", "dmark"]
+    return inputs, rows + columns
+
+
+def cosim_lines():
+    inputs, outputs = cosim_pins()
+    analog = [name[1:] for name in outputs]
+    lines = [*section("refresh controller"),
+             "* escram_ctrl and its sequencer run in Icarus (make cosim). Each d_cosim port",
+             "* holds at most 32 bits, since ivlng passes one VPI word a port.",
+             f'.model controller d_cosim simulation="ivlng" sim_args=["{COSIM_VVP}"]',
+             "* The bridges' edges are the controls' 0.2 ns. The q bridge keeps its",
+             "* default 1 ns delay, well inside the half cycle before q is sampled.",
+             f".model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise={EDGE_NS:g}n t_fall={EDGE_NS:g}n",
+             ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}",
+             *generated.wrap("aq [", [f"q{c}" for c in reversed(range(COLUMNS))] + ["]", "["] + inputs + ["]", "to_digital"]),
+             *generated.wrap("actrl [", inputs + ["]", "["] + outputs + ["]", "controller"]),
+             *generated.wrap("adrive [", outputs + ["]", "["] + [f"src_{name}" for name in analog] + ["]", "to_analog"])]
+    for name in analog:
+        if name == "mark":
+            lines.append("rmark src_mark mark 1k")
+            lines.append("cmark mark 0 1f")
+            continue
+        lines.append(f"r{name} src_{name} {name} {DRIVE_OHMS[name.rstrip('0123456789')]}")
+    return lines + [""]
+
+
+def checkerboard_ics():
+    """Storage nodes of the extracted column (xcellR_sn) at a checkerboard."""
+    ics = [f"v(xmacro.xcol{c}.xcell{r}_sn)={{vdd*{(r + c + 1) % 2}}}" for r in range(ROWS) for c in range(COLUMNS)]
+    return generated.wrap(".ic", ics)
 
 
 def standby_deck():
-    schedule = standby_schedule()
-    idle_from, idle_to = schedule.windows["idle"]
-    refresh_from, refresh_to = schedule.windows["refresh"]
+    cross = "when v(mark)=$&half cross="
     checks = ["meas tran vdd_level find v(vdd) at=1n", "let half = vdd_level / 2",
               "let power = v(vdd) * (0 - i(vvdd)) + v(vwr) * (0 - i(vvwr))",
-              f"meas tran p_leak avg power from={idle_from:g}n to={idle_to:g}n",
-              f"meas tran e_refresh integ power from={refresh_from:g}n to={refresh_to:g}n",
-              f"let e_row = e_refresh - p_leak * {(refresh_to - refresh_from) * 1e-9:g}",
+              *[f"meas tran t_{name} {cross}{number}" for name, number in MARKS.items()],
+              f"let leak_from = t_clock_stopped + {LEAK_SETTLE_NS * 1e-9:g}",
+              "meas tran p_leak avg power from=$&leak_from to=$&t_restart",
+              "meas tran e_stop_burst integ power from=$&t_stop_request to=$&t_clock_stopped",
+              "meas tran e_restart_burst integ power from=$&t_restart to=$&t_first_request",
+              "let e_stop = e_stop_burst - p_leak * (t_clock_stopped - t_stop_request)",
+              "let e_restart = e_restart_burst - p_leak * (t_first_request - t_restart)",
+              f"let e_row = e_restart / {ROWS}",
               f"let power_nw = (p_leak + e_row * {REFRESH_RATE}) * 1e9",
               "let leakage_nw = p_leak * 1e9", "let e_row_pj = e_row * 1e12",
+              "let stop_cycle_pj = (e_stop + e_restart) * 1e12",
               'echo "leakage_nw = $&leakage_nw"', 'echo "e_row_pj = $&e_row_pj"', 'echo "power_nw = $&power_nw"',
+              'echo "stop_cycle_pj = $&stop_cycle_pj"',
               "let errors = 0"]
-    for read in schedule.checked:
-        name = f"q_r{read.row}_c{read.column}"
-        checks.append(f"meas tran {name} find v(q{read.column}) at={read.time:g}n")
-        checks.append(f"let errors = errors + ({name} {'lt' if read.expected else 'gt'} half)")
+    for row in range(ROWS):
+        checks.append(f"meas tran t_ready{row} {cross}{READ_MARK + row}")
+        checks.append(f"let sample = t_ready{row} + 1e-9")
+        for column, bit in enumerate(checkerboard(row)):
+            name = f"q_r{row}_c{column}"
+            checks.append(f"meas tran {name} find v(q{column}) at=$&sample")
+            checks.append(f"let errors = errors + ({name} {'lt' if bit else 'gt'} half)")
     checks.append('echo "errors = $&errors"')
-    gates = [f"xwriteback{c:<2} q{c:<2} wb_en data{c:<2} wr_en vss vss vlogic vlogic d_b{c:<2} sky130_fd_sc_hd__a22oi_1"
-             for c in range(COLUMNS)]
-    lines = ["* Escram standby: idle power of both supplies, one row refresh, then a read of that row",
+    end_ns = 18000
+    lines = ["* Escram standby: refresh bursts from the controller in d_cosim, clock-stop leakage, read-back",
              "* Generated by scripts/control_waves.py standby; edit the script, not this file.", "",
              ".param vref_drop=0.2", ".param vref_ohms=2k", "",
              ".include ../cells/escram_column.spice", ".include ../cells/escram_macro.spice", "",
              *supplies(), *reference(), *section("macro"), *macro_instance(), "",
              "* output loads", "* Each q drives about 5 fF, a standard cell's input and its wire.",
              *[f"cload_q{c} q{c} 0 5f" for c in range(COLUMNS)], "",
-             *section("write-back gates"),
-             "* The refresh writes d_b = not q. Standard cells on their own supply stand in",
-             "* for the controller, so their power is not the macro's.",
-             "vvlogic vlogic 0 {vdd}", *gates, "",
-             *section("controls"), *source_lines(schedule), "",
-             *transient_control(schedule, ["v(vwr)", "i(vvdd)", "i(vvwr)"] + [f"v(q{c})" for c in range(COLUMNS)],
-                                checks)]
+             *section("stored checkerboard"), *checkerboard_ics(), "",
+             *cosim_lines(),
+             ".control",
+             "save " + " ".join(["v(vdd)", "v(vwr)", "i(vvdd)", "i(vvwr)", "v(mark)"] + [f"v(q{c})" for c in range(COLUMNS)]),
+             f"tran 0.1n {end_ns}n 0 {MAX_STEP_NS:g}n",
+             *checks, "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
