@@ -36,12 +36,12 @@ gds:
 	$(PYTHON) scripts/draw_column.py --out build/gds/escram_column.gds
 	$(PYTHON) scripts/layout_sense_latch.py --out build/gds/escram_sense_latch.gds
 
-# Controller and sequencer for the standby bench's d_cosim
-COSIM_VVP := build/cosim/escram_standby_cosim.vvp
+# The controller with the sequencers of the standby and reset benches, for d_cosim
+COSIM_VVP := build/cosim/escram_standby_cosim.vvp build/cosim/escram_reset_cosim.vvp
 
 cosim: $(COSIM_VVP)
 
-$(COSIM_VVP): benches/standby_cosim.sv rtl/escram_ctrl.sv
+build/cosim/escram_%_cosim.vvp: benches/%_cosim.sv rtl/escram_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 

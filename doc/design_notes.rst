@@ -396,18 +396,40 @@ hold slack 0.114 ns (fast), with the 5% derate. Its power at the refresh
 activity is 255.9 uW at tt, half of it the clock tree, so the controller costs
 about 8,000 times the macro's standby (flow bench on branch commit 961ccd3).
 
-10 Standby through d_cosim
-==========================
+10 Standby and reset through d_cosim
+====================================
 
-A standby bench with the controller's RTL in d_cosim was built on a side
-branch (commit df278b0). ivlng passes one 32-bit word a port, and a 40-bit
-output port hung ngspice until its time-out, so the wrapper used two output
-ports. Its one run at tt took 666 s of analysis CPU for 18 us and gave
-1.91 nW of leakage, 7.50 pJ a row and 31.92 nW. It printed 256 errors,
-although the logged q of row 0 reads the checkerboard that .ic stored: the
-generated check expects the inverse of the pattern that .ic sets. It also gave a
-stop-cycle energy of two bursts that held only one, because the controller
-parks at once after a completed burst and the bench's stop followed the
-burst after reset. Neither was mended in time, and a run of 11 min would
-lengthen CI, so the standby bench still refreshes through standard-cell
-write-back gates, and the stop-cycle energy in the datasheet is an estimate.
+The standby bench runs the controller's RTL in Icarus through d_cosim around
+the macro (benches/standby_cosim.sv, `make cosim`), and the reset bench does
+the same around one column (benches/reset_cosim.sv). ivlng passes one 32-bit
+word a port, and a 40-bit output port hung ngspice until its time-out, so
+the sequencers pack their outputs into ports of at most 32 bits.
+
+1. The first run at tt printed 256 errors, although the logged q of row 0
+   read the checkerboard that .ic stored. The .ic lines set the inverse of the
+   pattern that the generated check expected, since wbl = not d_b stores the
+   data bit itself. The .ic now takes its bits from the same checkerboard as
+   the check, and a test holds the two together.
+2. The same run measured a stop-cycle energy with one burst in it. The
+   controller parks at once when a stop follows a completed burst with
+   nothing after it, and the bench's stop came straight after the burst that
+   follows reset. The sequencer now reads row 0 between them, so the stop
+   runs a burst of its own.
+3. Outputs that the RTL holds unknown until its first clock edge drove the
+   dac bridges' default 0.5 V, which half-opens a level shifter. The bridges
+   now drive 0 V for an unknown.
+4. The run with the first sequencer took 666 s of analysis CPU for 18 us at
+   tt, against 129 s for the earlier bench's 16 writes and one refresh
+   through standard cells. The bench now reads each row back at every fall
+   of sae in its three bursts, where the controller takes q for the
+   write-back, in place of 16 more user reads after them, and runs 12.6 us
+   in 661 s (one thread, run alone).
+
+11 ngspice threads
+==================
+
+ngspice runs its device loop in two OpenMP threads unless told otherwise. The
+hold deck at ss took 89 s of CPU in 49 s of wall time with two threads and
+45 s of CPU in 46 s with one, with the same output, so under CI's eight
+parallel runs the second thread spent half the machine for nothing. Both
+configurations now set num_threads=1.

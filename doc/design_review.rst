@@ -80,15 +80,18 @@ exist yet, and the finding stays open until it does.
      - Reset clears wwl_en, rwl and sae at once and releases d_b and pre_b at
        the next clock fall.
      - ctrl bench: reset at each half cycle of a refresh slot and the reset
-       test's order check; fault ctrl_reset_releases_d_b. The column bench at
-       fs with reset mid-write-back was not built.
+       test's order check; fault ctrl_reset_releases_d_b. reset bench: the
+       controller in d_cosim reset halfway through writing back a 1, one
+       column at fs, row reset_write_back; the same fault planted as
+       ctrl_reset_releases_d_b_column fails it.
    * - R9
      - A controller copying q to d_b inverts the row on every refresh, and
        checks after an even number of visits pass.
      - medium
      - Write-back with d_b = not q, proved on transistors.
-     - standby bench: a checkerboard row refreshed through standard-cell
-       write-back gates (d_b = not q) and read back, row standby_errors
+     - standby bench: the controller's RTL in d_cosim refreshes the stored
+       checkerboard in three bursts of 16 rows, and every read of the bursts
+       is checked, row standby_errors
    * - R10
      - The default maximum step of ngspice makes an 8 ms hold millions of
        steps, and the plan understated the CPU time.
@@ -241,16 +244,15 @@ that were not built then and were carried as rules (section 4).
        the standby figure does not count.
      - medium
      - Rule 6 of section 4.
-     - datasheet, section 8, as an estimate of 32 row refreshes; the burst
-       measured on transistors waits for the standby bench through d_cosim
-       (pending)
+     - standby bench through d_cosim: the bursts before a stop and after
+       the restart on transistors; datasheet, section 8
 
 4 Rules for the controller, the model and the datasheet
 =======================================================
 
 These rules bind the refresh controller, the model and the datasheet. Rules 1
 to 5 are built and tested by the ctrl bench around the model, characterised at
-sf; rule 6 is met by the datasheet with an estimate, and stays pending.
+sf; rule 6 is met by the standby bench through d_cosim and the datasheet.
 
 1. Before a clock-stop request is acknowledged, the controller refreshes all 16
    rows back to back (16 row refreshes, 3.2 us). After the clock restarts, and

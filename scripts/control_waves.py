@@ -466,36 +466,51 @@ def pattern_deck():
 
 REFRESH_RATE = 4000            # row refreshes a second: 16 rows every 4 ms
 LEAK_SETTLE_NS = 500.0         # after the clock stops, before leakage is averaged
-COSIM_VVP = "$ROOT/build/cosim/escram_standby_cosim.vvp"
+STANDBY_END_NS = 12600.0       # the sequence of benches/standby_cosim.sv ends at about 12.4 us
+COSIM_DIR = "$ROOT/build/cosim"
 
 # Marks of the sequencer in benches/standby_cosim.sv, by crossing of v(mark)
-MARKS = {"stop_request": 1, "clock_stopped": 2, "restart": 3, "first_request": 4}
-READ_MARK = 5                  # ready of the user read of row 0; row r at READ_MARK + r
+MARKS = {"stop_request": 1, "clock_stopped": 2, "restart": 3, "burst_end": 4}
 
 
-def cosim_pins():
-    """The d_cosim ports in order, each vector MSB first as ivlng maps them."""
-    inputs = [f"dq{c}" for c in reversed(range(COLUMNS))]
-    rows = [f"dwwl_en{r}" for r in reversed(range(ROWS))] + [f"drwl_b{r}" for r in reversed(range(ROWS))]
-    columns = [f"dd_b{c}" for c in reversed(range(COLUMNS))] + ["dpre_b", "dsae", "dmark"]
-    return inputs, rows + columns
+def standby_reads():
+    """Rows read by the controller in the standby bench, in the order of sae's falls.
+
+    The burst after reset, the user read of row 0, the burst before the stop and
+    the burst after the restart; bursts start at the refresh pointer, which no
+    timed refresh moves from row 0 in the bench's 12.6 us.
+    """
+    burst = list(range(ROWS))
+    return burst + [0] + burst + burst
 
 
-def cosim_lines():
-    inputs, outputs = cosim_pins()
-    analog = [name[1:] for name in outputs]
+def row_outputs():
+    """The controller's row outputs as the sequencers pack them, {wwl_en, rwl_b}, MSB first."""
+    return [f"wwl_en{r}" for r in reversed(range(ROWS))] + [f"rwl_b{r}" for r in reversed(range(ROWS))]
+
+
+def cosim_lines(vvp, q_nodes, outputs):
+    """A sequencer with escram_ctrl in d_cosim, its q from q_nodes and its outputs through the controls' resistances.
+
+    q_nodes and outputs are analog nodes, MSB first, as ivlng maps each vector
+    port; the outputs are the sequencer's output ports one after the other.
+    """
+    inputs = [f"dq{c}" for c in reversed(range(len(q_nodes)))]
+    digital = [f"d{name}" for name in outputs]
     lines = [*section("refresh controller"),
              "* escram_ctrl and its sequencer run in Icarus (make cosim). Each d_cosim port",
              "* holds at most 32 bits, since ivlng passes one VPI word a port.",
-             f'.model controller d_cosim simulation="ivlng" sim_args=["{COSIM_VVP}"]',
-             "* The bridges' edges are the controls' 0.2 ns. The q bridge keeps its",
-             "* default 1 ns delay, well inside the half cycle before q is sampled.",
-             f".model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise={EDGE_NS:g}n t_fall={EDGE_NS:g}n",
+             f'.model controller d_cosim simulation="ivlng" sim_args=["{COSIM_DIR}/{vvp}"]',
+             "* The bridges' edges are the controls' 0.2 ns. An output that the RTL holds",
+             "* unknown before its first clock edge drives 0 V, not the default 0.5 V",
+             "* that would half-open the level shifters. The q bridge keeps its default",
+             "* 1 ns delay, well inside the half cycle before q is sampled.",
+             f".model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise={EDGE_NS:g}n t_fall={EDGE_NS:g}n",
              ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}",
-             *generated.wrap("aq [", [f"q{c}" for c in reversed(range(COLUMNS))] + ["]", "["] + inputs + ["]", "to_digital"]),
-             *generated.wrap("actrl [", inputs + ["]", "["] + outputs + ["]", "controller"]),
-             *generated.wrap("adrive [", outputs + ["]", "["] + [f"src_{name}" for name in analog] + ["]", "to_analog"])]
-    for name in analog:
+             *generated.wrap("aq [", q_nodes + ["]", "["] + inputs + ["]", "to_digital"]),
+             *generated.wrap("actrl [", inputs + ["]", "["] + digital + ["]", "controller"]),
+             *generated.wrap("adrive [", digital + ["]", "["] + [f"src_{name}" for name in outputs] + ["]", "to_analog"])]
+    for name in outputs:
         if name == "mark":
             lines.append("rmark src_mark mark 1k")
             lines.append("cmark mark 0 1f")
@@ -505,8 +520,8 @@ def cosim_lines():
 
 
 def checkerboard_ics():
-    """Storage nodes of the extracted column (xcellR_sn) at a checkerboard."""
-    ics = [f"v(xmacro.xcol{c}.xcell{r}_sn)={{vdd*{(r + c + 1) % 2}}}" for r in range(ROWS) for c in range(COLUMNS)]
+    """Storage nodes of the extracted column (xcellR_sn) holding the checkerboard: wbl = not d_b, so sn = bit."""
+    ics = [f"v(xmacro.xcol{c}.xcell{r}_sn)={{vdd*{bit}}}" for r in range(ROWS) for c, bit in enumerate(checkerboard(r))]
     return generated.wrap(".ic", ics)
 
 
@@ -518,9 +533,9 @@ def standby_deck():
               f"let leak_from = t_clock_stopped + {LEAK_SETTLE_NS * 1e-9:g}",
               "meas tran p_leak avg power from=$&leak_from to=$&t_restart",
               "meas tran e_stop_burst integ power from=$&t_stop_request to=$&t_clock_stopped",
-              "meas tran e_restart_burst integ power from=$&t_restart to=$&t_first_request",
+              "meas tran e_restart_burst integ power from=$&t_restart to=$&t_burst_end",
               "let e_stop = e_stop_burst - p_leak * (t_clock_stopped - t_stop_request)",
-              "let e_restart = e_restart_burst - p_leak * (t_first_request - t_restart)",
+              "let e_restart = e_restart_burst - p_leak * (t_burst_end - t_restart)",
               f"let e_row = e_restart / {ROWS}",
               f"let power_nw = (p_leak + e_row * {REFRESH_RATE}) * 1e9",
               "let leakage_nw = p_leak * 1e9", "let e_row_pj = e_row * 1e12",
@@ -528,15 +543,15 @@ def standby_deck():
               'echo "leakage_nw = $&leakage_nw"', 'echo "e_row_pj = $&e_row_pj"', 'echo "power_nw = $&power_nw"',
               'echo "stop_cycle_pj = $&stop_cycle_pj"',
               "let errors = 0"]
-    for row in range(ROWS):
-        checks.append(f"meas tran t_ready{row} {cross}{READ_MARK + row}")
-        checks.append(f"let sample = t_ready{row} + 1e-9")
+    # q is read 2 ns before each fall of sae, where the controller takes it for the write-back
+    for number, row in enumerate(standby_reads(), start=1):
+        checks.append(f"meas tran t_sae{number} when v(sae)=$&half fall={number}")
+        checks.append(f"let sample = t_sae{number} - 2e-9")
         for column, bit in enumerate(checkerboard(row)):
-            name = f"q_r{row}_c{column}"
+            name = f"q{number}_c{column}"
             checks.append(f"meas tran {name} find v(q{column}) at=$&sample")
             checks.append(f"let errors = errors + ({name} {'lt' if bit else 'gt'} half)")
     checks.append('echo "errors = $&errors"')
-    end_ns = 18000
     lines = ["* Escram standby: refresh bursts from the controller in d_cosim, clock-stop leakage, read-back",
              "* Generated by scripts/control_waves.py standby; edit the script, not this file.", "",
              ".param vref_drop=0.2", ".param vref_ohms=2k", "",
@@ -545,10 +560,45 @@ def standby_deck():
              "* output loads", "* Each q drives about 5 fF, a standard cell's input and its wire.",
              *[f"cload_q{c} q{c} 0 5f" for c in range(COLUMNS)], "",
              *section("stored checkerboard"), *checkerboard_ics(), "",
-             *cosim_lines(),
+             *cosim_lines("escram_standby_cosim.vvp", [f"q{c}" for c in reversed(range(COLUMNS))],
+                          row_outputs() + [f"d_b{c}" for c in reversed(range(COLUMNS))] + ["pre_b", "sae", "mark"]),
              ".control",
-             "save " + " ".join(["v(vdd)", "v(vwr)", "i(vvdd)", "i(vvwr)", "v(mark)"] + [f"v(q{c})" for c in range(COLUMNS)]),
-             f"tran 0.1n {end_ns}n 0 {MAX_STEP_NS:g}n",
+             "save " + " ".join(["v(vdd)", "v(vwr)", "i(vvdd)", "i(vvwr)", "v(mark)", "v(sae)"] + [f"v(q{c})" for c in range(COLUMNS)]),
+             f"tran 0.1n {STANDBY_END_NS:g}n 0 {MAX_STEP_NS:g}n",
+             *checks, "rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+RESET_END_NS = 700.0           # benches/reset_cosim.sv: reset at 362.5 ns, released at 462.5 ns, row 0 read by 650 ns
+
+
+def reset_deck():
+    """Reset halfway through the write-back of a 1 (design review R8), one column on transistors."""
+    cross = "when v(mark)=$&half cross="
+    sn = "v(xcol.xcell0_sn)"
+    checks = ["meas tran vdd_level find v(vdd) at=1n", "let half = vdd_level / 2",
+              f"meas tran t_reset {cross}1", f"meas tran t_release {cross}2",
+              f"meas tran sn_at_reset find {sn} at=$&t_reset",
+              f"meas tran sn_released find {sn} at=$&t_release",
+              "* the burst after the release reads row 0 first: the second read of the run",
+              "meas tran t_reread when v(sae)=$&half fall=2",
+              "let sample = t_reread - 2e-9",
+              "meas tran q_reread find v(q) at=$&sample",
+              "let errors = (sn_released lt half) + (q_reread lt half)",
+              "let sn_at_reset_mv = sn_at_reset * 1000", "let sn_released_mv = sn_released * 1000",
+              'echo "sn_at_reset_mv = $&sn_at_reset_mv"', 'echo "sn_released_mv = $&sn_released_mv"',
+              'echo "errors = $&errors"']
+    ics = [f"v(xcol.xcell{r}_sn)={{vdd*{int(r == 0)}}}" for r in range(ROWS)]
+    lines = ["* Escram reset: the controller in d_cosim reset halfway through writing back a 1 of row 0",
+             "* Generated by scripts/control_waves.py reset; edit the script, not this file.", "",
+             ".param vref_drop=0.2", ".param vref_ohms=2k", ".param wire_scale=1", "",
+             ".include ../cells/escram_column.spice", "",
+             *supplies(), *reference(), *column_rig(),
+             *section("stored data"), "* Row 0 holds a 1, the other rows 0.", *generated.wrap(".ic", ics), "",
+             *cosim_lines("escram_reset_cosim.vvp", ["vss"] * (COLUMNS - 1) + ["q"], row_outputs() + ["d_b0", "pre_b", "sae", "mark"]),
+             ".control",
+             "save " + " ".join(["v(vdd)", "v(mark)", "v(sae)", "v(q)", sn, "v(wwl0)", "v(wbl)"]),
+             f"tran 0.1n {RESET_END_NS:g}n 0 {MAX_STEP_NS:g}n",
              *checks, "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -727,6 +777,7 @@ def model_hold_deck():
 
 
 DECKS = {"standby": (standby_deck, "benches/standby.sp"),
+         "reset": (reset_deck, "benches/reset_write.sp"),
          "pattern": (pattern_deck, "benches/pattern.sp"),
          "hold": (hold_deck, "benches/hold.sp"),
          "column_hold": (lambda: hold_deck(drivers=False), "benches/column_hold.sp"),

@@ -2,7 +2,6 @@
 # test_model.py    the macro model in Icarus and the model bench's figures
 # =============================================================================
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
@@ -53,9 +52,6 @@ def test_model_figures_need_every_line():
 # -----------------------------------------------------------------------------
 # The model in Icarus
 # -----------------------------------------------------------------------------
-needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
-
-
 def simulate(tmp_path, sources, *plusargs):
     binary = tmp_path / "sim.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], check=True)
@@ -67,7 +63,6 @@ def printed(output):
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
 
 
-@needs_icarus
 def test_model_hold_droop_of_a_constant_leak(tmp_path):
     # 0.1 pA out of 25 fF: 32 mV in 8 ms, 64 mV at twice the leak
     sources = [MODEL, ROOT / "model" / "tb_model_hold.sv"]
@@ -80,7 +75,6 @@ def test_model_hold_droop_of_a_constant_leak(tmp_path):
     assert printed(output)["droop_mv"] == pytest.approx(64.0, rel=1e-3)
 
 
-@needs_icarus
 def test_model_read_and_write_rules(tmp_path):
     code, output = simulate(tmp_path, [MODEL, CASES / "model_rules_tb.sv"],
                             f"+escram_params={CASES / 'model_params.txt'}")
@@ -95,7 +89,6 @@ def test_model_read_and_write_rules(tmp_path):
     assert values["fresh_row3"] == 0
 
 
-@needs_icarus
 @pytest.mark.parametrize("text", ["c_sn 2.5e-14 fF\n", "c_sn\n", "v_write1 1.5\n"])
 def test_model_stops_on_a_garbled_or_short_parameter_file(tmp_path, text):
     path = tmp_path / "params.txt"
@@ -104,7 +97,6 @@ def test_model_stops_on_a_garbled_or_short_parameter_file(tmp_path, text):
     assert code != 0 and "FATAL" in output
 
 
-@needs_icarus
 def test_model_stops_without_a_parameter_file(tmp_path):
     code, output = simulate(tmp_path, [MODEL, ROOT / "model" / "tb_model_hold.sv"])
     assert code != 0 and "FATAL" in output

@@ -173,18 +173,25 @@ bench (scripts/ctrl_bench.py) characterises the model at sf and runs the
 controller's testbench around it (tb/escram_ctrl_tb.sv) and its reset test in
 Icarus. The flow bench (scripts/flow.py) takes the controller through the
 kit's stock OpenROAD flow with sky130_fd_sc_hd at 20 MHz, slow and fast
-corners and a 5% derate. These need Icarus Verilog and the OpenROAD flow under
-FLOW_HOME; the curves (`make curves`) need matplotlib.
+corners and a 5% derate. The standby and reset benches run the controller's
+RTL in Icarus through ngspice's d_cosim, with a short sequencer each
+(benches/standby_cosim.sv, benches/reset_cosim.sv, built by `make cosim`), so
+the refresh and the reset order are proved on transistors by the product's own
+logic. These need Icarus Verilog and the OpenROAD flow under FLOW_HOME; the
+curves (`make curves`) need matplotlib.
 
 ## 8 Open items
 
 signoff/pending lists every row that is not met, with its figure, and every
-part of the specification that is not built yet: the standby refresh driven
-by the controller through d_cosim, and with it the clock-stop energy measured
-on transistors (the datasheet gives an estimate). Eight planted faults are
-caught in CI: wwl_pulldown_narrow and wwl_boost_cap_short (circuits; the
-second moves the model's written level), sn_via3_missing (layout),
-rdata_no_reset (logic, reset test) and four controller slips of the design
-review caught by the ctrl bench. doc/design_review.rst gives the review
-findings and the runs that cover them. doc/design_notes.rst keeps the design
+part of the specification that is not built yet. It holds no row now. Nine
+planted faults are caught in CI: wwl_pulldown_narrow and wwl_boost_cap_short
+(circuits; the second moves the model's written level), sn_via3_missing
+(layout), rdata_no_reset (logic, reset test), four controller slips of the
+design review caught by the ctrl bench, and the reset slip of design review R8
+caught again on transistors by the reset bench. Not done: the crossings were
+run with the first write wordline driver and were not run again with the
+boosted one, and the source of a 210 uA supply current in the model bench's
+rig right after its .ic operating point was not found (design notes, section
+8). doc/design_review.rst gives the review findings and the runs that cover
+them. doc/design_notes.rst keeps the design
 failures met so far.
