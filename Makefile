@@ -10,7 +10,7 @@ SPECS   := build/signoff/escram_column/spec build/signoff/escram/spec
 CORNER  ?= tt
 
 .PHONY: all setup tables netlists decks generated gds cosim test pattern bench crossings retention-spread \
-        curves signoff cpu-times ci clean flow model
+        stop-cycle curves signoff cpu-times ci clean flow model
 
 all: generated tables gds
 
@@ -36,14 +36,20 @@ gds:
 	$(PYTHON) scripts/draw_column.py --out build/gds/escram_column.gds
 	$(PYTHON) scripts/layout_sense_latch.py --out build/gds/escram_sense_latch.gds
 
-# The controller with the sequencers of the standby and reset benches, for d_cosim
-COSIM_VVP := build/cosim/escram_standby_cosim.vvp build/cosim/escram_reset_cosim.vvp
+# The controller with the sequencers of the standby and reset benches, for
+# d_cosim, and the standby sequencer's whole clock-stop cycle, outside CI
+COSIM_VVP := build/cosim/escram_standby_cosim.vvp build/cosim/escram_reset_cosim.vvp \
+             build/cosim/escram_stop_cycle_cosim.vvp
 
 cosim: $(COSIM_VVP)
 
 build/cosim/escram_%_cosim.vvp: benches/%_cosim.sv rtl/escram_ctrl.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
+
+build/cosim/escram_stop_cycle_cosim.vvp: benches/standby_cosim.sv rtl/escram_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Pescram_standby_cosim.STOP_CYCLE=1 -o $@ $^
 
 # The committed netlists and decks must equal what their generators write.
 generated:
@@ -102,6 +108,14 @@ retention-spread: setup generated gds
 	    --read-level $(RETENTION)/read_level_fs/spec/read_level/fs/run.log \
 	    sf=$(RETENTION)/sf/spec/retention_cell sf_cap_low=$(RETENTION)/sf_cap_low/spec/retention_cell \
 	    ff_1.62=$(RETENTION)/ff_1.62/spec/retention_cell
+
+# -----------------------------------------------------------------------------
+# Clock-stop cycle, outside CI
+# -----------------------------------------------------------------------------
+# The standby bench's sequencer through a whole stop cycle at tt: a user read,
+# the burst before the stop, 2 us stopped and the burst after the restart.
+stop-cycle: setup generated gds cosim
+	$(SIGNOFF) sim $(OWN) stop_cycle --corner tt --samples 0 -j 1 --out build/stop_cycle
 
 # -----------------------------------------------------------------------------
 # Datasheet curves, outside CI

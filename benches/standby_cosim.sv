@@ -3,7 +3,9 @@
 // =============================================================================
 `timescale 1ns/1ps
 
-module escram_standby_cosim (
+module escram_standby_cosim #(
+    parameter bit STOP_CYCLE = 1'b0     // 1: a whole clock-stop cycle, outside CI
+) (
     input  logic [15:0] q,
     output logic [31:0] rows,       // {wwl_en, rwl_b}
     output logic [18:0] columns     // {d_b, pre_b, sae, mark}
@@ -11,7 +13,7 @@ module escram_standby_cosim (
 
     localparam real HALF_NS     = 25.0;     // 20 MHz
     localparam real RESET_NS    = 100.0;
-    localparam real STOPPED_NS  = 2000.0;   // clock stopped: leakage settles, then is averaged
+    localparam real STOPPED_NS  = 10000.0;  // clock stopped before the restart
     localparam int  WAIT_CYCLES = 200;      // a burst of 16 four-cycle slots is 64 cycles
 
     logic        clk = 1'b0, run = 1'b1;
@@ -61,31 +63,43 @@ module escram_standby_cosim (
 
     // mark toggles at each boundary that the deck measures
     initial begin
+        if (!STOP_CYCLE) begin
 
-        // reset; the read of row 0 waits for the burst that follows reset, and
-        // clears the finished burst, so the stop below must run one of its own
-        #(RESET_NS) rst_n = 1'b1;
-        @(negedge clk) req = 1'b1;
-        await(READY);
-        @(negedge clk) req = 1'b0;
-        await(NOT_READY);
+            // burst after reset, then the stop that it allows at once
+            stop_req = 1'b1;
+            #(RESET_NS) rst_n = 1'b1;
+            mark = ~mark;                               // release
+            await(STOP_ACK);
+            @(negedge clk) run = 1'b0;
+            mark = ~mark;                               // clock_stopped
 
-        // burst before the stop
-        @(negedge clk) stop_req = 1'b1;
-        mark = ~mark;                                   // stop_request
-        await(STOP_ACK);
-        @(negedge clk) run = 1'b0;
-        mark = ~mark;                                   // clock_stopped
+        end else begin
 
-        // burst after the restart, to the end of its last slot
-        #(STOPPED_NS) run = 1'b1;
-        stop_req = 1'b0;
-        mark = ~mark;                                   // restart
-        @(negedge clk);
-        @(negedge clk);                                 // the first slot edge clears burst_done
-        await(BURST_DONE);
-        await(IDLE);
-        mark = ~mark;                                   // burst_end
+            // reset; the read of row 0 waits for the burst that follows reset,
+            // and clears the finished burst, so the stop must run one of its own
+            #(RESET_NS) rst_n = 1'b1;
+            @(negedge clk) req = 1'b1;
+            await(READY);
+            @(negedge clk) req = 1'b0;
+            await(NOT_READY);
+
+            // burst before the stop
+            @(negedge clk) stop_req = 1'b1;
+            mark = ~mark;                               // stop_request
+            await(STOP_ACK);
+            @(negedge clk) run = 1'b0;
+            mark = ~mark;                               // clock_stopped
+
+            // burst after the restart, to the end of its last slot
+            #(STOPPED_NS) run = 1'b1;
+            stop_req = 1'b0;
+            mark = ~mark;                               // restart
+            @(negedge clk);
+            @(negedge clk);                             // the first slot edge clears burst_done
+            await(BURST_DONE);
+            await(IDLE);
+            mark = ~mark;                               // burst_end
+        end
     end
 
 endmodule

@@ -98,6 +98,7 @@ Largest source impedance of vref                10 kohm
 Power-up order                                  vdd before vwr
 Refresh period of every row                     4 ms (one row every 250 us)
 Total time in stops and resets between bursts   at most 3.5 ms
+Clock stops                                     at most one every 4 ms
 ==================================================================================
 
 With vwr up and vdd down, the level shifters' state is undefined, so vdd must
@@ -110,7 +111,9 @@ all 16 rows back to back (a burst of 3.2 us) before it acknowledges a stop,
 after the clock restarts, and after every reset. A row may be 4 ms old when a
 stop or reset begins, so the time spent in stops and resets between two
 completed bursts must not exceed 3.5 ms, which keeps every row younger than
-7.6 ms. The controller cannot enforce this bound; the host must.
+7.6 ms. The controller cannot enforce this bound; the host must. Each stop
+costs two bursts, and the power of section 8 holds for one stop every 4 ms at
+most.
 
 4 Timing
 ========
@@ -196,7 +199,7 @@ access, column alone     at most 6 ns              4.16 ns                      
 read_margin              at least 100 mV           203.40 mV, 20 samples         ss              extracted column     hold
 latch_offset             sigma at most 12 mV       7.85 mV, 30 samples           tt              extracted column     offset
 write_level              at most 200 mV            97.29 mV                      ss              extracted column     write
-standby                  at most 300 nW            31.64 nW                      tt              extracted column     standby
+standby                  at most 300 nW            29.81 nW                      tt              extracted column     standby
 model_droop              at most 1 of allowance    0.2165                        ff              model, extr. column  model
 ctrl_bench               0 checks                  0 failed checks               sf model        RTL around model     ctrl
 ctrl_reset               0 outputs                 0                             RTL             RTL in Icarus        ctrl
@@ -204,7 +207,7 @@ flow_drc                 0 violations              0                            
 flow_setup               at least 0 ns             11.259 ns                     slow, 5% derate routed netlist       flow
 flow_hold                at least 0 ns             0.114 ns                      fast, 5% derate routed netlist       flow
 retention_50ms           stretch, 0 bits           0 errors                      tt, 1.62 V      extracted column     hold
-standby_100nw            stretch, at most 100 nW   31.64 nW                      tt              extracted column     standby
+standby_100nw            stretch, at most 100 nW   29.81 nW                      tt              extracted column     standby
 write_level_high_vdd     at most 200 mV            155.00 mV                     fs, 1.98/3.0 V  extracted column     write
 write_level_mismatch     at most 200 mV            98.09 mV, 30 samples          ss              extracted column     write
 held_data                0 bits                    0 errors                      every corner    extracted column     hold
@@ -212,6 +215,7 @@ read_margin_vref_10k     at least 100 mV           218.48 mV                    
 access_vref_10k          at most 6 ns              3.92 ns                       ss              extracted column     hold
 latch_memory             within 5 mV               -1.28 mV                      ss              extracted column     offset
 standby_errors           0 bits                    0 errors                      tt              extracted column     standby
+reset_write_back         0 bits                    0 errors                      fs              extracted column     reset
 wwl_rise                 at most 3 ns              1.27 ns                       fs              schematic            wwl
 wwl_width_margin         at least 1.5 times        4.82 times                    fs              schematic            wwl
 wwl_probe_match          at most 1 ps              0 ps                          fs              schematic            wwl
@@ -266,19 +270,24 @@ of standard cells at 56% utilisation (flow bench).
 =======
 
 Standby power counts the leakage of array and periphery from both supplies,
-averaged over a clock-stopped window, plus the energy of a row refresh times
-4000 row refreshes a second.
+averaged from 5 us to 10 us after the clock stops, plus the energy of a row
+refresh times 4000 row refreshes a second. The standby bench takes the row
+refresh from the burst that follows reset, driven by the controller's RTL
+through d_cosim, as a sixteenth of its energy less the leakage over it.
 
-==========================================  ===============  ======================================
+==========================================  ===============  ==============================================
 Item                                        Figure           Source
-==========================================  ===============  ======================================
-Macro leakage, tt                           1.14 nW          extracted column, standby bench
-Energy of a row refresh, tt                 7.63 pJ          extracted column, standby bench
-Macro standby, tt                           31.64 nW         extracted column, standby bench
+==========================================  ===============  ==============================================
+Macro leakage, tt                           0.70 nW          extracted column, standby bench
+Energy of a row refresh, tt                 7.28 pJ          extracted column, standby bench
+Macro standby, tt                           29.81 nW         extracted column, standby bench
 Controller at the refresh activity, tt      255.9 uW         routed netlist, flow bench
-Clock-stop cycle (two bursts), tt           244 pJ           estimate, 32 x 7.63 pJ
-Macro at one stop every 4 ms, tt            92.7 nW          estimate, 31.64 nW + 244 pJ / 4 ms
-==========================================  ===============  ======================================
+Burst before a clock stop, tt               118.56 pJ        extracted column, stop-cycle run
+Burst after the restart, tt                 120.03 pJ        extracted column, stop-cycle run
+Clock-stop cycle, tt                        238.59 pJ        extracted column, stop-cycle run
+Macro standby from the restart burst, tt    30.71 nW         extracted column, stop-cycle run
+Macro at one stop every 4 ms, tt            90.35 nW         extracted column, stop-cycle run
+==========================================  ===============  ==============================================
 
 The controller's figure is its own at 20 MHz, taken from a gate-level
 simulation of the routed netlist over one 250 us refresh period. Half of it is
@@ -287,11 +296,17 @@ flip-flops, so it is about 8,000 times the macro's standby. A user adds the
 two, and a system that needs the macro's figure must clock the controller
 slower or gate its clock between refreshes.
 
-A clock stop costs a burst before it and one after the restart, 32 row
-refreshes. The stop-cycle energy above is 32 times the row refresh that the
-standby bench measures on transistors, not a measured burst. The shortest
-stop cycle allowed is one stop every 4 ms, since a row must be refreshed every
-4 ms, which gives the last line.
+A clock stop costs a burst before it and one after the restart. The
+stop-cycle run (`make stop-cycle` at tt, outside CI) drives the macro from the
+controller's RTL through d_cosim through a user read, the burst before the
+stop, 10 us with the clock stopped and the burst after the restart, and reads
+all 49 rows correctly. A stop requested straight after a completed burst, with
+no operation between, is acknowledged at once and costs only the burst after
+the restart. The burst after reset starts from storage nodes that .ic set to
+vdd, and its row refresh costs 2.9% less than one of the burst after the
+restart, which starts from written levels, so standby from the latter is also
+given. The last line adds one stop cycle every 4 ms, the most that section 3
+allows, to that standby.
 
 9 Curves
 ========

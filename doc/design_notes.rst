@@ -413,17 +413,26 @@ the sequencers pack their outputs into ports of at most 32 bits.
 2. The same run measured a stop-cycle energy with one burst in it. The
    controller parks at once when a stop follows a completed burst with
    nothing after it, and the bench's stop came straight after the burst that
-   follows reset. The sequencer now reads row 0 between them, so the stop
-   runs a burst of its own.
+   follows reset. The whole stop cycle now reads row 0 between them, so the
+   stop runs a burst of its own.
 3. Outputs that the RTL holds unknown until its first clock edge drove the
    dac bridges' default 0.5 V, which half-opens a level shifter. The bridges
    now drive 0 V for an unknown.
-4. The run with the first sequencer took 666 s of analysis CPU for 18 us at
-   tt, against 129 s for the earlier bench's 16 writes and one refresh
-   through standard cells. The bench now reads each row back at every fall
-   of sae in its three bursts, where the controller takes q for the
-   write-back, in place of 16 more user reads after them, and runs 12.6 us
-   in 661 s (one thread, run alone).
+4. A stop cycle of three bursts and a user read took 679 s of analysis CPU at
+   tt (12.6 us, one thread, run alone), about 70 s for each microsecond of
+   activity, as the earlier bench through standard cells. The standby row is
+   run late in CI, after the hold, offset and write runs, so that run would
+   have set CI's length. The standby bench in CI now runs the burst after
+   reset alone and stops the clock: leakage, the row refresh energy (a
+   sixteenth of the burst), the 16 reads of the burst and all 256 storage
+   nodes after its write-back. The whole stop cycle runs outside CI (`make
+   stop-cycle`) for the datasheet.
+5. The supply power after the clock stops falls for microseconds: 6.2 nW in
+   the first 0.25 us, 2.6 nW at 0.5 to 1 us, 1.0 nW at 3 to 4 us and 0.69 nW
+   at 7 to 7.9 us (a stopped window of 8 us, tt). Its excess over the last
+   figure holds 0.005 pJ, nothing beside a row refresh, but an average
+   from 0.5 us to 2 us read 2.0 nW. Leakage is now averaged from 5 us to
+   10 us after the stop. The source of the tail was not traced.
 
 11 ngspice threads
 ==================

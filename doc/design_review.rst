@@ -90,8 +90,10 @@ exist yet, and the finding stays open until it does.
      - medium
      - Write-back with d_b = not q, proved on transistors.
      - standby bench: the controller's RTL in d_cosim refreshes the stored
-       checkerboard in three bursts of 16 rows, and every read of the bursts
-       is checked, row standby_errors
+       checkerboard in the burst after reset; its 16 reads and all 256
+       storage nodes after the write-back are checked, row standby_errors.
+       The stop-cycle run (`make stop-cycle`) checks the 49 reads of three
+       bursts.
    * - R10
      - The default maximum step of ngspice makes an 8 ms hold millions of
        steps, and the plan understated the CPU time.
@@ -244,15 +246,16 @@ that were not built then and were carried as rules (section 4).
        the standby figure does not count.
      - medium
      - Rule 6 of section 4.
-     - standby bench through d_cosim: the bursts before a stop and after
-       the restart on transistors; datasheet, section 8
+     - stop-cycle run (`make stop-cycle`, outside CI): the controller's RTL
+       in d_cosim runs the bursts before a stop and after the restart on
+       transistors; datasheet, section 8
 
 4 Rules for the controller, the model and the datasheet
 =======================================================
 
 These rules bind the refresh controller, the model and the datasheet. Rules 1
 to 5 are built and tested by the ctrl bench around the model, characterised at
-sf; rule 6 is met by the standby bench through d_cosim and the datasheet.
+sf; rule 6 is met by the stop-cycle run through d_cosim and the datasheet.
 
 1. Before a clock-stop request is acknowledged, the controller refreshes all 16
    rows back to back (16 row refreshes, 3.2 us). After the clock restarts, and

@@ -8,8 +8,11 @@ from pathlib import Path
 import control_waves as waves
 
 ROOT = Path(__file__).resolve().parents[1]
-SEQUENCERS = {"standby": ROOT / "benches" / "standby_cosim.sv", "reset": ROOT / "benches" / "reset_cosim.sv"}
-DECKS = {"standby": waves.standby_deck, "reset": waves.reset_deck}
+SEQUENCERS = {"standby": ROOT / "benches" / "standby_cosim.sv", "stop_cycle": ROOT / "benches" / "standby_cosim.sv",
+              "reset": ROOT / "benches" / "reset_cosim.sv"}
+DECKS = {"standby": waves.standby_deck, "stop_cycle": lambda: waves.standby_deck(stop_cycle=True),
+         "reset": waves.reset_deck}
+MAKEFILE = ROOT / "Makefile"
 
 
 def joined(deck):
@@ -38,32 +41,52 @@ def test_each_deck_passes_as_many_bits_as_its_sequencer_has():
         assert all(width <= 32 for width in port_widths(source, "output")), name
 
 
-def test_each_sequencer_names_the_vvp_that_make_builds():
+def test_each_deck_names_a_vvp_that_make_builds_from_its_sequencer():
+    makefile = MAKEFILE.read_text()
     for name, source in SEQUENCERS.items():
-        deck = DECKS[name]()
-        assert f"build/cosim/escram_{name}_cosim.vvp" in deck
-        assert f"module escram_{name}_cosim" in source.read_text()
+        vvp = f"escram_{name}_cosim.vvp"
+        assert f"build/cosim/{vvp}" in DECKS[name]()
+        assert vvp in makefile
+    assert "build/cosim/escram_stop_cycle_cosim.vvp: benches/standby_cosim.sv" in makefile
+    assert "-Pescram_standby_cosim.STOP_CYCLE=1" in makefile
 
 
 # -----------------------------------------------------------------------------
 # Stored data against the checks
 # -----------------------------------------------------------------------------
+def stored_pattern(deck):
+    found = {(int(r), int(c)): int(bit) for c, r, bit in
+             re.findall(r"v\(xmacro\.xcol(\d+)\.xcell(\d+)_sn\)=\{vdd\*(\d)\}", deck)}
+    assert len(found) == 256
+    return found
+
+
 def test_standby_stores_the_pattern_that_its_reads_expect():
+    for stop_cycle in (False, True):
+        deck = joined(waves.standby_deck(stop_cycle=stop_cycle))
+        stored = stored_pattern(deck)
+        checks = re.findall(r"let errors = errors \+ \(q(\d+)_c(\d+) (lt|gt) half\)", deck)
+        reads = waves.standby_reads(stop_cycle=stop_cycle)
+        assert len(checks) == len(reads) * waves.COLUMNS
+        for number, column, test in checks:
+            row = reads[int(number) - 1]
+            assert stored[(row, int(column))] == (1 if test == "lt" else 0)
+
+
+def test_standby_checks_every_storage_node_after_the_write_back():
     deck = joined(waves.standby_deck())
-    stored = {(int(r), int(c)): int(bit) for c, r, bit in
-              re.findall(r"v\(xmacro\.xcol(\d+)\.xcell(\d+)_sn\)=\{vdd\*(\d)\}", deck)}
-    assert len(stored) == 256
-    checks = re.findall(r"let errors = errors \+ \(q(\d+)_c(\d+) (lt|gt) half\)", deck)
-    reads = waves.standby_reads()
-    assert len(checks) == len(reads) * waves.COLUMNS
-    for number, column, test in checks:
-        row = reads[int(number) - 1]
-        expected = 1 if test == "lt" else 0
-        assert stored[(row, int(column))] == expected
+    stored = stored_pattern(deck)
+    checks = re.findall(r"let errors = errors \+ \(sn_r(\d+)_c(\d+) (lt|gt) half\)", deck)
+    assert len(checks) == 256
+    for row, column, test in checks:
+        assert stored[(int(row), int(column))] == (1 if test == "lt" else 0)
+    for row, column in stored:
+        assert f"meas tran sn_r{row}_c{column} find v(xmacro.xcol{column}.xcell{row}_sn) at=$&leak_from" in deck
 
 
-def test_standby_reads_three_bursts_of_every_row_and_one_user_read():
-    reads = waves.standby_reads()
+def test_standby_reads_one_burst_and_the_stop_cycle_three_and_a_user_read():
+    assert waves.standby_reads() == list(range(16))
+    reads = waves.standby_reads(stop_cycle=True)
     assert len(reads) == 3 * waves.ROWS + 1
     assert reads[:16] == reads[17:33] == reads[33:] == list(range(16))
     assert reads[16] == 0
@@ -81,25 +104,34 @@ def test_reset_stores_a_1_in_row_0_and_expects_it_back():
 # -----------------------------------------------------------------------------
 def run_sequencers(tmp_path):
     binary = tmp_path / "sequencers.vvp"
-    sources = [ROOT / "tests" / "cases" / "cosim_sequencers_tb.sv", *SEQUENCERS.values(), ROOT / "rtl" / "escram_ctrl.sv"]
+    sources = [ROOT / "tests" / "cases" / "cosim_sequencers_tb.sv", *set(SEQUENCERS.values()), ROOT / "rtl" / "escram_ctrl.sv"]
     subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], check=True)
     done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120, check=True)
     events = {}
-    for bench, kind, time in re.findall(r"(?m)^(standby|reset) (mark|sae_fall) (\S+)$", done.stdout):
+    for bench, kind, time in re.findall(r"(?m)^(standby|stop_cycle|reset) (mark|sae_fall) (\S+)$", done.stdout):
         events.setdefault((bench, kind), []).append(float(time))
     return events
 
 
 def test_sequencers_end_inside_their_decks(tmp_path):
     events = run_sequencers(tmp_path)
-    standby_marks = events[("standby", "mark")]
-    assert len(standby_marks) == len(waves.MARKS)
+
+    # release, clock stopped after one burst, then leakage to the deck's end
+    release, stopped = events[("standby", "mark")]
     assert len(events[("standby", "sae_fall")]) == len(waves.standby_reads())
-    assert max(standby_marks + events[("standby", "sae_fall")]) < waves.STANDBY_END_NS - 100
-    # stop request, clock stopped, restart, end of burst: a burst of 16 slots of 200 ns between each pair but one
-    stop, stopped, restart, end = standby_marks
+    assert 16 * 200 < stopped - release < 2 * 16 * 200
+    assert stopped + waves.LEAK_SETTLE_NS + waves.LEAK_WINDOW_NS <= waves.STANDBY_END_NS
+
+    # stop request, clock stopped, restart, end of the burst
+    marks = events[("stop_cycle", "mark")]
+    assert len(marks) == len(waves.STOP_CYCLE_MARKS)
+    assert len(events[("stop_cycle", "sae_fall")]) == len(waves.standby_reads(stop_cycle=True))
+    assert max(marks + events[("stop_cycle", "sae_fall")]) < waves.STOP_CYCLE_END_NS - 100
+    stop, stopped, restart, end = marks
     assert stopped - stop > 16 * 200 and end - restart > 16 * 200
-    assert restart - stopped > waves.LEAK_SETTLE_NS
+    assert restart - stopped >= waves.LEAK_SETTLE_NS + waves.LEAK_WINDOW_NS
+
+    # reset and release 100 ns apart, row 0 read again before the deck ends
     reset_marks = events[("reset", "mark")]
     assert len(reset_marks) == 2 and reset_marks[1] - reset_marks[0] == 100.0
     assert events[("reset", "sae_fall")][1] < waves.RESET_END_NS - 20

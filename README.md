@@ -29,9 +29,10 @@ compared with a reference by one StrongARM latch per column.
 
 The figures below come from one run of `make ci` (the test command of .ci/run)
 on a fresh clone of commit 5e01f67 with an empty HOME. Benches that hold the
-column (pattern, hold, write, standby, offset) simulate escram_column extracted
-from its drawn layout; the row drivers, the stand-in latches on vref and the
-write-back gates stay schematics, with estimated wires between the blocks. The
+column (pattern, hold, write, standby, reset, offset) simulate escram_column
+extracted from its drawn layout; the row drivers and the stand-in latches on
+vref stay schematics, with estimated wires between the blocks. The standby and
+reset benches take their controls from the controller's RTL through d_cosim. The
 wwl bench is schematic only. The model and controller rows come from later
 runs named below the table. Nominal devices unless samples are given. The
 datasheet (doc/datasheet.rst) gives every row with its source, the timing,
@@ -48,7 +49,7 @@ the operating conditions, area, power and the main curves.
 | read_margin | at least 100 mV, 20 samples | 203.40 mV | ss, sample 15 | extracted column | hold |
 | latch_offset | sigma at most 12 mV, 30 samples | 7.85 mV | tt | extracted column | offset |
 | write_level | at most 200 mV | 97.29 mV | ss | extracted column | write |
-| standby | at most 300 nW | 31.64 nW (1.14 nW leakage, 7.63 pJ a row refresh) | tt | extracted column | standby |
+| standby | at most 300 nW | 29.81 nW (0.70 nW leakage, 7.28 pJ a row refresh) | tt | extracted column, controller RTL in d_cosim | standby |
 | model_droop | at most 1 of allowance | 0.2165 | ff | model against extracted column | model |
 | ctrl_bench | 0 checks | 0 failed checks | model characterised at sf | RTL around the model | ctrl |
 | ctrl_reset | 0 outputs | 0 unknown outputs | | RTL in Icarus | ctrl |
@@ -56,7 +57,7 @@ the operating conditions, area, power and the main curves.
 | flow_setup | at least 0 ns | 11.259 ns | slow, 5% derate | routed netlist | flow |
 | flow_hold | at least 0 ns | 0.114 ns | fast, 5% derate | routed netlist | flow |
 | retention_50ms (stretch) | 0 bits after 50 ms | 0 errors | tt, 1.62 V | extracted column | hold |
-| standby_100nw (stretch) | at most 100 nW | 31.64 nW | tt | extracted column | standby |
+| standby_100nw (stretch) | at most 100 nW | 29.81 nW | tt | extracted column, controller RTL in d_cosim | standby |
 
 The model, ctrl and flow rows come from the whole `make ci` on a fresh clone of
 commit dd8e066 with an empty HOME, which also gave every transistor figure
@@ -72,7 +73,8 @@ The project's own rows, from the design reviews, are below.
 | read_margin_vref_10k | at least 100 mV | 218.48 mV | ss, vref through 10 kohm | extracted column | hold |
 | access_vref_10k | at most 6 ns | 3.92 ns | ss, vref through 10 kohm | extracted column | hold |
 | latch_memory | within 5 mV | -1.28 mV | ss | extracted column | offset |
-| standby_errors | 0 bits | 0 errors | tt | extracted column | standby |
+| standby_errors | 0 bits | 0 errors (16 reads, 256 storage nodes) | tt | extracted column, controller RTL in d_cosim | standby |
+| reset_write_back | 0 bits | 0 errors (a 1 held at 1487.9 mV) | fs | extracted column, controller RTL in d_cosim | reset |
 | wwl_rise | at most 3 ns | 1.27 ns | fs | schematic | wwl |
 | wwl_width_margin | at least 1.5 times | 4.82 times | fs | schematic | wwl |
 | wwl_probe_match | at most 1 ps | 0 ps | fs | schematic | wwl |
