@@ -5,11 +5,13 @@ Escram crossings and retention spread
 Each block's shortest bench was run once at the crossings that the
 specification's ranges allow (core supply 1.62 to 1.98 V, write supply 3.0 to
 3.6 V, 0 to 70 C), and a single cell's 8 ms hold was
-run over 200 fixed mismatch seeds. Every figure below comes from the
-schematic: leaf blocks as hand-written transistor netlists with estimated wire
-loads. None comes from an extracted layout or from the model. Nothing here was
-mended in a circuit; the one crossing that misses a row is listed in section
-10 with its analysis. The review labels (R3, T1 and so on) name the findings of
+run over 200 fixed mismatch seeds. Every figure of sections 2 to 11 comes
+from the schematic, before the column was drawn: leaf blocks as hand-written
+transistor netlists with estimated wire loads. Section 13 gives the crossings
+run again on the extracted column with the bootstrapped write wordline driver.
+No figure comes from the model. Nothing here was mended in a circuit; the
+crossing that missed a row on the schematic is listed in section 10 with its
+analysis, and section 13 lists the one case that left a row unmeasured. The review labels (R3, T1 and so on) name the findings of
 the plan review and of the review of the first cut.
 
 1 Method
@@ -399,12 +401,13 @@ A measure's ``at=`` in the control section takes a number or a vector, not a
 netlist parameter expression, so the retention deck passes thold through
 ``.csparam``.
 
-What was not run: the crossings on an extracted column (nothing is drawn),
-vref impedances above 10 kohm, the retention spread on the whole column, and
-the read level under mismatch.
+What was not run before section 13: the crossings on an extracted column
+(nothing was drawn). What was not run at all: vref impedances above
+10 kohm, the retention spread on the whole column, and the read level under
+mismatch.
 
 12 After the crossings
-=====================
+======================
 
 The column was drawn after these runs, and the write wordline driver was then
 bootstrapped above vwr because the drawn column missed the write level under
@@ -413,5 +416,63 @@ section 2 describe the first driver. With the bootstrapped driver on the
 extracted column, the write bench gives 97.29 mV at ss, 98.09 mV for the worst
 of 30 samples at ss, and 155.00 mV at fs with vdd 1.98 V and vwr 3.0 V
 (`make ci` on a clone of 5e01f67, rows write_level,
-write_level_mismatch and write_level_high_vdd). `make crossings` and `make
-retention-spread` now run on the extracted column; they were not run again.
+write_level_mismatch and write_level_high_vdd). Section 13 gives `make
+crossings` run again on the extracted column with that driver. `make
+retention-spread` was not run again.
+
+13 Crossings on the extracted column
+====================================
+
+`make crossings` was run again, with 5 jobs, on the tree of commit ec62f65:
+the drawn column extracted, the bootstrapped write wordline driver, and one
+ngspice thread a run. It took 32 min of wall time and 5,998 s of analysis
+CPU for the same 23 cases. Every figure below comes from the extracted column
+with schematic row drivers and stand-in latches, and none from the model. The
+table gives each case's main figures at its own setting.
+
+========================  =================================================================
+Case                      Figures
+========================  =================================================================
+pattern_ff_vdd1.62        0 errors, 512 bits read
+pattern_ss_vdd1.98        0 errors, 512 bits read
+hold_ff_vdd1.62           0 errors, access 3.83 ns, margin 239.86 mV, droop 21.95 mV
+hold_sf_cap_low           0 errors, access 3.85 ns, margin 236.89 mV, droop 67.83 mV
+hold_ss_wire1.3           0 errors, access 3.89 ns, margin 204.15 mV
+hold_ss_vref2k            0 errors, access 3.91 ns, margin 205.65 mV
+hold_ss_vref5k            0 errors, access 3.91 ns, margin 219.09 mV
+hold_ss_vref10k           0 errors, access 3.92 ns, margin 218.48 mV
+hold_sf                   0 errors, access 3.85 ns, margin 220.04 mV, droop 58.64 mV,
+                          held 0 at -4.80 mV
+write_ss_mismatch         30 samples from 97.40 to 98.09 mV below vdd
+offset_ss_mismatch        29 of 30 samples: sigma 6.95 mV, offsets 20.75 to 46.34 mV;
+                          sample 4 printed no offset (listed below)
+offset_sf_mismatch        sigma 7.96 mV over 30 samples, offsets 17.16 to 45.98 mV
+wwl_ss_vwr3.6             rise 1.34 ns, width margin 5.09 times
+========================  =================================================================
+
+The written level at the crossings of section 2 is below, deficit below vdd.
+
+===================================  ======  ======  =========  ============
+Case                                 vdd     vwr     Deficit    Row
+===================================  ======  ======  =========  ============
+write_ss_vdd1.62_vwr3.0              1.62 V  3.0 V   97.29 mV   met
+write_ss_vdd1.8_vwr3.0               1.8 V   3.0 V   107.28 mV  met
+write_ss_vdd1.98_vwr3.0              1.98 V  3.0 V   132.61 mV  met
+write_fs_vdd1.62_vwr3.0              1.62 V  3.0 V   97.68 mV   met
+write_fs_vdd1.8_vwr3.0               1.8 V   3.0 V   106.98 mV  met
+write_fs_vdd1.98_vwr3.0              1.98 V  3.0 V   155.00 mV  met
+write_ss_vdd1.98_vwr3.3              1.98 V  3.3 V   100.20 mV  met
+write_ss_vdd1.98_vwr3.45             1.98 V  3.45 V  102.80 mV  met
+write_ss_vdd1.98_vwr3.6              1.98 V  3.6 V   109.39 mV  met
+write_fs_vdd1.98_vwr3.6              1.98 V  3.6 V   116.91 mV  met
+===================================  ======  ======  =========  ============
+
+The boosted driver closes every write crossing that section 10.1 lists as
+missed. Every row that a case carries is met, with one exception. In the
+offset search of sample 4 at ss, one of the 13 bisection decisions left q
+between the rails at the end of its 3.5 ns window, so the bench printed no
+offset for that sample and the latch_offset row over 30 samples was not
+measured there. The case stays a listed miss; the offset bench was not
+changed, and CI's latch_offset row (tt, 30 samples) is not affected. Its
+other 29 samples and the sf case are within the 12 mV sigma limit.
+

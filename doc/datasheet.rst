@@ -249,9 +249,13 @@ ss, 0 C           97.29 mV         107.28 mV        132.61 mV
 fs, 0 C           97.68 mV         106.98 mV        155.00 mV
 ================  ===============  ===============  ===============
 
-No crossing misses a row now. The crossings of the hold, pattern, offset and
-wwl benches were not run again with the boosted driver or the extracted
-column; their schematic figures are kept in the crossings record.
+All 23 crossings were run again on the extracted column with the boosted
+driver (`make crossings` on the tree of commit ec62f65, doc/crossings.rst,
+section 13). Every row that they carry is met, with one listed miss: at ss,
+one mismatch sample of the offset bench left q between the rails in one step
+of its search and printed no offset, so the 30-sample offset row is
+unmeasured there. The other 29 samples give a sigma of 6.95 mV, and the sf
+case 7.96 mV, against the 12 mV limit.
 
 7 Area
 ======

@@ -81,7 +81,8 @@ The project's own rows, from the design reviews, are below.
 
 The crossings of the specification's ranges and the retention spread were run on
 the schematic before the column was drawn, with the first write wordline driver,
-and are recorded in doc/crossings.rst. The CPU time of each bench is printed at
+and the crossings again on the extracted column with the boosted driver; both
+are recorded in doc/crossings.rst. The CPU time of each bench is printed at
 the end of every CI run. The run on dd8e066 used 11,735 s of ngspice analysis
 time in 188 deck runs (hold 7,889 s in 108, offset 1,418 s, pattern 1,393 s,
 write 647 s, the column's own hold 198 s, standby 129 s, wwl 61 s). The
@@ -190,10 +191,12 @@ planted faults are caught in CI: wwl_pulldown_narrow and wwl_boost_cap_short
 (circuits; the second moves the model's written level), sn_via3_missing
 (layout), rdata_no_reset (logic, reset test), four controller slips of the
 design review caught by the ctrl bench, and the reset slip of design review R8
-caught again on transistors by the reset bench. Not done: the crossings were
-run with the first write wordline driver and were not run again with the
-boosted one, and the source of a 210 uA supply current in the model bench's
-rig right after its .ic operating point was not found (design notes, section
-8). doc/design_review.rst gives the review findings and the runs that cover
+caught again on transistors by the reset bench. The crossings, run again on
+the extracted column with the boosted driver, meet every row they carry but
+one: one mismatch sample of the offset search at ss left q between the rails
+and printed no offset, a listed miss (doc/crossings.rst, section 13). Not
+done: the source of a 210 uA supply current in the model bench's rig right
+after its .ic operating point was not found (design notes, section 8), and
+the retention spread was not run again on the extracted column. doc/design_review.rst gives the review findings and the runs that cover
 them. doc/design_notes.rst keeps the design
 failures met so far.
