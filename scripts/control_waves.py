@@ -553,18 +553,32 @@ def stored_checks(at):
     return checks
 
 
-def standby_checks():
-    """Leakage with the clock stopped, the burst after reset, its reads and its write-back."""
+def clock_stop_lines(marks):
+    """The sequencer's marks, and leakage averaged over a window after the clock stops."""
     cross = "when v(mark)=$&half cross="
-    return [*[f"meas tran t_{name} {cross}{number}" for name, number in STANDBY_MARKS.items()],
+    return [*[f"meas tran t_{name} {cross}{number}" for name, number in marks.items()],
             f"let leak_from = t_clock_stopped + {LEAK_SETTLE_NS * 1e-9:g}",
             f"let leak_to = leak_from + {LEAK_WINDOW_NS * 1e-9:g}",
-            "meas tran p_leak avg power from=$&leak_from to=$&leak_to",
-            "meas tran e_burst_gross integ power from=$&t_release to=$&t_clock_stopped",
-            "let e_burst = e_burst_gross - p_leak * (t_clock_stopped - t_release)",
-            f"let e_row = e_burst / {ROWS}",
+            "meas tran p_leak avg power from=$&leak_from to=$&leak_to"]
+
+
+def burst_lines(name, start, end):
+    """Energy of both supplies from mark start to mark end, less the leakage over it."""
+    return [f"meas tran {name}_gross integ power from=$&t_{start} to=$&t_{end}",
+            f"let {name} = {name}_gross - p_leak * (t_{end} - t_{start})"]
+
+
+def standby_power_lines(burst):
+    """Leakage plus a sixteenth of the burst at the controller's rate of row refreshes."""
+    return [f"let e_row = {burst} / {ROWS}",
             f"let power_nw = (p_leak + e_row * {REFRESH_RATE}) * 1e9",
-            "let leakage_nw = p_leak * 1e9", "let e_row_pj = e_row * 1e12",
+            "let leakage_nw = p_leak * 1e9", "let e_row_pj = e_row * 1e12"]
+
+
+def standby_checks():
+    """Leakage with the clock stopped, the burst after reset, its reads and its write-back."""
+    return [*clock_stop_lines(STANDBY_MARKS), *burst_lines("e_burst", "release", "clock_stopped"),
+            *standby_power_lines("e_burst"),
             'echo "leakage_nw = $&leakage_nw"', 'echo "e_row_pj = $&e_row_pj"', 'echo "power_nw = $&power_nw"',
             "let errors = 0", *read_checks(standby_reads()), *stored_checks("leak_from"),
             'echo "errors = $&errors"']
@@ -572,19 +586,9 @@ def standby_checks():
 
 def stop_cycle_checks():
     """Leakage, the bursts before the stop and after the restart, and every read of the three bursts."""
-    cross = "when v(mark)=$&half cross="
-    return [*[f"meas tran t_{name} {cross}{number}" for name, number in STOP_CYCLE_MARKS.items()],
-            f"let leak_from = t_clock_stopped + {LEAK_SETTLE_NS * 1e-9:g}",
-            f"let leak_to = leak_from + {LEAK_WINDOW_NS * 1e-9:g}",
-            "meas tran p_leak avg power from=$&leak_from to=$&leak_to",
-            "meas tran e_stop_gross integ power from=$&t_stop_request to=$&t_clock_stopped",
-            "meas tran e_restart_gross integ power from=$&t_restart to=$&t_burst_end",
-            "let e_stop = e_stop_gross - p_leak * (t_clock_stopped - t_stop_request)",
-            "let e_restart = e_restart_gross - p_leak * (t_burst_end - t_restart)",
-            f"let e_row = e_restart / {ROWS}",
-            f"let power_nw = (p_leak + e_row * {REFRESH_RATE}) * 1e9",
+    return [*clock_stop_lines(STOP_CYCLE_MARKS), *burst_lines("e_stop", "stop_request", "clock_stopped"),
+            *burst_lines("e_restart", "restart", "burst_end"), *standby_power_lines("e_restart"),
             f"let stop_cycle_nw = power_nw + (e_stop + e_restart) / {STOP_CYCLE_NS * 1e-9:g} * 1e9",
-            "let leakage_nw = p_leak * 1e9", "let e_row_pj = e_row * 1e12",
             "let e_stop_pj = e_stop * 1e12", "let e_restart_pj = e_restart * 1e12",
             "let stop_cycle_pj = (e_stop + e_restart) * 1e12",
             *[f'echo "{name} = $&{name}"' for name in ("leakage_nw", "e_row_pj", "power_nw", "e_stop_pj",
