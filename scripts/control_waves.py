@@ -529,6 +529,12 @@ def checkerboard_ics():
     return generated.wrap(".ic", ics)
 
 
+def level_check(name, node, at, bit):
+    """node at the time in vector at counts an error unless on bit's side of half the supply."""
+    return [f"meas tran {name} find v({node}) at=$&{at}",
+            f"let errors = errors + ({name} {'lt' if bit else 'gt'} half)"]
+
+
 def read_checks(reads):
     """q read 2 ns before each fall of sae, where the controller takes it for the write-back."""
     checks = []
@@ -536,9 +542,7 @@ def read_checks(reads):
         checks.append(f"meas tran t_sae{number} when v(sae)=$&half fall={number}")
         checks.append(f"let sample = t_sae{number} - 2e-9")
         for column, bit in enumerate(checkerboard(row)):
-            name = f"q{number}_c{column}"
-            checks.append(f"meas tran {name} find v(q{column}) at=$&sample")
-            checks.append(f"let errors = errors + ({name} {'lt' if bit else 'gt'} half)")
+            checks += level_check(f"q{number}_c{column}", f"q{column}", "sample", bit)
     return checks
 
 
@@ -547,9 +551,7 @@ def stored_checks(at):
     checks = []
     for row in range(ROWS):
         for column, bit in enumerate(checkerboard(row)):
-            name = f"sn_r{row}_c{column}"
-            checks.append(f"meas tran {name} find v(xmacro.xcol{column}.xcell{row}_sn) at=$&{at}")
-            checks.append(f"let errors = errors + ({name} {'lt' if bit else 'gt'} half)")
+            checks += level_check(f"sn_r{row}_c{column}", f"xmacro.xcol{column}.xcell{row}_sn", at, bit)
     return checks
 
 
