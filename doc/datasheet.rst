@@ -301,16 +301,16 @@ two, and a system that needs the macro's figure must clock the controller
 slower or gate its clock between refreshes.
 
 A clock stop costs a burst before it and one after the restart. The
-stop-cycle run (`make stop-cycle` at tt, outside CI) drives the macro from the
-controller's RTL through d_cosim through a user read, the burst before the
-stop, 10 us with the clock stopped and the burst after the restart, and reads
-all 49 rows correctly. A stop requested straight after a completed burst, with
-no operation between, is acknowledged at once and costs only the burst after
-the restart. The burst after reset starts from storage nodes that .ic set to
-vdd, and its row refresh costs 2.9% less than one of the burst after the
-restart, which starts from written levels, so standby from the latter is also
-given. The last line adds one stop cycle every 4 ms, the most that section 3
-allows, to that standby.
+stop-cycle run (`make stop-cycle` at tt, outside CI, on commit 3e92981) drives
+the macro from the controller's RTL through d_cosim through a user read, the
+burst before the stop, 10 us with the clock stopped and the burst after the
+restart, and reads all 49 rows correctly. A stop requested straight after a
+completed burst, with no operation between, is acknowledged at once and costs
+only the burst after the restart. The burst after reset starts from storage
+nodes that .ic set to vdd, and its row refresh costs 2.9% less than one of the
+burst after the restart, which starts from written levels, so standby from the
+latter is also given. The last line adds one stop cycle every 4 ms, the most
+that section 3 allows, to that standby.
 
 9 Curves
 ========
