@@ -434,11 +434,22 @@ the sequencers pack their outputs into ports of at most 32 bits.
    from 0.5 us to 2 us read 2.0 nW. Leakage is now averaged from 5 us to
    10 us after the stop. The source of the tail was not traced.
 
-11 ngspice threads
-==================
+11 CI time again
+================
 
-ngspice runs its device loop in two OpenMP threads unless told otherwise. The
-hold deck at ss took 89 s of CPU in 49 s of wall time with two threads and
-45 s of CPU in 46 s with one, with the same output, so under CI's eight
-parallel runs the second thread spent half the machine for nothing. Both
-configurations now set num_threads=1.
+With the standby bench through d_cosim, `make ci` took 31 min 28 s (clone of
+55111b7), over the 30 minutes that CI aims at.
+
+1. ngspice runs its device loop in two OpenMP threads unless told otherwise.
+   Alone, the hold deck at ss took 89 s of CPU in 49 s with two threads and
+   45 s in 46 s with one, with the same output. Under CI's eight parallel
+   runs the gain did not show: the hold's 108 runs took 7,889 s of analysis
+   CPU with two threads (clone of dd8e066) and 8,058 s with one. Both
+   configurations keep one thread a run.
+2. Device bypass (`.option bypass=1`) skips a device whose terminals have not
+   moved since its last evaluation. On the hold deck it took 15% off at sf and
+   21 to 24% off at ss and ff, and on the pattern deck 25%. It moved the hold
+   figures by at most 0.30 mV of margin, 0.2 ps of access and 0.01 mV of
+   droop, and the held 0 by up to 1.3 mV; the pattern's 512 reads were
+   unchanged. On the offset search it moved the threshold by 0.66 mV and ran
+   slower, so only the hold, column hold and pattern decks set it.
