@@ -38,8 +38,7 @@ Every figure below names its source: the extracted column (the drawn
 escram_column, extracted, with schematic row drivers and stand-in latches on
 vref), the schematic, or the model. Margins are untrimmed. Unless a run is
 named, every figure comes from the CI run of `make ci` on a fresh clone of
-commit dd8e066, which gave the same transistor figures as the run on 5e01f67
-before it, since no circuit has changed.
+commit 88664f0.
 
 2 Pins
 ======
@@ -193,10 +192,10 @@ Row                      Limit                     Worst figure                 
 function_tt              0 bits                    0 errors                      tt              extracted column     pattern
 pattern_bits             at least 512              512 bits read                 tt              extracted column     pattern
 function                 0 bits                    0 errors                      every corner    extracted column     pattern
-retention                0 bits after 8 ms         0 errors, 1 drooped 21.95 mV  ff, 1.62 V      extracted column     hold
+retention                0 bits after 8 ms         0 errors, 1 drooped 21.96 mV  ff, 1.62 V      extracted column     hold
 access                   at most 6 ns              3.91 ns                       ss              extracted column     hold
 access, column alone     at most 6 ns              4.16 ns                       ss              extracted column     column hold
-read_margin              at least 100 mV           203.40 mV, 20 samples         ss              extracted column     hold
+read_margin              at least 100 mV           203.72 mV, 20 samples         ss              extracted column     hold
 latch_offset             sigma at most 12 mV       7.85 mV, 30 samples           tt              extracted column     offset
 write_level              at most 200 mV            97.29 mV                      ss              extracted column     write
 standby                  at most 300 nW            29.81 nW                      tt              extracted column     standby
@@ -211,7 +210,7 @@ standby_100nw            stretch, at most 100 nW   29.81 nW                     
 write_level_high_vdd     at most 200 mV            155.00 mV                     fs, 1.98/3.0 V  extracted column     write
 write_level_mismatch     at most 200 mV            98.09 mV, 30 samples          ss              extracted column     write
 held_data                0 bits                    0 errors                      every corner    extracted column     hold
-read_margin_vref_10k     at least 100 mV           218.48 mV                     ss              extracted column     hold
+read_margin_vref_10k     at least 100 mV           218.33 mV                     ss              extracted column     hold
 access_vref_10k          at most 6 ns              3.92 ns                       ss              extracted column     hold
 latch_memory             within 5 mV               -1.28 mV                      ss              extracted column     offset
 standby_errors           0 bits                    0 errors                      tt              extracted column     standby

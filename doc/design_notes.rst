@@ -453,3 +453,7 @@ With the standby bench through d_cosim, `make ci` took 31 min 28 s (clone of
    droop, and the held 0 by up to 1.3 mV; the pattern's 512 reads were
    unchanged. On the offset search it moved the threshold by 0.66 mV and ran
    slower, so only the hold, column hold and pattern decks set it.
+
+With bypass, `make ci` took 26 min 1 s (clone of 88664f0): the hold's 108
+runs used 5,647 s of analysis CPU and the pattern's five 1,139 s, against
+8,058 s and 1,292 s before.

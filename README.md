@@ -28,13 +28,12 @@ compared with a reference by one StrongARM latch per column.
 ## 2 Results
 
 The figures below come from one run of `make ci` (the test command of .ci/run)
-on a fresh clone of commit 5e01f67 with an empty HOME. Benches that hold the
+on a fresh clone of commit 88664f0 with an empty HOME. Benches that hold the
 column (pattern, hold, write, standby, reset, offset) simulate escram_column
 extracted from its drawn layout; the row drivers and the stand-in latches on
 vref stay schematics, with estimated wires between the blocks. The standby and
 reset benches take their controls from the controller's RTL through d_cosim. The
-wwl bench is schematic only. The model and controller rows come from later
-runs named below the table. Nominal devices unless samples are given. The
+wwl bench is schematic only. Nominal devices unless samples are given. The
 datasheet (doc/datasheet.rst) gives every row with its source, the timing,
 the operating conditions, area, power and the main curves.
 
@@ -43,10 +42,10 @@ the operating conditions, area, power and the main curves.
 | function_tt | 0 bits | 0 errors | tt | extracted column | pattern |
 | pattern_bits | at least 512 | 512 bits read | tt | extracted column | pattern |
 | function | 0 bits | 0 errors at every corner | tt, ss, ff, sf, fs | extracted column | pattern |
-| retention | 0 bits after 8 ms | 0 errors (a 1 drooped 21.95 mV) | ff, 1.62 V | extracted column | hold |
+| retention | 0 bits after 8 ms | 0 errors (a 1 drooped 21.96 mV) | ff, 1.62 V | extracted column | hold |
 | access | at most 6 ns | 3.91 ns | ss | extracted column | hold |
 | access, column alone | at most 6 ns | 4.16 ns | ss | extracted column, row lines from sources | column hold (signoff/column.toml) |
-| read_margin | at least 100 mV, 20 samples | 203.40 mV | ss, sample 15 | extracted column | hold |
+| read_margin | at least 100 mV, 20 samples | 203.72 mV | ss, sample 15 | extracted column | hold |
 | latch_offset | sigma at most 12 mV, 30 samples | 7.85 mV | tt | extracted column | offset |
 | write_level | at most 200 mV | 97.29 mV | ss | extracted column | write |
 | standby | at most 300 nW | 29.81 nW (0.70 nW leakage, 7.28 pJ a row refresh) | tt | extracted column, controller RTL in d_cosim | standby |
@@ -59,9 +58,12 @@ the operating conditions, area, power and the main curves.
 | retention_50ms (stretch) | 0 bits after 50 ms | 0 errors | tt, 1.62 V | extracted column | hold |
 | standby_100nw (stretch) | at most 100 nW | 29.81 nW | tt | extracted column, controller RTL in d_cosim | standby |
 
-The model, ctrl and flow rows come from the whole `make ci` on a fresh clone of
-commit dd8e066 with an empty HOME, which also gave every transistor figure
-above again unchanged (both configurations SIGNOFF PASS).
+Both configurations gave SIGNOFF PASS in that run, with all nine planted
+faults caught. The hold, column hold and pattern decks set device bypass from
+that commit on, which moved the worst read margin from 203.40 to 203.72 mV and
+the margin with vref through 10 kohm from 218.48 to 218.33 mV and the
+retention droop from 21.95 to 21.96 mV against the run on dd8e066; the other
+figures that the tables quote round as before.
 
 The project's own rows, from the design reviews, are below.
 
@@ -70,7 +72,7 @@ The project's own rows, from the design reviews, are below.
 | write_level_high_vdd | at most 200 mV | 155.00 mV | fs, vdd 1.98 V, vwr 3.0 V | extracted column | write |
 | write_level_mismatch | at most 200 mV, 30 samples | 98.09 mV | ss, sample 28 | extracted column | write |
 | held_data | 0 bits | 0 errors at every corner | all five | extracted column | hold |
-| read_margin_vref_10k | at least 100 mV | 218.48 mV | ss, vref through 10 kohm | extracted column | hold |
+| read_margin_vref_10k | at least 100 mV | 218.33 mV | ss, vref through 10 kohm | extracted column | hold |
 | access_vref_10k | at most 6 ns | 3.92 ns | ss, vref through 10 kohm | extracted column | hold |
 | latch_memory | within 5 mV | -1.28 mV | ss | extracted column | offset |
 | standby_errors | 0 bits | 0 errors (16 reads, 256 storage nodes) | tt | extracted column, controller RTL in d_cosim | standby |
@@ -83,13 +85,12 @@ The crossings of the specification's ranges and the retention spread were run on
 the schematic before the column was drawn, with the first write wordline driver,
 and the crossings again on the extracted column with the boosted driver; both
 are recorded in doc/crossings.rst. The CPU time of each bench is printed at
-the end of every CI run. The run on dd8e066 used 11,735 s of ngspice analysis
-time in 188 deck runs (hold 7,889 s in 108, offset 1,418 s, pattern 1,393 s,
-write 647 s, the column's own hold 198 s, standby 129 s, wwl 61 s). The
-command benches are not in that table, which reads ngspice's own timing: the
-model bench printed 77 to 84 s of CPU a corner, and the ctrl and flow benches
-took 116 s and 189 s of wall time, one run each. make ci took 30 min 34 s on
-8 cores, half a minute over the aim.
+the end of every CI run. The run on 88664f0 used 9,465 s of ngspice analysis
+time in 189 deck runs (hold 5,647 s in 108, offset 1,621 s, pattern 1,139 s,
+write 584 s, standby 259 s, the column's own hold 138 s, wwl 70 s, reset
+6 s). The command benches are not in that table, which reads ngspice's own
+timing: the model bench printed 62 to 81 s of CPU a corner. make ci took
+26 min 1 s on 8 cores, within the 30-minute aim.
 
 ## 3 Blocks
 
