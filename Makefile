@@ -113,7 +113,7 @@ retention-spread: setup generated gds
 # Clock-stop cycle, outside CI
 # -----------------------------------------------------------------------------
 # The standby bench's sequencer through a whole stop cycle at tt: a user read,
-# the burst before the stop, 2 us stopped and the burst after the restart.
+# the burst before the stop, 10 us stopped and the burst after the restart.
 stop-cycle: setup generated gds cosim
 	$(SIGNOFF) sim $(OWN) stop_cycle --corner tt --samples 0 -j 1 --out build/stop_cycle
 

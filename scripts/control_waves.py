@@ -43,11 +43,10 @@ BYPASS = [".option bypass=1", ""]
 
 # Source impedances of the controls, ohms
 DRIVE_OHMS = {"wwl_en": 1000, "rwl_b": 1000, "d_b": 1000, "pre_b": 500, "sae": 500,
-              "data": 1000, "wr_en": 1000, "wb_en": 1000,
               "wwl": 500, "rwl": 1000}           # row lines driven directly, near the drivers' own
 
 # Standby levels: wordlines low, wbl low (d_b high), rbl precharged (pre_b low)
-STANDBY = {"wwl_en": 0, "rwl_b": 1, "d_b": 1, "pre_b": 0, "sae": 0, "data": 0, "wr_en": 0, "wb_en": 0}
+STANDBY = {"wwl_en": 0, "rwl_b": 1, "d_b": 1, "pre_b": 0, "sae": 0}
 
 
 class WaveError(ValueError):
@@ -113,17 +112,15 @@ class Read:
 class Schedule:
     """The controls of the macro through a sequence of row operations."""
 
-    def __init__(self, rows=ROWS, columns=COLUMNS, gates=False):
-        """With gates, d_b comes from the bench's write-back gates: d_b = not (q and wb_en or data and wr_en)."""
-        self.rows, self.columns, self.gates = rows, columns, gates
+    def __init__(self, rows=ROWS, columns=COLUMNS):
+        self.rows, self.columns = rows, columns
         self.waves = {}
-        names = ["wwl_en", "rwl_b", "pre_b", "sae"] + (["data", "wr_en", "wb_en"] if gates else ["d_b"])
-        for name in names:
+        for name in ("wwl_en", "rwl_b", "pre_b", "sae", "d_b"):
             level = STANDBY[name]
             if name in ("wwl_en", "rwl_b"):
                 for row in range(rows):
                     self.waves[f"{name}{row}"] = Wave(f"{name}{row}", level)
-            elif name in ("d_b", "data"):
+            elif name == "d_b":
                 for column in range(columns):
                     self.waves[f"{name}{column}"] = Wave(f"{name}{column}", level)
             else:
@@ -144,32 +141,13 @@ class Schedule:
         if len(bits) != self.columns or any(bit not in (0, 1) for bit in bits):
             raise WaveError(f"a write takes {self.columns} bits of 0 or 1, not {bits}")
         start = self.time
-        if self.gates:
-            for column, bit in enumerate(bits):
-                self.waves[f"data{column}"].set(start, bit)
-            self.waves["wr_en"].set(start, 1)
-            self.waves["wr_en"].set(start + PERIOD_NS + HALF_NS, 0)
-        else:
-            for column, bit in enumerate(bits):
-                self.waves[f"d_b{column}"].set(start, 1 - bit)
-            for column in range(self.columns):
-                self.waves[f"d_b{column}"].set(start + PERIOD_NS + HALF_NS, STANDBY["d_b"])
+        for column, bit in enumerate(bits):
+            self.waves[f"d_b{column}"].set(start, 1 - bit)
+        for column in range(self.columns):
+            self.waves[f"d_b{column}"].set(start + PERIOD_NS + HALF_NS, STANDBY["d_b"])
         self.waves[f"wwl_en{row}"].set(start + HALF_NS, 1)
         self.waves[f"wwl_en{row}"].set(start + PERIOD_NS, 0)
         self.operations.append(("write", row, start))
-        self.time = start + 2 * PERIOD_NS
-
-    def write_back(self, row):
-        """The refresh's second half: the row written from q through the write-back gates."""
-        self._row(row)
-        if not self.gates:
-            raise WaveError("a write-back needs the bench's write-back gates")
-        start = self.time
-        self.waves["wb_en"].set(start, 1)
-        self.waves[f"wwl_en{row}"].set(start + HALF_NS, 1)
-        self.waves[f"wwl_en{row}"].set(start + PERIOD_NS, 0)
-        self.waves["wb_en"].set(start + PERIOD_NS + HALF_NS, 0)
-        self.operations.append(("write_back", row, start))
         self.time = start + 2 * PERIOD_NS
 
     def read(self, row, expected=None):
@@ -637,16 +615,15 @@ RESET_END_NS = 700.0           # benches/reset_cosim.sv: reset at 362.5 ns, rele
 def reset_deck():
     """Reset halfway through the write-back of a 1 (design review R8), one column on transistors."""
     cross = "when v(mark)=$&half cross="
-    sn = "v(xcol.xcell0_sn)"
+    sn = "xcol.xcell0_sn"
     checks = ["meas tran vdd_level find v(vdd) at=1n", "let half = vdd_level / 2",
               f"meas tran t_reset {cross}1", f"meas tran t_release {cross}2",
-              f"meas tran sn_at_reset find {sn} at=$&t_reset",
-              f"meas tran sn_released find {sn} at=$&t_release",
+              f"meas tran sn_at_reset find v({sn}) at=$&t_reset",
               "* the burst after the release reads row 0 first: the second read of the run",
               "meas tran t_reread when v(sae)=$&half fall=2",
               "let sample = t_reread - 2e-9",
-              "meas tran q_reread find v(q) at=$&sample",
-              "let errors = (sn_released lt half) + (q_reread lt half)",
+              "let errors = 0", *level_check("sn_released", sn, "t_release", 1),
+              *level_check("q_reread", "q", "sample", 1),
               "let sn_at_reset_mv = sn_at_reset * 1000", "let sn_released_mv = sn_released * 1000",
               'echo "sn_at_reset_mv = $&sn_at_reset_mv"', 'echo "sn_released_mv = $&sn_released_mv"',
               'echo "errors = $&errors"']
@@ -659,7 +636,7 @@ def reset_deck():
              *section("stored data"), "* Row 0 holds a 1, the other rows 0.", *generated.wrap(".ic", ics), "",
              *cosim_lines("escram_reset_cosim.vvp", ["vss"] * (COLUMNS - 1) + ["q"], row_outputs() + ["d_b0", "pre_b", "sae", "mark"]),
              ".control",
-             "save " + " ".join(["v(vdd)", "v(mark)", "v(sae)", "v(q)", sn, "v(wwl0)", "v(wbl)"]),
+             "save " + " ".join(["v(vdd)", "v(mark)", "v(sae)", "v(q)", f"v({sn})", "v(wwl0)", "v(wbl)"]),
              f"tran 0.1n {RESET_END_NS:g}n 0 {MAX_STEP_NS:g}n",
              *checks, "rusage time", ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -96,7 +96,8 @@ def test_reset_stores_a_1_in_row_0_and_expects_it_back():
     deck = joined(waves.reset_deck())
     assert "v(xcol.xcell0_sn)={vdd*1}" in deck
     assert all(f"v(xcol.xcell{row}_sn)={{vdd*0}}" in deck for row in range(1, waves.ROWS))
-    assert "(sn_released lt half) + (q_reread lt half)" in deck
+    assert "let errors = errors + (sn_released lt half)" in deck
+    assert "let errors = errors + (q_reread lt half)" in deck
 
 
 # -----------------------------------------------------------------------------
