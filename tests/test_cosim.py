@@ -2,10 +2,10 @@
 # test_cosim.py    the d_cosim sequencers against the decks that run them
 # =============================================================================
 import re
-import subprocess
 from pathlib import Path
 
 import control_waves as waves
+import ctrl_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 SEQUENCERS = {"standby": ROOT / "benches" / "standby_cosim.sv", "stop_cycle": ROOT / "benches" / "standby_cosim.sv",
@@ -104,12 +104,10 @@ def test_reset_stores_a_1_in_row_0_and_expects_it_back():
 # Timing of the sequencers in Icarus
 # -----------------------------------------------------------------------------
 def run_sequencers(tmp_path):
-    binary = tmp_path / "sequencers.vvp"
     sources = [ROOT / "tests" / "cases" / "cosim_sequencers_tb.sv", *set(SEQUENCERS.values()), ROOT / "rtl" / "escram_ctrl.sv"]
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, sources)], check=True)
-    done = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=120, check=True)
+    output = ctrl_bench.run_icarus(tmp_path, "sequencers", sources)
     events = {}
-    for bench, kind, time in re.findall(r"(?m)^(standby|stop_cycle|reset) (mark|sae_fall) (\S+)$", done.stdout):
+    for bench, kind, time in re.findall(r"(?m)^(standby|stop_cycle|reset) (mark|sae_fall) (\S+)$", output):
         events.setdefault((bench, kind), []).append(float(time))
     return events
 
