@@ -419,8 +419,9 @@ the sequencers pack their outputs into ports of at most 32 bits.
    dac bridges' default 0.5 V, which half-opens a level shifter. The bridges
    now drive 0 V for an unknown.
 4. A stop cycle of three bursts and a user read took 679 s of analysis CPU at
-   tt (12.6 us, one thread, run alone), about 70 s for each microsecond of
-   activity, as the earlier bench through standard cells. The standby row is
+   tt (12.6 us, one thread, run alone; `signoff sim` of the standby bench on
+   the tree committed as ec62f65, extracted column), about 70 s for each
+   microsecond of activity, as the earlier bench through standard cells. The standby row is
    run late in CI, after the hold, offset and write runs, so that run would
    have set CI's length. The standby bench in CI now runs the burst after
    reset alone and stops the clock: leakage, the row refresh energy (a
@@ -429,8 +430,9 @@ the sequencers pack their outputs into ports of at most 32 bits.
    stop-cycle`) for the datasheet.
 5. The supply power after the clock stops falls for microseconds: 6.2 nW in
    the first 0.25 us, 2.6 nW at 0.5 to 1 us, 1.0 nW at 3 to 4 us and 0.69 nW
-   at 7 to 7.9 us (a stopped window of 8 us, tt). Its excess over the last
-   figure holds 0.005 pJ, nothing beside a row refresh, but an average
+   at 7 to 7.9 us (extracted column, tt: that run's deck by hand, with the
+   sequencer's stop lengthened to 8 us). Its excess over the last figure
+   holds 0.005 pJ, nothing beside a row refresh, but an average
    from 0.5 us to 2 us read 2.0 nW. Leakage is now averaged from 5 us to
    10 us after the stop. The source of the tail was not traced.
 
@@ -447,11 +449,13 @@ With the standby bench through d_cosim, `make ci` took 31 min 28 s (clone of
    CPU with two threads (clone of dd8e066) and 8,058 s with one. Both
    configurations keep one thread a run.
 2. Device bypass (`.option bypass=1`) skips a device whose terminals have not
-   moved since its last evaluation. On the hold deck it took 15% off at sf and
-   21 to 24% off at ss and ff, and on the pattern deck 25%. It moved the hold
-   figures by at most 0.30 mV of margin, 0.2 ps of access and 0.01 mV of
-   droop, and the held 0 by up to 1.3 mV; the pattern's 512 reads were
-   unchanged. On the offset search it moved the threshold by 0.66 mV and ran
+   moved since its last evaluation. Decks of the CI runs on dd8e066 (hold at
+   ss) and 55111b7 (hold at ff and sf, pattern and offset at tt), all on the
+   extracted column, were run by hand with and without it, two to four at
+   once. On the hold deck it took 15% off at sf and 21 to 24% off at ss and
+   ff, and on the pattern deck 25%. It moved the hold figures by at most
+   0.30 mV of margin, 0.2 ps of access and 0.01 mV of droop, and the held 0
+   by up to 1.3 mV; the pattern's 512 reads were unchanged. On the offset search it moved the threshold by 0.66 mV and ran
    slower, so only the hold, column hold and pattern decks set it.
 
 With bypass, `make ci` took 26 min 1 s (clone of 88664f0): the hold's 108
