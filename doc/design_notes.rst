@@ -455,8 +455,9 @@ With the standby bench through d_cosim, `make ci` took 31 min 28 s (clone of
    once. On the hold deck it took 15% off at sf and 21 to 24% off at ss and
    ff, and on the pattern deck 25%. It moved the hold figures by at most
    0.30 mV of margin, 0.2 ps of access and 0.01 mV of droop, and the held 0
-   by up to 1.3 mV; the pattern's 512 reads were unchanged. On the offset search it moved the threshold by 0.66 mV and ran
-   slower, so only the hold, column hold and pattern decks set it.
+   by up to 1.3 mV; the pattern's 512 reads were unchanged. On the offset
+   search it moved the threshold by 0.66 mV and ran slower, so only the
+   hold, column hold and pattern decks set it.
 
 With bypass, `make ci` took 26 min 1 s (clone of 88664f0): the hold's 108
 runs used 5,647 s of analysis CPU and the pattern's five 1,139 s, against
