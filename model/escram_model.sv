@@ -29,13 +29,13 @@ module escram_model (
     real   t_wwl_fall_ns;         // wwl_en fall to the write device off
     real   t_precharge_ns;        // pre_b low until rbl is back at vdd
     real   t_float_ns;            // floating rbl with no selected 1 falls past vref
-    int    leak_points;
-    real   leak_v [MAX_POINTS];   // node voltage, V, rising
-    real   leak_i [MAX_POINTS];   // current out of the node, A
+    int    leak_points [2];       // leak curves with wbl low [0] and wbl high [1]
+    real   leak_v [2][MAX_POINTS];   // node voltage, V, rising
+    real   leak_i [2][MAX_POINTS];   // current out of the node, A
     real   leak_scale = 1.0;
     bit    loaded = 0;
 
-    localparam int MAX_ENTRIES = 2 * MAX_POINTS + 32;
+    localparam int MAX_ENTRIES = 4 * MAX_POINTS + 32;
     string file_names  [MAX_ENTRIES];
     real   file_values [MAX_ENTRIES];
     int    file_entries = 0;
@@ -84,14 +84,18 @@ module escram_model (
         t_wwl_fall_ns  = parameter_value("t_wwl_fall") * 1e9;
         t_precharge_ns = parameter_value("t_precharge") * 1e9;
         t_float_ns     = parameter_value("t_float") * 1e9;
-        leak_points    = int'(parameter_value("leak_points"));
-        if (leak_points < 2 || leak_points > MAX_POINTS)
-            $fatal(1, "escram_model: %0d leak points, not 2 to %0d", leak_points, MAX_POINTS);
-        for (int k = 0; k < leak_points; k++) begin
-            leak_v[k] = parameter_value($sformatf("leak_v_%0d", k));
-            leak_i[k] = parameter_value($sformatf("leak_i_%0d", k));
-            if (k > 0 && leak_v[k] <= leak_v[k - 1])
-                $fatal(1, "escram_model: leak_v_%0d does not rise", k);
+        for (int high = 0; high < 2; high++) begin
+            string prefix;
+            prefix = high ? "leak_high" : "leak";
+            leak_points[high] = int'(parameter_value({prefix, "_points"}));
+            if (leak_points[high] < 2 || leak_points[high] > MAX_POINTS)
+                $fatal(1, "escram_model: %0d %s points, not 2 to %0d", leak_points[high], prefix, MAX_POINTS);
+            for (int k = 0; k < leak_points[high]; k++) begin
+                leak_v[high][k] = parameter_value($sformatf("%s_v_%0d", prefix, k));
+                leak_i[high][k] = parameter_value($sformatf("%s_i_%0d", prefix, k));
+                if (k > 0 && leak_v[high][k] <= leak_v[high][k - 1])
+                    $fatal(1, "escram_model: %s_v_%0d does not rise", prefix, k);
+            end
         end
         if (c_sn <= 0.0)
             $fatal(1, "escram_model: c_sn of %g F", c_sn);
@@ -105,11 +109,13 @@ module escram_model (
     // Storage nodes
     // -------------------------------------------------------------------------
     // Each node is brought up to date only when it is written, sensed or
-    // probed, integrating dV/dt = -I_leak(V) / C_sn from its last update in
-    // steps that move it at most MAX_DV.
-    real             sn    [ROWS][COLUMNS];
-    realtime         sn_at [ROWS][COLUMNS];
-    logic [ROWS-1:0] wwl_on;                  // write device on
+    // probed, and when its column's wbl changes level, integrating
+    // dV/dt = -I_leak(V) / C_sn from its last update in steps that move it at
+    // most MAX_DV, on the leak curve of the wbl level in force since then.
+    real                sn    [ROWS][COLUMNS];
+    realtime            sn_at [ROWS][COLUMNS];
+    logic [ROWS-1:0]    wwl_on;               // write device on
+    logic [COLUMNS-1:0] wbl_high = '0;        // wbl level since the column's nodes were last updated
 
     initial
         for (int r = 0; r < ROWS; r++)
@@ -119,19 +125,20 @@ module escram_model (
             end
 
     // Leak current, linear between the characterised points and held at the ends
-    function automatic real leak(real v);
-        if (v <= leak_v[0])
-            return leak_i[0];
-        for (int k = 1; k < leak_points; k++)
-            if (v <= leak_v[k])
-                return leak_i[k - 1] + (leak_i[k] - leak_i[k - 1]) * (v - leak_v[k - 1]) / (leak_v[k] - leak_v[k - 1]);
-        return leak_i[leak_points - 1];
+    function automatic real leak(real v, bit high);
+        if (v <= leak_v[high][0])
+            return leak_i[high][0];
+        for (int k = 1; k < leak_points[high]; k++)
+            if (v <= leak_v[high][k])
+                return leak_i[high][k - 1] + (leak_i[high][k] - leak_i[high][k - 1]) * (v - leak_v[high][k - 1])
+                       / (leak_v[high][k] - leak_v[high][k - 1]);
+        return leak_i[high][leak_points[high] - 1];
     endfunction
 
-    function automatic real held(real v, real seconds);
+    function automatic real held(real v, real seconds, bit high);
         real rate, step;
         for (int k = 0; k < MAX_STEPS && seconds > 0.0; k++) begin
-            rate = -leak(v) * leak_scale / c_sn;
+            rate = -leak(v, high) * leak_scale / c_sn;
             step = (rate * seconds > MAX_DV || rate * seconds < -MAX_DV) ? MAX_DV / (rate > 0.0 ? rate : -rate) : seconds;
             v = v + rate * step;
             seconds = seconds - step;
@@ -143,10 +150,19 @@ module escram_model (
 
     function automatic real node(int r, int c);
         if (loaded && wwl_on[r] !== 1'b1 && $realtime > sn_at[r][c])
-            sn[r][c] = held(sn[r][c], ($realtime - sn_at[r][c]) * 1e-9);
+            sn[r][c] = held(sn[r][c], ($realtime - sn_at[r][c]) * 1e-9, wbl_high[c]);
         sn_at[r][c] = $realtime;
         return sn[r][c];
     endfunction
+
+    // a column's nodes leak on the old level up to the change, the new one after
+    always @(d_b)
+        for (int c = 0; c < COLUMNS; c++)
+            if ((d_b[c] === 1'b0) != wbl_high[c]) begin
+                for (int r = 0; r < ROWS; r++)
+                    void'(node(r, c));
+                wbl_high[c] = d_b[c] === 1'b0;
+            end
 
     // -------------------------------------------------------------------------
     // Write

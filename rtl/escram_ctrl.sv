@@ -16,7 +16,7 @@ module escram_ctrl #(parameter int REFRESH_CYCLES = 5000) (  // 250 us a row at 
     output logic [15:0] rdata,
     output logic [15:0] wwl_en,     // to the macro
     output logic [15:0] rwl_b,
-    output logic [15:0] d_b,        // wbl = not d_b; standby 1
+    output logic [15:0] d_b,        // wbl = not d_b; parked 0, wbl high
     output logic        pre_b,      // precharge while low; standby 0
     output logic        sae,
     input  logic [15:0] q           // 1 = stored 1
@@ -221,11 +221,13 @@ module escram_ctrl #(parameter int REFRESH_CYCLES = 5000) (  // 250 us a row at 
             end
         end
 
-    // pre_b and d_b hold through reset until the next clock fall
+    // pre_b and d_b hold through reset until the next clock fall. d_b parks
+    // low between operations, so every wbl sits at vdd and a held 1 leaks
+    // only through its junctions; d_b carries data from R2 to F3 of a write.
     always_ff @(posedge clk)
         if (!release_fall) begin
             pre_rise <= 1'b0;
-            d_rise   <= 16'hffff;
+            d_rise   <= 16'h0000;
         end else begin
             if (at_r0)
                 pre_rise <= !start_user || !we;
@@ -235,19 +237,19 @@ module escram_ctrl #(parameter int REFRESH_CYCLES = 5000) (  // 250 us a row at 
             if (at_r2 && has_write)
                 d_rise <= is_refresh ? ~q_slot : ~wdata_slot;
             else if (running && slot_edge)
-                d_rise <= 16'hffff;
+                d_rise <= 16'h0000;
         end
 
     always_ff @(negedge clk)
-        if (!release_sync)           d_fall <= 1'b1;
-        else if (at_f1 && has_write) d_fall <= 1'b0;
-        else if (at_f3)              d_fall <= 1'b1;
+        if (!release_sync)           d_fall <= 1'b0;
+        else if (at_f1 && has_write) d_fall <= 1'b1;
+        else if (at_f3)              d_fall <= 1'b0;
 
     assign sae    = sae_rise & sae_fall;
     assign wwl_en = wwl_rise & {16{wwl_fall}};
     assign rwl_b  = rwl_fall;
     assign pre_b  = pre_rise & release_fall;
-    assign d_b    = d_rise | {16{d_fall}};
+    assign d_b    = d_rise & {16{d_fall}};
     assign rdata  = rdata_fall;
 
 endmodule

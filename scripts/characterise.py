@@ -6,10 +6,11 @@
 
     characterise.py HEADER NETLIST WORKDIR --vdd V --vwr V [--params FILE]
 
-Four ngspice runs, each a deck written into WORKDIR from the corner's header,
+Five ngspice runs, each a deck written into WORKDIR from the corner's header,
 the netlist of the column and its drivers, and the project's control waves:
-a write and read deck, a leakage hold, a floating read bitline, and the
-search for the lowest level that still reads as 1. Parameters are in SI
+a write and read deck, a leakage hold with wbl low and one with wbl parked
+high, a floating read bitline, and the search for the lowest level that
+still reads as 1. Parameters are in SI
 units, written as "name value" lines.
 """
 
@@ -43,6 +44,9 @@ FLOAT_START_NS = 20.0
 
 PARAMETER_ORDER = ["vdd", "vwr", "c_sn", "v_write1", "v_write0", "v_read1", "t_rs", "t_access",
                    "t_latch", "t_wwl_fall", "t_precharge", "t_float", "t_float_found", "leak_points"]
+
+# Leak curves by the level of wbl through the hold: name prefix and d_b level
+LEAK_CURVES = {"leak": waves.STANDBY["d_b"], "leak_high": waves.PARKED}
 
 
 class CharacteriseError(RuntimeError):
@@ -260,17 +264,20 @@ def leak_levels(vdd, count=LEAK_LEVELS, low=LEAK_LOW_V):
     return [low + k * (vdd - low) / (count - 1) for k in range(count)]
 
 
-def leak_deck(header_path, netlist_path, flat, levels):
-    schedule = waves.Schedule(columns=1)
+def leak_deck(header_path, netlist_path, flat, levels, name="leak"):
+    """The hold of one cell at each level, wbl at the level of the curve name."""
+    schedule = waves.Schedule(columns=1, park=LEAK_CURVES[name])
+    wbl = "high" if LEAK_CURVES[name] == waves.PARKED else "low"
     nodes = [f"v({storage_node(row, flat)})" for row in range(len(levels))]
     body = [*waves.section("stored levels"),
-            "* One cell at each level, every control at its standby level.",
+            f"* One cell at each level, every control at its standby level, wbl {wbl}.",
             *[f".ic v({storage_node(row, flat)})={level:.6f}" for row, level in enumerate(levels)], "",
             *waves.section("controls"), *waves.source_lines(schedule), "",
             ".control", "save " + " ".join(nodes),
             f"tran 0.1u {LEAK_HOLD_S:g} 0 {waves.HOLD_MAX_STEP_US:g}u",
-            *data_lines("leak.dat", nodes), "rusage time", ".endc", ".end"]
-    return deck("Escram model characterisation: storage-node leakage at 16 levels", header_path, netlist_path, body)
+            *data_lines(f"{name}.dat", nodes), "rusage time", ".endc", ".end"]
+    return deck(f"Escram model characterisation: storage-node leakage at 16 levels, wbl {wbl}",
+                header_path, netlist_path, body)
 
 
 def leak_rate(time, sn, windows=LEAK_WINDOWS_S, largest_change=LEAK_WINDOW_DV):
@@ -350,7 +357,7 @@ def read_level(log):
 # Parameters
 # -----------------------------------------------------------------------------
 def characterise(header_path, netlist_path, workdir, vdd, vwr, cpu=None):
-    """Run the four decks in workdir and return the model's parameters (SI units).
+    """Run the five decks in workdir and return the model's parameters (SI units).
 
     cpu, a dict, gets the CPU seconds of each deck.
     """
@@ -367,11 +374,12 @@ def characterise(header_path, netlist_path, workdir, vdd, vwr, cpu=None):
     params.update(write_read_figures(figures.load(workdir / "write_read.dat"), schedule, vdd, vwr))
 
     levels = leak_levels(vdd)
-    _, cpu["leak"] = run_deck("leak", leak_deck(header_path, netlist_path, flat, levels), workdir)
-    curve = leak_curve(figures.load(workdir / "leak.dat"), len(levels), params["c_sn"])
-    params["leak_points"] = len(curve)
-    for k, (voltage, current) in enumerate(curve):
-        params[f"leak_v_{k}"], params[f"leak_i_{k}"] = voltage, current
+    for name in LEAK_CURVES:
+        _, cpu[name] = run_deck(name, leak_deck(header_path, netlist_path, flat, levels, name), workdir)
+        curve = leak_curve(figures.load(workdir / f"{name}.dat"), len(levels), params["c_sn"])
+        params[f"{name}_points"] = len(curve)
+        for k, (voltage, current) in enumerate(curve):
+            params[f"{name}_v_{k}"], params[f"{name}_i_{k}"] = voltage, current
 
     _, cpu["float"] = run_deck("float", float_deck(header_path, netlist_path, flat, vdd), workdir)
     seconds, found = float_time(figures.load(workdir / "float.dat"), vdd)
@@ -423,10 +431,11 @@ def read_params(path):
 # -----------------------------------------------------------------------------
 # Leak curve in use
 # -----------------------------------------------------------------------------
-def leak_points(params):
+def leak_points(params, name="leak"):
+    """The leak curve of a name of LEAK_CURVES, as (V, A) pairs."""
     try:
-        count = int(params["leak_points"])
-        points = [(params[f"leak_v_{k}"], params[f"leak_i_{k}"]) for k in range(count)]
+        count = int(params[f"{name}_points"])
+        points = [(params[f"{name}_v_{k}"], params[f"{name}_i_{k}"]) for k in range(count)]
     except KeyError as missing:
         raise CharacteriseError(f"the parameters have no {missing.args[0]}") from None
     if count < 2 or any(b[0] <= a[0] for a, b in zip(points, points[1:])):
@@ -444,9 +453,9 @@ def leak_current(points, voltage):
     return points[-1][1]
 
 
-def held_level(params, start, seconds, scale=1.0, largest_step=1e-3, steps=100000):
+def held_level(params, start, seconds, scale=1.0, largest_step=1e-3, steps=100000, curve="leak"):
     """The node after seconds of hold from start (V), as the model integrates it."""
-    points, capacitance = leak_points(params), params["c_sn"]
+    points, capacitance = leak_points(params, curve), params["c_sn"]
     voltage = start
     for _ in range(steps):
         if seconds <= 0:
@@ -458,7 +467,7 @@ def held_level(params, start, seconds, scale=1.0, largest_step=1e-3, steps=10000
     raise CharacteriseError(f"the hold took over {steps} steps")
 
 
-def leak_scale_for(params, hold_s, intervals=4000):
+def leak_scale_for(params, hold_s, intervals=4000, curve="leak"):
     """The leak multiplier at which a written 1 falls to the lowest readable level in exactly hold_s.
 
     The fall time at scale 1 is the integral of C_sn / I_leak(V) dV from the
@@ -466,7 +475,7 @@ def leak_scale_for(params, hold_s, intervals=4000):
     """
     if hold_s <= 0:
         raise CharacteriseError(f"hold of {hold_s} s")
-    points, capacitance = leak_points(params), params["c_sn"]
+    points, capacitance = leak_points(params, curve), params["c_sn"]
     high, low = params["v_write1"], params["v_read1"]
     if high <= low:
         raise CharacteriseError(f"the written 1 ({high:.3f} V) is not above the readable level ({low:.3f} V)")

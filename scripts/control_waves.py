@@ -45,9 +45,12 @@ BYPASS = [".option bypass=1", ""]
 DRIVE_OHMS = {"wwl_en": 1000, "rwl_b": 1000, "d_b": 1000, "pre_b": 500, "sae": 500,
               "wwl": 500, "rwl": 1000}           # row lines driven directly, near the drivers' own
 
-# Standby levels: wordlines low, wbl low (d_b high), rbl precharged (pre_b low)
+# Standby levels: wordlines low, wbl low (d_b high), rbl precharged (pre_b low).
+# The controller parks wbl high (d_b low) between operations; a schedule made
+# with park=PARKED follows it.
 STANDBY = {"wwl_en": 0, "rwl_b": 1, "d_b": 1, "pre_b": 0, "sae": 0}
-
+PARKED = 0
+HELD = "held"                  # d_b level of a hold whose volts the deck sets
 
 class WaveError(ValueError):
     pass
@@ -63,8 +66,8 @@ class Wave:
     def set(self, time, level):
         if self.changes and time < self.changes[-1][0]:
             raise WaveError(f"{self.name}: a change at {time} ns comes before one at {self.changes[-1][0]} ns")
-        if level not in (0, 1):
-            raise WaveError(f"{self.name}: level {level} is not 0 or 1")
+        if level not in (0, 1, HELD):
+            raise WaveError(f"{self.name}: level {level} is not 0, 1 or the held level")
         last = self.changes[-1][1] if self.changes else self.level
         if level != last:
             self.changes.append((time, level))
@@ -77,9 +80,13 @@ class Wave:
                 level = new
         return level
 
-    def pwl(self, stamp, high="{vdd}"):
+    def pwl(self, stamp, high="{vdd}", held=None):
         """PWL points, each change a ramp of EDGE_NS starting at its time."""
         def volts(level):
+            if level == HELD:
+                if held is None:
+                    raise WaveError(f"{self.name}: a held level with no volts given")
+                return held
             return high if level else "0"
         points = [f"0 {volts(self.level)}"]
         previous = self.level
@@ -112,11 +119,12 @@ class Read:
 class Schedule:
     """The controls of the macro through a sequence of row operations."""
 
-    def __init__(self, rows=ROWS, columns=COLUMNS):
+    def __init__(self, rows=ROWS, columns=COLUMNS, park=STANDBY["d_b"]):
         self.rows, self.columns = rows, columns
+        self.standby = dict(STANDBY, d_b=park)
         self.waves = {}
         for name in ("wwl_en", "rwl_b", "pre_b", "sae", "d_b"):
-            level = STANDBY[name]
+            level = self.standby[name]
             if name in ("wwl_en", "rwl_b"):
                 for row in range(rows):
                     self.waves[f"{name}{row}"] = Wave(f"{name}{row}", level)
@@ -130,6 +138,7 @@ class Schedule:
         self.operations = []
         self.hold_at = None
         self.hold_ns = 0.0
+        self.held_volts = None
 
     def _row(self, row):
         if not 0 <= row < self.rows:
@@ -144,7 +153,7 @@ class Schedule:
         for column, bit in enumerate(bits):
             self.waves[f"d_b{column}"].set(start, 1 - bit)
         for column in range(self.columns):
-            self.waves[f"d_b{column}"].set(start + PERIOD_NS + HALF_NS, STANDBY["d_b"])
+            self.waves[f"d_b{column}"].set(start + PERIOD_NS + HALF_NS, self.standby["d_b"])
         self.waves[f"wwl_en{row}"].set(start + HALF_NS, 1)
         self.waves[f"wwl_en{row}"].set(start + PERIOD_NS, 0)
         self.operations.append(("write", row, start))
@@ -193,13 +202,23 @@ class Schedule:
     def idle(self, duration):
         self.time += duration
 
-    def hold(self):
-        """Clocks stopped for the deck's parameter thold, every control at its standby level."""
+    def hold(self, d_b_volts=None):
+        """Clocks stopped for the deck's parameter thold, every control at its standby level.
+
+        d_b_volts, an expression, sets d_b through the hold and after it, so
+        that a parameter of the deck chooses the level of wbl.
+        """
         if self.hold_at is not None:
             raise WaveError("a schedule holds once")
         for name, wave in self.waves.items():
-            wave.set(self.time, STANDBY[name.rstrip("0123456789")])
+            base = name.rstrip("0123456789")
+            if base == "d_b" and d_b_volts:
+                # the edge ends as the hold begins, so that it is not stretched over thold
+                wave.set(self.time - EDGE_NS, HELD)
+            else:
+                wave.set(self.time, self.standby[base])
         self.hold_at = self.time
+        self.held_volts = d_b_volts
 
     def seconds(self, time, thold=0.0):
         """A schedule time (ns) in seconds, the hold added once it has begun."""
@@ -221,8 +240,8 @@ def checkerboard(row, columns=COLUMNS, inverse=False):
 
 
 def pattern_schedule():
-    """A checkerboard written and read over every row, then its inverse."""
-    schedule = Schedule()
+    """A checkerboard written and read over every row, then its inverse, wbl parked high between."""
+    schedule = Schedule(park=PARKED)
     for inverse in (False, True):
         for row in range(ROWS):
             schedule.write(row, checkerboard(row, inverse=inverse))
@@ -254,7 +273,7 @@ def source_lines(schedule, direct_rows=False):
         if direct_rows:
             name, wave, high = direct_row(name, wave)
         drive = DRIVE_OHMS[name.rstrip("0123456789")]
-        words = " ".join(wave.pwl(schedule.stamp, high)).split()
+        words = " ".join(wave.pwl(schedule.stamp, high, schedule.held_volts)).split()
         words[0], words[-1] = "pwl(" + words[0], words[-1] + ")"
         lines += generated.wrap(f"v{name} src_{name} 0", words)
         lines.append(f"r{name} src_{name} {name} {drive}")
@@ -346,6 +365,11 @@ def held_bits(row):
     return [1 - row % 2]
 
 
+# wbl through the hold: low as the specification's retention row holds it
+# (wbl_park 0), or parked high as the controller leaves it (wbl_park 1)
+HOLD_D_B = "{vdd*(1-wbl_park)}"
+
+
 def hold_schedule():
     """Alternate 1s and 0s down the column, read fresh, held, then held with the late sae."""
     schedule = Schedule(columns=1)
@@ -357,7 +381,7 @@ def hold_schedule():
     for row in range(ROWS):
         schedule.read_fast(row, held_bits(row))
     schedule.idle(20.0)
-    schedule.hold()
+    schedule.hold(d_b_volts=HOLD_D_B)
     schedule.idle(20.0)
     for row in range(ROWS):
         schedule.read_fast(row, held_bits(row))
@@ -380,7 +404,8 @@ def hold_deck(drivers=True):
         title = ["* Escram column hold: the drawn column alone, row lines from sources, held and read",
                  "* Generated by scripts/control_waves.py column_hold; edit the script, not this file."]
     lines = [*title, "",
-             ".param vref_drop=0.2", ".param vref_ohms=2k", ".param wire_scale=1", ".param thold=8m", "",
+             ".param vref_drop=0.2", ".param vref_ohms=2k", ".param wire_scale=1", ".param thold=8m",
+             ".param wbl_park=0", "",
              ".include ../cells/escram_column.spice", "", *BYPASS,
              *supplies(), *reference(), *column_rig(drivers),
              *section("controls"), *source_lines(schedule, direct_rows=not drivers), "",
@@ -613,7 +638,11 @@ RESET_END_NS = 700.0           # benches/reset_cosim.sv: reset at 362.5 ns, rele
 
 
 def reset_deck():
-    """Reset halfway through the write-back of a 1 (design review R8), one column on transistors."""
+    """Reset halfway through the write-back of a 0 (design review R8), one column on transistors.
+
+    wbl parks high, so a d_b released before wwl has fallen would write the
+    row's 0s toward 1.
+    """
     cross = "when v(mark)=$&half cross="
     sn = "xcol.xcell0_sn"
     checks = ["meas tran vdd_level find v(vdd) at=1n", "let half = vdd_level / 2",
@@ -622,18 +651,18 @@ def reset_deck():
               "* the burst after the release reads row 0 first: the second read of the run",
               "meas tran t_reread when v(sae)=$&half fall=2",
               "let sample = t_reread - 2e-9",
-              "let errors = 0", *level_check("sn_released", sn, "t_release", 1),
-              *level_check("q_reread", "q", "sample", 1),
+              "let errors = 0", *level_check("sn_released", sn, "t_release", 0),
+              *level_check("q_reread", "q", "sample", 0),
               "let sn_at_reset_mv = sn_at_reset * 1000", "let sn_released_mv = sn_released * 1000",
               'echo "sn_at_reset_mv = $&sn_at_reset_mv"', 'echo "sn_released_mv = $&sn_released_mv"',
               'echo "errors = $&errors"']
-    ics = [f"v(xcol.xcell{r}_sn)={{vdd*{int(r == 0)}}}" for r in range(ROWS)]
-    lines = ["* Escram reset: the controller in d_cosim reset halfway through writing back a 1 of row 0",
+    ics = [f"v(xcol.xcell{r}_sn)=0" for r in range(ROWS)]
+    lines = ["* Escram reset: the controller in d_cosim reset halfway through writing back a 0 of row 0",
              "* Generated by scripts/control_waves.py reset; edit the script, not this file.", "",
              ".param vref_drop=0.2", ".param vref_ohms=2k", ".param wire_scale=1", "",
              ".include ../cells/escram_column.spice", "",
              *supplies(), *reference(), *column_rig(),
-             *section("stored data"), "* Row 0 holds a 1, the other rows 0.", *generated.wrap(".ic", ics), "",
+             *section("stored data"), "* Every row holds a 0.", *generated.wrap(".ic", ics), "",
              *cosim_lines("escram_reset_cosim.vvp", ["vss"] * (COLUMNS - 1) + ["q"], row_outputs() + ["d_b0", "pre_b", "sae", "mark"]),
              ".control",
              "save " + " ".join(["v(vdd)", "v(mark)", "v(sae)", "v(q)", f"v({sn})", "v(wwl0)", "v(wbl)"]),
@@ -656,6 +685,29 @@ def retention_schedule():
     return schedule
 
 
+def single_cell_rig():
+    """One cell with its own drivers and precharge, the rest of its row and column lumped."""
+    return [*section("cell under test"),
+            "xcell wwl wbl rwl rbl vss escram_cell", "",
+            *section("drivers"),
+            "xwwl wwl_en0 wwl vdd vwr vss escram_wwl_driver",
+            "xrwl rwl_b0 rwl vdd vss escram_rwl_driver",
+            "xwbl d_b0 wbl vdd vss escram_wbl_driver",
+            "xpre pre_b rbl vdd escram_precharge", "",
+            *section("the other 15 cells of its row and column"),
+            "* Lumped: 15 write gates on wwl, 15 read-access gates on rwl, 15 write",
+            "* drains on wbl and 15 read-access drains on rbl, all off.",
+            "xload_wwl vss wwl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.3 l=4 ad=1.83 as=1.83 pd=13.2 ps=13.2",
+            "xload_rwl vss rwl vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6",
+            "xload_wbl wbl vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.3 l=4 ad=1.83 as=1.83 pd=13.2 ps=13.2",
+            "xload_rbl rbl vss vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6", "",
+            *section("wires"),
+            "cwire_wwl wwl 0 {wire_scale*18f}   $ 90 um x 0.2 fF/um",
+            "cwire_rwl rwl 0 {wire_scale*18f}   $ 90 um x 0.2 fF/um",
+            "cwire_wbl wbl 0 {wire_scale*18f}   $ 90 um x 0.2 fF/um",
+            "cwire_rbl rbl 0 {wire_scale*18f}   $ 90 um x 0.2 fF/um", ""]
+
+
 def retention_deck():
     schedule = retention_schedule()
     checks = [f"meas tran sn_written find v(xcell.sn) at={schedule.seconds(schedule.hold_at):.6e}",
@@ -668,30 +720,109 @@ def retention_deck():
     lines = ["* Escram retention cell: one cell written to 1 through its drivers, then held",
              "* Generated by scripts/control_waves.py retention_cell; edit the script, not this file.", "",
              ".param wire_scale=1", ".param thold=8m", ".csparam thold_seconds={thold}", "",
-             *supplies(),
-             *section("cell under test"),
-             "xcell wwl wbl rwl rbl vss escram_cell", "",
-             *section("drivers"),
-             "xwwl wwl_en0 wwl vdd vwr vss escram_wwl_driver",
-             "xrwl rwl_b0 rwl vdd vss escram_rwl_driver",
-             "xwbl d_b0 wbl vdd vss escram_wbl_driver",
-             "xpre pre_b rbl vdd escram_precharge", "",
-             *section("the other 15 cells of its row and column"),
-             "* Lumped: 15 write gates on wwl, 15 read-access gates on rwl, 15 write",
-             "* drains on wbl and 15 read-access drains on rbl, all off.",
-             "xload_wwl vss wwl vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.3 l=4 ad=1.83 as=1.83 pd=13.2 ps=13.2",
-             "xload_rwl vss rwl vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6",
-             "xload_wbl wbl vss vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6.3 l=4 ad=1.83 as=1.83 pd=13.2 ps=13.2",
-             "xload_rbl rbl vss vss vss sky130_fd_pr__nfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6", "",
-             *section("wires"),
-             "cwire_wwl wwl 0 {wire_scale*18f}   $ 90 um x 0.2 fF/um",
-             "cwire_rwl rwl 0 {wire_scale*18f}   $ 90 um x 0.2 fF/um",
-             "cwire_wbl wbl 0 {wire_scale*18f}   $ 90 um x 0.2 fF/um",
-             "cwire_rbl rbl 0 {wire_scale*18f}   $ 90 um x 0.2 fF/um", "",
+             *supplies(), *single_cell_rig(),
              *section("controls"), *source_lines(schedule), "",
              "* The hold sets its own maximum step; the source edges set the breakpoints.",
              f".tran 0.1n {{thold+{(schedule.end + 1) * 1e-9:.6e}}} 0 {HOLD_MAX_STEP_US:g}u", "",
              ".control", "save v(xcell.sn)", "run", *checks, "rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# -----------------------------------------------------------------------------
+# Leak current and capacitance of the storage nodes by level
+# -----------------------------------------------------------------------------
+# Every storage node is forced through 1 ohm from a source at one level after
+# another, every control at its standby level and wbl at the deck's wbl_park,
+# and the source's current is the node's leak. A ramp of the sources then gives
+# each node's capacitance. Levels at or above vdd - 20 mV are skipped, and vdd
+# itself is the last level.
+LEVELS_V = [-0.05, 0.0, 0.02, 0.04, 0.06, 0.08, 0.1, 0.15, 0.2, 0.3, 0.4,
+            0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8, 1.9]
+LEVEL_SETTLE_NS = 100.0        # the node's network settles well inside this
+LEVEL_AVERAGE_NS = 100.0       # leak current averaged over this
+RAMP_FROM_V = 0.3              # capacitance ramp, from this level to vdd
+RAMP_START_NS = 100.0
+RAMP_NS = 2000.0
+GMIN_LOW = 1e-18               # outside signoff's options, where gmin would set the leak
+CAP_LEVELS_FROM_V = 0.4        # capacitance taken at the levels from here up
+
+
+def forced_nodes(single):
+    return ["xcell.sn"] if single else [f"xcol.xcell{row}.sn" for row in range(ROWS)]
+
+
+def forcing_lines(nodes):
+    lines = [*section("forcing"),
+             "* One source a storage node. A level run holds it still; the ramp run moves",
+             "* every node together, so their mutual capacitance carries no current."]
+    for index, node in enumerate(nodes):
+        lines.append(f"rforce{index} {node} force{index} 1")
+        lines.append(f"vforce{index} force{index} 0 pwl(0 {{level}} {RAMP_START_NS:g}n {{level}} "
+                     f"{RAMP_START_NS + RAMP_NS:g}n {{level_end}})")
+    return lines + [""]
+
+
+def level_run(index, level, count):
+    """One level run: the level (a number, or $&vdd_value), then each node's leak current (A, out of the node)."""
+    end = LEVEL_SETTLE_NS + LEVEL_AVERAGE_NS
+    lines = [f"alterparam level = {level}", f"alterparam level_end = {level}", "reset", *gmin_lines(),
+             f"tran 1n {end:g}n 0 20n", "rusage time", f'echo "level_{index} = {level}"']
+    for node in range(count):
+        lines += [f"meas tran current avg i(vforce{node}) from={LEVEL_SETTLE_NS:g}n to={end:g}n",
+                  "let leak = -current", f'echo "leak_{node}_{index} = $&leak"']
+    return lines
+
+
+def gmin_lines():
+    """gmin lowered after each reset, which restores the deck's options."""
+    return ["if gmin_low_value > 0.5", f"  option gmin={GMIN_LOW:g}", "end"]
+
+
+def levels_control(count):
+    """The level runs up to vdd and the ramp."""
+    lines = []
+    for index, level in enumerate(LEVELS_V):
+        lines += [f"if {level} lt vdd_value - 0.02", *["  " + line for line in level_run(index, level, count)], "end"]
+    lines += level_run(len(LEVELS_V), "$&vdd_value", count)
+    slope = f"((vdd_value - {RAMP_FROM_V}) / {RAMP_NS * 1e-9:g})"
+    lines += ["* capacitance: the ramp current over the slope",
+              f"alterparam level = {RAMP_FROM_V}", "alterparam level_end = $&vdd_value", "reset", *gmin_lines(),
+              f"tran 1n {RAMP_START_NS + RAMP_NS + 10:g}n 0 5n", "rusage time"]
+    for index, level in enumerate(LEVELS_V):
+        if level < CAP_LEVELS_FROM_V:
+            continue
+        lines += [f"if {level} lt vdd_value - 0.02",
+                  f"  let at = {RAMP_START_NS * 1e-9:g} + ({level} - {RAMP_FROM_V}) / {slope}"]
+        for node in range(count):
+            lines += [f"  meas tran current find i(vforce{node}) at=$&at",
+                      f"  let cap = -current / {slope}", f'  echo "cap_{node}_{index} = $&cap"']
+        lines.append("end")
+    return lines
+
+
+def levels_deck(single=False):
+    """Leak current and capacitance of every storage node by level, one cell or the column."""
+    nodes = forced_nodes(single)
+    schedule = Schedule(rows=1 if single else ROWS, columns=1, park=HELD)
+    schedule.held_volts = HOLD_D_B
+    if single:
+        del schedule.waves["sae"]
+    name = "retention_cell_levels" if single else "retention_levels"
+    what = "one cell with its drivers" if single else "the column"
+    lines = [f"* Escram retention levels: {what}, each storage node forced by level, its leak and capacitance",
+             f"* Generated by scripts/control_waves.py {name}; edit the script, not this file.", "",
+             ".param vref_drop=0.2", ".param vref_ohms=2k", ".param wire_scale=1",
+             ".param wbl_park=1", ".param gmin_low=0", ".param level=0", ".param level_end=0",
+             ".csparam vdd_value={vdd}", ".csparam gmin_low_value={gmin_low}", ""]
+    if single:
+        lines += [*supplies(), *single_cell_rig()]
+    else:
+        lines += [".include ../cells/escram_column.spice", "", *supplies(), *reference(), *column_rig()]
+    lines += [*forcing_lines(nodes),
+              *section("controls"), "* Every control at its standby level; wbl at wbl_park.",
+              *source_lines(schedule), "",
+              ".control", "save " + " ".join(f"i(vforce{k})" for k in range(len(nodes))),
+              *levels_control(len(nodes)), ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -823,7 +954,9 @@ DECKS = {"standby": (standby_deck, "benches/standby.sp"),
          "column_hold": (lambda: hold_deck(drivers=False), "benches/column_hold.sp"),
          "write": (write_deck, "benches/write.sp"),
          "retention_cell": (retention_deck, "benches/retention_cell.sp"),
-         "read_level": (read_level_deck, "benches/read_level.sp")}
+         "read_level": (read_level_deck, "benches/read_level.sp"),
+         "retention_levels": (levels_deck, "benches/retention_levels.sp"),
+         "retention_cell_levels": (lambda: levels_deck(single=True), "benches/retention_cell_levels.sp")}
 
 
 def main(argv=None):

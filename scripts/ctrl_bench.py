@@ -9,7 +9,8 @@
 The work folder is $SIGNOFF_DIR under signoff, else build/ctrl. The model's
 parameters come from this run's own characterisation of the extracted column
 at the leakiest corner (sf), whose header is made from the one that signoff
-gives, with the corner's values from the locked limits. Prints failures,
+gives, with the corner's values from the locked limits. The leak is scaled so
+that a 1 held with wbl parked high reaches the lowest readable level in 8 ms. Prints failures,
 reset_unknowns and reset_order_failures; exits 1 when a test cannot be built
 or run, times out, or leaves a figure unprinted.
 """
@@ -154,7 +155,8 @@ def main(argv=None):
                                                vdd, vwr)
             params_path = args.work / "params.txt"
             characterise.write_params(params, params_path)
-            scale = characterise.leak_scale_for(params, HOLD_S)
+            # the controller parks wbl high, so a held 1 leaks on that curve
+            scale = characterise.leak_scale_for(params, HOLD_S, curve="leak_high")
             figures |= run_bench(args.work, params_path.resolve(), scale)
             figures["leak_scale"] = scale
     except (BenchError, characterise.CharacteriseError, subprocess.TimeoutExpired, OSError) as error:

@@ -128,6 +128,8 @@ def main():
              f"t_precharge_ns = {params['t_precharge'] * 1e9:.4f}",
              f"t_float_us = {params['t_float'] * 1e6:.3f}",
              f"leak_at_write1_fa = {characterise.leak_current(characterise.leak_points(params), params['v_write1']) * 1e15:.2f}",
+             f"leak_high_at_write1_fa = "
+             f"{characterise.leak_current(characterise.leak_points(params, 'leak_high'), params['v_write1']) * 1e15:.2f}",
              f"model_read_errors = {int(model['read_errors'])}",
              f"droop_model_mv = {droop_model_mv:.4f}",
              f"droop_column_mv = {droop_column_mv:.4f}",

@@ -16,7 +16,7 @@ module escram_ctrl_reset_tb;
     logic        we = 1'b0;
     logic [3:0]  addr = 4'd0;
     logic [15:0] wdata = 16'h0000;
-    logic [15:0] q = 16'ha5c3;           // d_b of a write-back is ~q, so some bits fall
+    logic [15:0] q = 16'ha5c3;           // d_b of a write-back is ~q, so some bits rise
 
     logic        stop_ack, ready, pre_b, sae;
     logic [15:0] rdata, wwl_en, rwl_b, d_b;
@@ -106,7 +106,7 @@ module escram_ctrl_reset_tb;
         join
 
         #0.001;
-        if (d_b !== 16'hffff) order_failure("d_b not at standby after the fall", position);
+        if (d_b !== 16'h0000) order_failure("d_b not at standby after the fall", position);
         if (pre_b !== 1'b0)   order_failure("pre_b not at standby after the fall", position);
         if (wwl_en !== 16'h0000 || rwl_b !== 16'hffff || sae !== 1'b0)
             order_failure("a wordline or sae active in reset", position);

@@ -58,6 +58,27 @@ module escram_ctrl_tb;
         end
     end
 
+    // parked write data: d_b leaves 0 only at R2 of a write and is back by F3,
+    // with the write's wwl_en pulse between, unless a reset cut the write short
+    bit      parking_checked = 1'b0;
+    realtime unparked_at = -1.0;
+    bit      wrote = 1'b0;
+
+    always @(d_b) begin
+        if (d_b !== 16'h0000 && unparked_at < 0.0) begin
+            unparked_at = $realtime;
+            wrote = 1'b0;
+        end else if (d_b === 16'h0000 && unparked_at >= 0.0) begin
+            if (parking_checked && $realtime - unparked_at > 3 * HALF_NS + 0.5)
+                fail($sformatf("d_b left its parked 0 for %.1f ns", $realtime - unparked_at));
+            if (parking_checked && !wrote)
+                fail("d_b left its parked 0 with no write");
+            unparked_at = -1.0;
+        end
+    end
+
+    always @(posedge |wwl_en or negedge rst_n) if (unparked_at >= 0.0) wrote = 1'b1;
+
     // -------------------------------------------------------------------------
     // User port
     // -------------------------------------------------------------------------
@@ -106,7 +127,7 @@ module escram_ctrl_tb;
             waited++;
         end
         if (!stop_ack) fail("stop not acknowledged in 400 cycles");
-        if (pre_b !== 1'b0 || sae !== 1'b0 || wwl_en !== 16'h0000 || rwl_b !== 16'hffff || d_b !== 16'hffff)
+        if (pre_b !== 1'b0 || sae !== 1'b0 || wwl_en !== 16'h0000 || rwl_b !== 16'hffff || d_b !== 16'h0000)
             fail("stop acknowledged outside the parked standby state");
         @(negedge clk);
         clock_on = 1'b0;
@@ -138,6 +159,7 @@ module escram_ctrl_tb;
         // power-up reset and data
         #(10 * HALF_NS);
         rst_n = 1'b1;
+        parking_checked = 1'b1;
         #(BURST_NS);
         for (int r = 0; r < 16; r++)
             user(1'b1, r, (r % 2) ? 16'haaaa : 16'h5555, read);

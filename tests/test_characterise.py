@@ -127,7 +127,9 @@ def test_float_time_that_never_falls_is_the_run_and_not_found():
 # Parameter file
 # -----------------------------------------------------------------------------
 PARAMS = {"c_sn": 25e-15, "v_write1": 1.5, "v_write0": -0.25, "v_read1": 0.62, "leak_points": 2,
-          "leak_v_0": -0.3, "leak_i_0": 1e-13, "leak_v_1": 1.8, "leak_i_1": 1e-13}
+          "leak_v_0": -0.3, "leak_i_0": 1e-13, "leak_v_1": 1.8, "leak_i_1": 1e-13,
+          "leak_high_points": 2, "leak_high_v_0": -0.3, "leak_high_i_0": 2.5e-14,
+          "leak_high_v_1": 1.8, "leak_high_i_1": 2.5e-14}
 
 
 def test_parameter_file_round_trip(tmp_path):
@@ -165,6 +167,24 @@ def test_leak_scale_of_a_constant_leak():
     assert ch.leak_scale_for(PARAMS, 8e-3) == pytest.approx(27.5, rel=1e-6)
     scale = ch.leak_scale_for(PARAMS, 8e-3)
     assert ch.held_level(PARAMS, 1.5, 8e-3, scale=scale) == pytest.approx(0.62, abs=1e-3)
+
+
+def test_each_wbl_level_has_its_own_curve():
+    # 25 fA with wbl high is a quarter of the wbl-low leak: 8 mV in 8 ms, and 4 times the scale
+    assert 1.5 - ch.held_level(PARAMS, 1.5, 8e-3, curve="leak_high") == pytest.approx(0.008, rel=1e-6)
+    assert ch.leak_scale_for(PARAMS, 8e-3, curve="leak_high") == pytest.approx(27.5 * 4, rel=1e-6)
+    with pytest.raises(ch.CharacteriseError):
+        ch.leak_points({key: value for key, value in PARAMS.items() if not key.startswith("leak_high")},
+                       "leak_high")
+
+
+def test_leak_deck_holds_wbl_at_its_curve_level(tmp_path):
+    netlist = tmp_path / "column.spice"
+    netlist.write_text("* column\n")
+    low = ch.leak_deck(tmp_path / "header.spice", netlist, False, [0.0, 1.0], "leak")
+    high = ch.leak_deck(tmp_path / "header.spice", netlist, False, [0.0, 1.0], "leak_high")
+    assert "vd_b0 src_d_b0 0 pwl(0 {vdd})" in low and "wrdata leak.dat" in low
+    assert "vd_b0 src_d_b0 0 pwl(0 0)" in high and "wrdata leak_high.dat" in high
 
 
 def test_leak_scale_follows_a_sloped_curve():

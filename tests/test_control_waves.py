@@ -119,10 +119,42 @@ def test_hold_times_become_thold_expressions_and_seconds():
     assert schedule.seconds(before, 8e-3) == pytest.approx(before * 1e-9)
 
 
-def test_hold_leaves_every_control_at_standby():
+def test_hold_leaves_every_control_at_standby_and_d_b_at_the_deck_level():
     schedule = waves.hold_schedule()
     for name, wave in schedule.waves.items():
-        assert wave.at(schedule.hold_at + 1.0) == waves.STANDBY[name.rstrip("0123456789")]
+        base = name.rstrip("0123456789")
+        expected = waves.HELD if base == "d_b" else waves.STANDBY[base]
+        assert wave.at(schedule.hold_at) == expected
+    assert schedule.held_volts == waves.HOLD_D_B
+    # the d_b edge is over when the hold starts, not stretched across thold
+    points = schedule.waves["d_b0"].pwl(schedule.stamp, "{vdd}", schedule.held_volts)
+    assert points[-2:] == [f"{schedule.hold_at - waves.EDGE_NS:g}n {{vdd}}",
+                           f"{schedule.hold_at:g}n {waves.HOLD_D_B}"]
+
+
+def test_a_held_level_needs_its_volts():
+    wave = waves.Wave("d_b0", 1)
+    wave.set(10.0, waves.HELD)
+    with pytest.raises(waves.WaveError):
+        wave.pwl(lambda time: f"{time:g}n")
+
+
+def test_parked_schedule_returns_d_b_low_after_a_write_and_unparked_high():
+    for park in (waves.PARKED, 1):
+        schedule = waves.Schedule(columns=2, park=park)
+        assert schedule.waves["d_b0"].at(0.0) == park
+        schedule.write(0, [1, 0])
+        start = waves.START_NS
+        assert schedule.waves["d_b0"].at(start + 1.0) == 0      # writing a 1
+        assert schedule.waves["d_b1"].at(start + 1.0) == 1      # writing a 0
+        after = start + waves.PERIOD_NS + waves.HALF_NS + 1.0
+        assert schedule.waves["d_b0"].at(after) == park
+        assert schedule.waves["d_b1"].at(after) == park
+
+
+def test_pattern_parks_wbl_high_between_operations():
+    schedule = waves.pattern_schedule()
+    assert all(schedule.waves[f"d_b{c}"].at(schedule.end) == waves.PARKED for c in range(waves.COLUMNS))
 
 
 def test_hold_schedule_reads_alternate_data_so_q_moves_each_read():

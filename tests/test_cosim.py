@@ -92,12 +92,11 @@ def test_standby_reads_one_burst_and_the_stop_cycle_three_and_a_user_read():
     assert reads[16] == 0
 
 
-def test_reset_stores_a_1_in_row_0_and_expects_it_back():
+def test_reset_stores_a_0_in_row_0_and_expects_it_back():
     deck = joined(waves.reset_deck())
-    assert "v(xcol.xcell0_sn)={vdd*1}" in deck
-    assert all(f"v(xcol.xcell{row}_sn)={{vdd*0}}" in deck for row in range(1, waves.ROWS))
-    assert "let errors = errors + (sn_released lt half)" in deck
-    assert "let errors = errors + (q_reread lt half)" in deck
+    assert all(f"v(xcol.xcell{row}_sn)=0" in deck for row in range(waves.ROWS))
+    assert "let errors = errors + (sn_released gt half)" in deck
+    assert "let errors = errors + (q_reread gt half)" in deck
 
 
 # -----------------------------------------------------------------------------

@@ -75,6 +75,15 @@ def test_model_hold_droop_of_a_constant_leak(tmp_path):
     assert printed(output)["droop_mv"] == pytest.approx(64.0, rel=1e-3)
 
 
+@pytest.mark.parametrize("first, second, droop_mv", [(1, 1, 32.0), (0, 0, 8.0), (1, 0, 20.0), (0, 1, 20.0)])
+def test_model_leaks_on_the_wbl_level_in_force(tmp_path, first, second, droop_mv):
+    # 4 ms at each level: 0.1 pA with wbl low (d_b 1) takes 16 mV, 25 fA with wbl high 4 mV
+    code, output = simulate(tmp_path, [MODEL, CASES / "model_park_tb.sv"],
+                            f"+escram_params={CASES / 'model_params.txt'}", f"+first={first}", f"+second={second}")
+    assert code == 0, output
+    assert printed(output)["droop_mv"] == pytest.approx(droop_mv, rel=1e-3)
+
+
 def test_model_read_and_write_rules(tmp_path):
     code, output = simulate(tmp_path, [MODEL, CASES / "model_rules_tb.sv"],
                             f"+escram_params={CASES / 'model_params.txt'}")
