@@ -10,6 +10,7 @@ SPECS   := build/signoff/escram_column/spec build/signoff/escram/spec
 CORNER  ?= tt
 
 .PHONY: all setup tables netlists decks generated gds cosim test pattern bench crossings retention-spread \
+        retention-table \
         stop-cycle curves signoff cpu-times ci clean flow model
 
 all: generated tables gds
@@ -108,6 +109,50 @@ retention-spread: setup generated gds
 	    --read-level $(RETENTION)/read_level_fs/spec/read_level/fs/run.log \
 	    sf=$(RETENTION)/sf/spec/retention_cell sf_cap_low=$(RETENTION)/sf_cap_low/spec/retention_cell \
 	    ff_1.62=$(RETENTION)/ff_1.62/spec/retention_cell
+
+# -----------------------------------------------------------------------------
+# Retention to failure, outside CI
+# -----------------------------------------------------------------------------
+# Each storage node of the extracted column forced through a series of levels,
+# wbl low and parked high, at five cases; at 27 C and below with signoff's gmin
+# and with 1e-18 S. The written 1 comes from the write bench and the lowest
+# readable level from the read_level bench, each at the case's corner. One
+# full hold at sf checks the figures, and the spread of 20 column samples and
+# of 200 single cells at sf, wbl high, gives the 4.5 sigma cell.
+TABLE       := build/retention_table
+
+retention-table: setup generated gds
+	$(SIGNOFF) sim $(OWN) write --corner sf,ff,tt,ss --samples 0 -j $(JOBS) --out $(TABLE)/write
+	$(SIGNOFF) sim $(OWN) write --corner ff --at vdd=1.62 --samples 0 -j 1 --out $(TABLE)/write_ff
+	$(SIGNOFF) sim $(OWN) read_level --corner sf,ff,tt,ss --samples 0 -j $(JOBS) --out $(TABLE)/read_level
+	$(SIGNOFF) sim $(OWN) read_level --corner ff --at vdd=1.62 --samples 0 -j 1 --out $(TABLE)/read_level_ff
+	$(SIGNOFF) sim $(OWN) retention_levels --corner sf,ff --at wbl_park=0,1 --samples 0 -j $(JOBS) \
+	    --out $(TABLE)/levels_hot
+	$(SIGNOFF) sim $(OWN) retention_levels --corner ff --at vdd=1.62 --at wbl_park=0,1 --samples 0 -j $(JOBS) \
+	    --out $(TABLE)/levels_ff
+	$(SIGNOFF) sim $(OWN) retention_levels --corner tt,ss --at wbl_park=0,1 --at gmin_low=0,1 --samples 0 \
+	    -j $(JOBS) --out $(TABLE)/levels_cold
+	$(PYTHON) scripts/retention.py table \
+	    $(foreach case,sf ff,$(foreach park,0 1,$(case)_wbl_park_$(park)=$(TABLE)/levels_hot/spec/retention_levels/$(case)_wbl_park_$(park).0/run.log,$(TABLE)/read_level/spec/read_level/$(case)/run.log,$(TABLE)/write/spec/write/$(case)/run.log)) \
+	    $(foreach park,0 1,ff_1.62_wbl_park_$(park)=$(TABLE)/levels_ff/spec/retention_levels/ff_vdd_1.62_wbl_park_$(park).0/run.log,$(TABLE)/read_level_ff/spec/read_level/ff_vdd_1.62/run.log,$(TABLE)/write_ff/spec/write/ff_vdd_1.62/run.log) \
+	    $(foreach case,tt ss,$(foreach gmin,0 1,$(foreach park,0 1,$(case)_gmin_low_$(gmin)_wbl_park_$(park)=$(TABLE)/levels_cold/spec/retention_levels/$(case)_gmin_low_$(gmin).0_wbl_park_$(park).0/run.log,$(TABLE)/read_level/spec/read_level/$(case)/run.log,$(TABLE)/write/spec/write/$(case)/run.log))) \
+	    | tee $(TABLE)/table.txt
+	$(SIGNOFF) sim $(OWN) retention_hold --corner sf --samples 0 -j 1 --out $(TABLE)/hold
+	$(PYTHON) scripts/retention.py check --hold $(TABLE)/hold/spec/retention_hold/sf/retention_hold.dat \
+	    --levels $(TABLE)/levels_hot/spec/retention_levels/sf_wbl_park_1.0/run.log \
+	    --read-level $(TABLE)/read_level/spec/read_level/sf/run.log --write $(TABLE)/write/spec/write/sf/run.log \
+	    | tee $(TABLE)/check.txt
+	$(SIGNOFF) sim $(OWN) retention_levels --corner sf --samples 20 -j $(JOBS) --out $(TABLE)/spread_column
+	$(SIGNOFF) sim $(OWN) retention_cell_levels --corner sf --samples 0 -j 1 --out $(TABLE)/cell_nominal
+	$(SIGNOFF) sim $(OWN) retention_cell_levels --corner sf --samples $(SAMPLES) -j $(JOBS) --out $(TABLE)/spread_cell
+	$(PYTHON) scripts/retention.py spread --read-level $(TABLE)/read_level/spec/read_level/sf/run.log \
+	    --write $(TABLE)/write/spec/write/sf/run.log \
+	    --nominal $(TABLE)/levels_hot/spec/retention_levels/sf_wbl_park_1.0/run.log \
+	    $(TABLE)/spread_column/spec/retention_levels | tee $(TABLE)/spread_column.txt
+	$(PYTHON) scripts/retention.py spread --read-level $(TABLE)/read_level/spec/read_level/sf/run.log \
+	    --write $(TABLE)/write/spec/write/sf/run.log \
+	    --nominal $(TABLE)/cell_nominal/spec/retention_cell_levels/sf/run.log \
+	    $(TABLE)/spread_cell/spec/retention_cell_levels | tee $(TABLE)/spread_cell.txt
 
 # -----------------------------------------------------------------------------
 # Clock-stop cycle, outside CI
