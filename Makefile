@@ -10,7 +10,7 @@ SPECS   := build/signoff/escram_column/spec build/signoff/escram/spec
 CORNER  ?= tt
 
 .PHONY: all setup tables netlists decks generated gds cosim test pattern bench crossings retention-spread \
-        retention-table \
+        retention-table monitor-table \
         stop-cycle curves signoff cpu-times ci clean flow model
 
 all: generated tables gds
@@ -153,6 +153,23 @@ retention-table: setup generated gds
 	    --write $(TABLE)/write/spec/write/sf/run.log \
 	    --nominal $(TABLE)/cell_nominal/spec/retention_cell_levels/sf/run.log \
 	    $(TABLE)/spread_cell/spec/retention_cell_levels | tee $(TABLE)/spread_cell.txt
+
+# -----------------------------------------------------------------------------
+# Retention monitor guard table and period curve, outside CI
+# -----------------------------------------------------------------------------
+# The monitor bench at the five corners and 0, 27 and 70 C, with signoff's gmin
+# and with 1e-18 S, and its period at tt from 0 to 70 C.
+MONITOR_TABLE := build/monitor_table
+PERIOD_TEMPS  := 0,10,20,27,40,50,60,70
+
+monitor-table: setup generated gds
+	$(SIGNOFF) sim $(OWN) monitor --corner tt,ss,ff,sf,fs --at temp=0,27,70 --at gmin_low=0,1 --samples 0 \
+	    -j $(JOBS) --out $(MONITOR_TABLE)/guard
+	$(PYTHON) scripts/monitor_figures.py table $(MONITOR_TABLE)/guard/spec/monitor | tee $(MONITOR_TABLE)/guard.txt
+	$(SIGNOFF) sim $(OWN) monitor --corner tt --at temp=$(PERIOD_TEMPS) --at gmin_low=0,1 --samples 0 \
+	    -j $(JOBS) --out $(MONITOR_TABLE)/period
+	$(PYTHON) scripts/datasheet_curves.py period doc/curve_monitor_period.png $(MONITOR_TABLE)/period/spec/monitor \
+	    | tee $(MONITOR_TABLE)/period.txt
 
 # -----------------------------------------------------------------------------
 # Clock-stop cycle, outside CI

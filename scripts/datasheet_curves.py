@@ -7,6 +7,7 @@
     datasheet_curves.py margin OUT.png CORNER VDD HOLD_DAT [CORNER VDD HOLD_DAT ...]
     datasheet_curves.py write VALUES_CSV OUT.png
     datasheet_curves.py droop OUT.png CORNER RUN_FOLDER [CORNER RUN_FOLDER ...]
+    datasheet_curves.py period OUT.png MONITOR_BENCH_FOLDER
 
 Each command prints the figures that it plots, so the datasheet can quote
 them, and exits 1 on a missing or garbled input.
@@ -182,6 +183,48 @@ def plot_droop(curves, out):
 
 
 # -----------------------------------------------------------------------------
+# Monitor period against temperature
+# -----------------------------------------------------------------------------
+RUN_NAME = re.compile(r"^(?P<corner>[a-z]+)_temp_(?P<temp>-?[0-9.]+)(_gmin_low_(?P<gmin>[01])\.0)?$")
+
+
+def monitor_periods(bench_folder):
+    """{(corner, gmin_low): [(temp, period_ms), ...]} from the runs of a monitor bench folder."""
+    import monitor_figures
+
+    bench_folder = Path(bench_folder)
+    if not bench_folder.is_dir():
+        raise FigureError(f"{bench_folder} is not a folder")
+    periods = {}
+    for run in sorted(path for path in bench_folder.iterdir() if path.is_dir()):
+        match = RUN_NAME.match(run.name)
+        if match is None:
+            raise FigureError(f"{run.name} is not CORNER_temp_T[_gmin_low_G.0]")
+        try:
+            values = monitor_figures.run_figures(run)
+        except monitor_figures.MonitorError as error:
+            raise FigureError(str(error)) from None
+        key = (match["corner"], int(match["gmin"] or 0))
+        periods.setdefault(key, []).append((float(match["temp"]), values["period_ms"]))
+    if not periods:
+        raise FigureError(f"{bench_folder} holds no runs")
+    return {key: sorted(points) for key, points in periods.items()}
+
+
+def plot_period(periods, out):
+    figure, axes = new_axes()
+    for (corner, gmin_low), points in sorted(periods.items()):
+        gmin = "1e-18 S" if gmin_low else "1e-15 S"
+        axes.plot([temp for temp, _ in points], [period / 1000 for _, period in points], marker="o",
+                  linestyle="--" if gmin_low else "-", label=f"{corner}, gmin {gmin}")
+    axes.set_yscale("log")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("monitor period (s)")
+    axes.set_title("Retention monitor period")
+    save(figure, axes, out, fontsize=7)
+
+
+# -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 def main(argv=None):
@@ -218,6 +261,13 @@ def main(argv=None):
                       f"model {model[-1] * 1000:.3f} mV")
                 curves[corner] = (marks, column, model)
             plot_droop(curves, argv[1])
+        elif argv[:1] == ["period"] and len(argv) == 3:
+            periods = monitor_periods(argv[2])
+            for (corner, gmin_low), points in sorted(periods.items()):
+                for temp, period in points:
+                    print(f"monitor period at {corner}, {temp:g} C, gmin {'1e-18' if gmin_low else '1e-15'} S: "
+                          f"{period:.1f} ms")
+            plot_period(periods, argv[1])
         else:
             print(__doc__.strip().split("\n\n")[1], file=sys.stderr)
             return 2

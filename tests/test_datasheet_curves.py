@@ -149,3 +149,30 @@ def test_a_hold_without_thold_fails():
     columns["v(thold_probe)"] = [0.0] * len(columns["time"])
     with pytest.raises(FigureError):
         curves.droop_curves(columns, schedule, constant_leak(10e-15))
+
+
+# -----------------------------------------------------------------------------
+# Monitor period against temperature
+# -----------------------------------------------------------------------------
+def monitor_run(folder, name, period_ms):
+    import monitor_figures
+
+    run = folder / name
+    run.mkdir()
+    (run / "post.log").write_text("".join(f"{figure} = 1\n" for figure in monitor_figures.TABLE_FIGURES
+                                          if figure != "period_ms") + f"period_ms = {period_ms}\n")
+
+
+def test_monitor_periods_by_temperature_and_gmin(tmp_path):
+    monitor_run(tmp_path, "tt_temp_70.0_gmin_low_0.0", 236.0)
+    monitor_run(tmp_path, "tt_temp_0.0_gmin_low_0.0", 3466.0)
+    monitor_run(tmp_path, "tt_temp_0.0_gmin_low_1.0", 9000.0)
+    periods = curves.monitor_periods(tmp_path)
+    assert periods[("tt", 0)] == [(0.0, 3466.0), (70.0, 236.0)]
+    assert periods[("tt", 1)] == [(0.0, 9000.0)]
+
+
+def test_a_monitor_run_of_another_name_fails(tmp_path):
+    monitor_run(tmp_path, "tt_vdd_1.8", 236.0)
+    with pytest.raises(FigureError):
+        curves.monitor_periods(tmp_path)
