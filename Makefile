@@ -162,14 +162,17 @@ retention-table: setup generated gds
 MONITOR_TABLE := build/monitor_table
 PERIOD_TEMPS  := 0,10,20,27,40,50,60,70
 
+# A run that fails is named in the table, so the sims may fail and the table
+# still prints; the table's own exit status reports the failures.
 monitor-table: setup generated gds
-	$(SIGNOFF) sim $(OWN) monitor --corner tt,ss,ff,sf,fs --at temp=0,27,70 --at gmin_low=0,1 --samples 0 \
+	-$(SIGNOFF) sim $(OWN) monitor --corner tt,ss,ff,sf,fs --at temp=0,27,70 --at gmin_low=0,1 --samples 0 \
 	    -j $(JOBS) --out $(MONITOR_TABLE)/guard
-	$(PYTHON) scripts/monitor_figures.py table $(MONITOR_TABLE)/guard/spec/monitor | tee $(MONITOR_TABLE)/guard.txt
-	$(SIGNOFF) sim $(OWN) monitor --corner tt --at temp=$(PERIOD_TEMPS) --at gmin_low=0,1 --samples 0 \
+	-$(SIGNOFF) sim $(OWN) monitor --corner tt --at temp=$(PERIOD_TEMPS) --at gmin_low=0,1 --samples 0 \
 	    -j $(JOBS) --out $(MONITOR_TABLE)/period
 	$(PYTHON) scripts/datasheet_curves.py period doc/curve_monitor_period.png $(MONITOR_TABLE)/period/spec/monitor \
 	    | tee $(MONITOR_TABLE)/period.txt
+	$(PYTHON) scripts/monitor_figures.py table $(MONITOR_TABLE)/guard/spec/monitor > $(MONITOR_TABLE)/guard.txt; \
+	    status=$$?; cat $(MONITOR_TABLE)/guard.txt; exit $$status
 
 # -----------------------------------------------------------------------------
 # Clock-stop cycle, outside CI

@@ -7,6 +7,7 @@
 .param diff_a    = 0
 .param diff_b    = 0
 .param t0        = 1n
+.param sae_high  = 3n
 
 .include ../cells/escram_column.spice
 
@@ -29,21 +30,28 @@ vsense_ref vref vref_pin 0
 * -----------------------------------------------------------------------------
 * While sensing, the precharge is off and the read stack is a current source,
 * so rbl is fed through 10 kohm: it floats through the decision (40 fF gives
-* 0.4 ns) but settles between decisions.
+* 0.4 ns) but settles between decisions. rbl moves 2 ns after each sae fall,
+* so a longer sae pulse never moves it during a decision.
 vrbl src_rbl 0 pwl(0 {vdd - vref_drop + diff_a}
-+ {t0 + 5n}   {vdd - vref_drop + diff_a} {t0 + 5.2n}  {vdd - vref_drop + diff_b}
-+ {t0 + 15n}  {vdd - vref_drop + diff_b} {t0 + 15.2n} {vdd - vref_drop + diff_a})
++ {t0 + sae_high + 2n}      {vdd - vref_drop + diff_a}
++ {t0 + sae_high + 2.2n}    {vdd - vref_drop + diff_b}
++ {t0 + 2*sae_high + 9n}    {vdd - vref_drop + diff_b}
++ {t0 + 2*sae_high + 9.2n}  {vdd - vref_drop + diff_a})
 rrbl src_rbl rbl 10k
 vsense_rbl rbl rbl_pin 0
 
 * -----------------------------------------------------------------------------
 * Sense enable
 * -----------------------------------------------------------------------------
-* Three decisions 10 ns apart: the search uses only the first.
+* Three pulses of sae_high with 7 ns low between them (10 ns apart at the
+* default 3 ns). The offset search uses only the first.
 vsae src_sae 0 pwl(0 0
-+ {t0}       0 {t0 + 0.2n}  {vdd} {t0 + 3n}    {vdd} {t0 + 3.2n}  0
-+ {t0 + 10n} 0 {t0 + 10.2n} {vdd} {t0 + 13n}   {vdd} {t0 + 13.2n} 0
-+ {t0 + 20n} 0 {t0 + 20.2n} {vdd} {t0 + 23n}   {vdd} {t0 + 23.2n} 0)
++ {t0}                     0      {t0 + 0.2n}                {vdd}
++ {t0 + sae_high}          {vdd}  {t0 + sae_high + 0.2n}     0
++ {t0 + sae_high + 7n}     0      {t0 + sae_high + 7.2n}     {vdd}
++ {t0 + 2*sae_high + 7n}   {vdd}  {t0 + 2*sae_high + 7.2n}   0
++ {t0 + 2*sae_high + 14n}  0      {t0 + 2*sae_high + 14.2n}  {vdd}
++ {t0 + 3*sae_high + 14n}  {vdd}  {t0 + 3*sae_high + 14.2n}  0)
 rsae src_sae sae 500
 cwire_sae sae vss 16f
 
@@ -63,113 +71,212 @@ xcol vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss
 cwire_q q vss 20f
 
 .nodeset v(q)=0
+.csparam first_sae = {t0}
 
 .control
-save v(vdd) v(q)
+save v(vdd) v(q) v(xcol.xsense.out_rbl) v(xcol.xsense.out_ref)
 
 * Every tran opens a new plot, and only vectors made before the first one
 * (in the const plot) last through the searches.
-let half = 0
-let after = 0
-let failed = 0
-let threshold_q0 = 0
-let threshold_q1 = 0
+let search_low      = -0.15
+let search_high     = 0.15
+let steps           = 13
+let searches        = 3
+let first_width     = 3e-9
+let reads_allowed   = 3
+let late_reads      = 0
+let split_decisions = 0
+let search          = 0
+let low             = 0
+let high            = 0
+let step            = 0
+let middle          = 0
+let read            = 0
+let decision        = 0
+let width           = 0
+let stop            = 0
+let first_at        = 0
+let half            = 0
+let wrong_first     = 0
+let offset_found    = 0
+let flip            = 0
+let threshold_q0    = 0
+let threshold_q1    = 0
+let memory_found    = 0
+let regen_side      = 0
+let end_below       = 0
+let end_above       = 0
 
 * ------------------------------------------------------------------------------
-* Offset search
+* Decision rule
 * ------------------------------------------------------------------------------
-* Bisection of rbl - vref over +-150 mV, 13 steps (0.04 mV), one decision each.
-let low   = -0.15
-let high  = 0.15
-let step  = 0
-let fuzzy = 0
-while step < 13
-  let middle = (low + high) / 2
-  alterparam diff_a = $&middle
-  reset
-  tran 5p 3.5n
-  rusage time
-  let half = v(vdd)[0] / 2
-  let final = v(q)[length(v(q)) - 1]
-  if abs(final - half) < 0.4 * half
-    let fuzzy = fuzzy + 1
-  end
-  if final > half
-    let low = middle
-  else
-    let high = middle
-  end
-  let step = step + 1
-end
-if fuzzy > 0
-  echo "offset search: $&fuzzy decisions left q between the rails"
-else
-  if high < 0.15 and low > -0.15
-    let offset_mv = 1000 * (low + high) / 2
-    echo "offset_mv = $&offset_mv"
-  else
-    echo "offset search: the flip lies outside +-150 mV"
-  end
-end
+* A read decides when the out nodes are split by more than half the supply and
+* q is past 70% of the way to the side that the split points to (out_rbl high
+* is q = 1). An undecided step is simulated again with sae held twice as long,
+* up to three reads (sae 3, 6 and 12 ns). If the last read is still undecided,
+* the input is at the flip within the latch's resolution and the sign of the
+* split decides, since either branch keeps the flip inside the bracket.
 
 * ------------------------------------------------------------------------------
-* Threshold after a read 0 and after a read 1
+* Threshold searches
 * ------------------------------------------------------------------------------
-* The first decision reads 0 (rbl 100 mV over vref) or 1 (100 mV under), and
-* the second is searched as above. Their difference is the latch's memory of
+* Bisection of rbl - vref over +-150 mV, 13 steps (0.04 mV). The offset search
+* takes the first decision, read 0.5 ns before sae falls. The other two take
+* the second decision, read 0.1 ns before its sae falls, after a first that
+* reads 0 (rbl 100 mV over vref) or 1 (100 mV under); q after the first is
+* read 1 ns before the second sae. Their difference is the latch's memory of
 * its last decision, which a read 0 after a read 1 meets in every refresh.
-* q is read 2.9 ns after the second sae, just before it falls: near the
-* threshold the decision slows, and 2 ns left q between the rails at ss.
-while after < 2
-  if after = 0
+while search < searches
+  if search = 0
+    set search_name = offset
+    set searched = diff_a
+  end
+  if search = 1
+    set search_name = after_read_0
+    set searched = diff_b
     alterparam diff_a = 0.1
-  else
+  end
+  if search = 2
+    set search_name = after_read_1
     alterparam diff_a = -0.1
   end
-  let low   = -0.15
-  let high  = 0.15
-  let step  = 0
-  while step < 13
+  let low  = search_low
+  let high = search_high
+  let step = 0
+  while step < steps
     let middle = (low + high) / 2
-    alterparam diff_b = $&middle
-    reset
-    tran 5p 13.9n
-    rusage time
-    let half = v(vdd)[0] / 2
-    let final = v(q)[length(v(q)) - 1]
-    meas tran first_read find v(q) at=10n
-    if abs(final - half) < 0.4 * half
-      let failed = failed + 1
+    alterparam $searched = $&middle
+    let read = 0
+    let decision = -1
+    let width = first_width
+    while decision < 0 and read < reads_allowed
+      alterparam sae_high = $&width
+      if search = 0
+        let stop = first_sae + width - 0.5e-9
+      else
+        let stop = first_sae + 2 * width + 6.9e-9
+      end
+      reset
+      tran 5p $&stop
+      rusage time
+      let half = v(vdd)[0] / 2
+      let last = length(v(q)) - 1
+      let final = v(q)[last]
+      let split = v(xcol.xsense.out_rbl) - v(xcol.xsense.out_ref)
+      let split_end = split[last]
+      let width_ns = 1e9 * width
+
+      * first decision of the memory searches
+      if search > 0
+        let first_at = first_sae + width + 6e-9
+        meas tran first_read find v(q) at=$&first_at
+        if (search = 1 and first_read > half) or (search = 2 and first_read < half)
+          let wrong_first = wrong_first + 1
+        end
+      end
+
+      if split_end > half and final > 1.4 * half
+        let decision = 1
+      end
+      if split_end < -half and final < 0.6 * half
+        let decision = 0
+      end
+      let read = read + 1
+      if decision < 0 and read < reads_allowed
+        echo "$search_name step $&step undecided at sae $&width_ns ns (split $&split_end V, q $&final V): read again"
+        let width = 2 * width
+        let late_reads = late_reads + 1
+      end
+      if decision < 0 and read >= reads_allowed
+        echo "$search_name step $&step decided by the split's sign at sae $&width_ns ns (split $&split_end V, q $&final V)"
+        let decision = 0
+        if split_end > 0
+          let decision = 1
+        end
+        let split_decisions = split_decisions + 1
+      end
     end
-    if (after = 0 and first_read > half) or (after = 1 and first_read < half)
-      let failed = failed + 1
-    end
-    if final > half
+
+    if decision = 1
       let low = middle
     else
       let high = middle
     end
     let step = step + 1
   end
-  if high > 0.149 or low < -0.149
-    let failed = failed + 1
-  end
-  if after = 0
-    let threshold_q0 = (low + high) / 2
+
+  * search results
+  if high < search_high and low > search_low
+    if search = 0
+      let offset_found = 1
+      let flip = (low + high) / 2
+      let offset_mv = 1000 * flip
+      echo "offset_mv = $&offset_mv"
+    end
+    if search = 1
+      let threshold_q0 = (low + high) / 2
+      let memory_found = memory_found + 1
+    end
+    if search = 2
+      let threshold_q1 = (low + high) / 2
+      let memory_found = memory_found + 1
+    end
   else
-    let threshold_q1 = (low + high) / 2
+    echo "$search_name search: the flip lies outside the bracket"
   end
-  let after = after + 1
+  let search = search + 1
 end
-if failed > 0
-  echo "memory search: $&failed decisions were wrong, undecided or out of range"
-else
+
+if memory_found = 2 and wrong_first = 0
   let offset_q0_mv = 1000 * threshold_q0
   let offset_q1_mv = 1000 * threshold_q1
   let memory_mv = offset_q1_mv - offset_q0_mv
   echo "offset_q0_mv = $&offset_q0_mv"
   echo "offset_q1_mv = $&offset_q1_mv"
   echo "memory_mv = $&memory_mv"
+end
+if wrong_first > 0
+  echo "memory search: $&wrong_first first decisions went the wrong way"
+end
+echo "late_reads = $&late_reads"
+echo "split_decisions = $&split_decisions"
+
+* ------------------------------------------------------------------------------
+* Regeneration time constant
+* ------------------------------------------------------------------------------
+* Two decisions with rbl 0.1 mV below and 0.1 mV above the offset. tau is the
+* time that the gap between their out-node splits takes to grow from 10 to
+* 100 mV, over ln 10. The gap is used rather than one split because the input
+* still moves with the kickback through the decision, and that common motion
+* cancels in the difference. Both decisions must end on opposite sides.
+if offset_found = 1
+  let regen_side = -1
+  while regen_side < 2
+    let regen_input = flip + 0.0001 * regen_side
+    alterparam diff_a = $&regen_input
+    alterparam sae_high = 3n
+    reset
+    tran 2p 3.5n
+    rusage time
+    linearize v(xcol.xsense.out_rbl) v(xcol.xsense.out_ref)
+    let regen_split = v(xcol.xsense.out_rbl) - v(xcol.xsense.out_ref)
+    if regen_side < 0
+      set below_flip = $curplot
+      let end_below = regen_split[length(regen_split) - 1]
+    else
+      let end_above = regen_split[length(regen_split) - 1]
+    end
+    let regen_side = regen_side + 2
+  end
+  let regen_gap = {$below_flip}.regen_split - regen_split
+  if end_below > half and end_above < -half
+    meas tran regen_from when regen_gap=0.01 cross=last
+    meas tran regen_to   when regen_gap=0.1  cross=last
+    let tau_ps = 1e12 * (regen_to - regen_from) / ln(10)
+    echo "tau_ps = $&tau_ps"
+  else
+    echo "regeneration: the decisions 0.1 mV either side of the offset did not part"
+  end
 end
 
 * ------------------------------------------------------------------------------
@@ -179,6 +286,7 @@ end
 * third reads 0, so both timed decisions move q.
 alterparam diff_a = 0.1
 alterparam diff_b = -0.1
+alterparam sae_high = 3n
 reset
 save v(vdd) v(q) v(sae) v(rbl) v(vref) v(xcol.xsense.out_rbl) v(xcol.xsense.out_ref) i(vsense_ref) i(vsense_rbl)
 tran 2p 25n

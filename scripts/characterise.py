@@ -127,8 +127,9 @@ def data_lines(file_name, nodes):
 def write_read_schedule():
     """Row 0 written 1, 0, then 0 to 1 and 1 to 1, row 1 written 1 to 0, fast reads of both, a long read of the 1.
 
-    The first two writes only settle the rig: until row 0's first write the
-    supply draws about 210 uA (sf), which would swamp the charge of C_sn.
+    The first two writes leave row 0 at a written 0, about 0.22 V under
+    ground after kickback (sf), so that the 0-to-1 write starts where a real
+    one does. From the 0 V of .ic the same C_sn comes out 0.8% lower.
     """
     schedule = waves.Schedule(columns=1)
     schedule.write(0, [1])

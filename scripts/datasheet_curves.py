@@ -202,8 +202,9 @@ def monitor_periods(bench_folder):
             raise FigureError(f"{run.name} is not CORNER_temp_T[_gmin_low_G.0]")
         try:
             values = monitor_figures.run_figures(run)
-        except monitor_figures.MonitorError as error:
-            raise FigureError(str(error)) from None
+        except (monitor_figures.MonitorError, monitor_figures.retention.RetentionError) as error:
+            print(f"no period from {run.name}: {error}")
+            continue
         key = (match["corner"], int(match["gmin"] or 0))
         periods.setdefault(key, []).append((float(match["temp"]), values["period_ms"]))
     if not periods:

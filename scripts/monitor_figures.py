@@ -150,6 +150,8 @@ def figures(folder):
     rearmed = log_figure(values, "rearm_v", log)
     vdd = log_figure(values, "vdd_v", log)
     vwr = log_figure(values, "vwr_v", log)
+    if log_figure(values, "req_start_v", log) < vdd / 2:
+        raise MonitorError(f"{log}: the re-arm run did not start tripped")
     if log_figure(values, "req_end_v", log) > vdd / 2:
         raise MonitorError(f"{log}: req is still high after arm")
     log_figure(values, "trip_s", log)
@@ -203,6 +205,7 @@ def run_figures(folder):
 
 
 def table_lines(bench_folder):
+    """A line a run, and the number of runs that gave no figures, each named on its line."""
     bench_folder = Path(bench_folder)
     if not bench_folder.is_dir():
         raise MonitorError(f"{bench_folder} is not a folder")
@@ -210,10 +213,16 @@ def table_lines(bench_folder):
     if not runs:
         raise MonitorError(f"{bench_folder} holds no runs")
     lines = ["run".ljust(32) + "".join(name.rjust(19) for name in TABLE_FIGURES)]
+    failed = 0
     for run in runs:
-        values = run_figures(run)
+        try:
+            values = run_figures(run)
+        except (MonitorError, retention.RetentionError) as error:
+            lines.append(run.name.ljust(32) + f"  no figures: {error}")
+            failed += 1
+            continue
         lines.append(run.name.ljust(32) + "".join(f"{values[name]:19.6g}" for name in TABLE_FIGURES))
-    return lines
+    return lines, failed
 
 
 def main(argv=None):
@@ -222,8 +231,11 @@ def main(argv=None):
         if argv[:1] == ["table"]:
             if len(argv) != 2:
                 raise MonitorError("table takes one bench folder")
-            print("\n".join(table_lines(argv[1])))
-            return 0
+            lines, failed = table_lines(argv[1])
+            print("\n".join(lines))
+            if failed:
+                print(f"monitor_figures: {failed} runs gave no figures", file=sys.stderr)
+            return 1 if failed else 0
         folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
         found = figures(folder)
     except (MonitorError, retention.RetentionError) as error:

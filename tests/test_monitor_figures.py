@@ -44,7 +44,7 @@ def write_folder(folder, leaky_row=3, log_lines=None, rep_sign=1.0):
 
     if log_lines is None:
         log_lines = [f"vdd_v = {VDD}", f"vwr_v = {VWR}", f"trip_dc_v = {TRIP + 0.005}", f"trip_v = {TRIP}",
-                     "trip_s = 0.01", f"rearm_v = {REARM}", "req_end_v = 1e-9", f"free_s = {FREE_S}",
+                     "trip_s = 0.01", f"req_start_v = {VDD}", f"rearm_v = {REARM}", "req_end_v = 1e-9", f"free_s = {FREE_S}",
                      f"free_energy_j = {FREE_ENERGY}"]
     (folder / "run.log").write_text("\n".join(log_lines) + "\n")
     return folder
@@ -88,13 +88,22 @@ def test_garbled_sweep_fails(tmp_path):
 
 def test_not_rearmed_fails(tmp_path):
     lines = [f"vdd_v = {VDD}", f"vwr_v = {VWR}", f"trip_dc_v = {TRIP}", f"trip_v = {TRIP}", "trip_s = 0.01",
-             f"rearm_v = {REARM}", f"req_end_v = {VDD}", f"free_s = {FREE_S}", f"free_energy_j = {FREE_ENERGY}"]
+             f"req_start_v = {VDD}", f"rearm_v = {REARM}", f"req_end_v = {VDD}", f"free_s = {FREE_S}",
+             f"free_energy_j = {FREE_ENERGY}"]
+    assert monitor.main([str(write_folder(tmp_path, log_lines=lines))]) == 1
+
+
+def test_rearm_run_that_starts_untripped_fails(tmp_path):
+    lines = [f"vdd_v = {VDD}", f"vwr_v = {VWR}", f"trip_dc_v = {TRIP}", f"trip_v = {TRIP}", "trip_s = 0.01",
+             "req_start_v = 0", f"rearm_v = {REARM}", "req_end_v = 0", f"free_s = {FREE_S}",
+             f"free_energy_j = {FREE_ENERGY}"]
     assert monitor.main([str(write_folder(tmp_path, log_lines=lines))]) == 1
 
 
 def test_missing_trip_fails(tmp_path):
     lines = [f"vdd_v = {VDD}", f"vwr_v = {VWR}", f"trip_dc_v = {TRIP}", f"trip_v = {TRIP}",
-             f"rearm_v = {REARM}", "req_end_v = 0", f"free_s = {FREE_S}", f"free_energy_j = {FREE_ENERGY}"]
+             f"req_start_v = {VDD}", f"rearm_v = {REARM}", "req_end_v = 0", f"free_s = {FREE_S}",
+             f"free_energy_j = {FREE_ENERGY}"]
     assert monitor.main([str(write_folder(tmp_path, log_lines=lines))]) == 1
 
 
@@ -108,13 +117,14 @@ def test_table_of_runs(tmp_path):
         run.mkdir()
         (run / "post.log").write_text("".join(f"{figure} = 1\n" for figure in monitor.TABLE_FIGURES
                                               if figure != "guard") + f"guard = {guard}\n")
-    lines = monitor.table_lines(tmp_path)
-    assert len(lines) == 3
+    lines, failed = monitor.table_lines(tmp_path)
+    assert failed == 0 and len(lines) == 3
     assert lines[1].startswith("sf_temp_0.0") and "3.5" in lines[1]
     assert lines[2].startswith("tt_temp_27.0") and "5.25" in lines[2]
 
 
-def test_table_with_a_run_missing_its_figures_fails(tmp_path):
+def test_table_with_a_run_missing_its_figures_fails(tmp_path, capsys):
     (tmp_path / "sf_temp_0.0").mkdir()
     (tmp_path / "sf_temp_0.0" / "post.log").write_text("guard = 3\n")
     assert monitor.main(["table", str(tmp_path)]) == 1
+    assert "sf_temp_0.0" in capsys.readouterr().out
