@@ -50,7 +50,7 @@ Pin                 Direction  Function
 ==================  =========  ==========================================================
 wwl_en0..15         in         write wordline enable of a row, 0 to vdd
 rwl_b0..15          in         read wordline of a row, active low
-d_b0..15            in         write data of a column, wbl = not d_b; 1 in standby
+d_b0..15            in         write data of a column, wbl = not d_b; 0 in standby
 pre_b               in         read bitline precharge while low; 0 in standby
 sae                 in         sense enable; q is taken at its rise and held while it is low
 vref                in         read reference, vdd - 0.2 V
@@ -111,7 +111,7 @@ after the clock restarts, and after every reset. A row may be 4 ms old when a
 stop or reset begins, so the time spent in stops and resets between two
 completed bursts must not exceed 3.5 ms, which keeps every row younger than
 7.6 ms. The controller cannot enforce this bound; the host must. Each stop
-costs two bursts, and the power of section 8 holds for one stop every 4 ms at
+costs two bursts, and the power of section 10 holds for one stop every 4 ms at
 most.
 
 4 Timing
@@ -158,8 +158,13 @@ F1             rwl_b rises, sae falls, q taken
 R2             pre_b falls                        d_b = not q (refresh) or not wdata
 F2                                                wwl_en of the row rises
 R3                                                wwl_en falls
-F3                                                d_b returns to all 1
+F3                                                d_b returns to all 0
 =============  =================================  ==================================
+
+Between operations, through reset and in every clock stop d_b is 0, so every
+write bitline is parked high. A held 1 then leaks through its write device
+into a high bitline, 5 to 12 times less than into a low one at 70 C
+(section 6), and a held 0 rises until its own write device turns off.
 
 A user read leaves the write half idle and a user write the read half. A
 request is served only at the start of a slot, after any burst and any due
@@ -173,7 +178,7 @@ levels at the next clock fall.
     pre_b   __/"""""""""\_____________
     rwl     _____/""""""\_____________
     sae     ________/"""\_____________
-    d_b     """""""""""""\_____/""""""   (a column written with 1)
+    d_b     _____________/"""""\______   (a column written with 0)
     wwl_en  ________________/""\______
             R0 F0 R1 F1 R2 F2 R3 F3
 
@@ -231,7 +236,70 @@ cycle of a refresh slot, the two chains of 3.4 ms, and user requests at each
 half cycle; it fails no check, and all 16 rows are lost when nothing refreshes
 for 9 ms.
 
-6 Crossings and listed misses
+The sense latch regenerates with a time constant of 60.2 ps at tt, 153.1 ps
+at ss, 43.7 ps at ff, 86.0 ps at sf and 90.1 ps at fs (tau_ps of the offset
+bench, extracted column, nominal, on 8c3282c with the new search). The offset
+bench takes it from two decisions 0.1 mV either side of the latch's flip, as
+the time that the difference of their out-node splits takes to grow from 10
+to 100 mV, over ln 10. Each step of the offset search is read 0.5 ns before
+sae falls and decides when the out nodes are split by more than half the
+supply and q has passed 70% of its swing. An undecided step is run again with
+sae held 6 and then 12 ns, and after that the sign of the split decides.
+
+6 Retention to failure
+======================
+
+A held 1 is lost when its storage node falls below the lowest level that a
+fast read still takes as 1. Each storage node of the extracted column was
+forced to a series of levels with every control at its standby level, and its
+leak current and capacitance were read at each level. The retention is then
+the integral of C / I over the level, from the lowest written 1 (write bench)
+down to the lowest readable level (read_level bench), both at the same corner.
+A held 0 rises until its leak current changes sign. At 27 C and below,
+ngspice's gmin of 1e-15 S across every junction sets the leak rather than
+the devices, so those cases are given with gmin = 1e-18 S as well. The table
+comes from `make retention-table` on commit 8c3282c (extracted column,
+nominal devices) and gives the worst of the 16 nodes.
+
+=========================  ==============  ==============  ===============  ==========  ==========
+Case                       1, wbl low      1, wbl high     0, wbl high      Written 1   Readable
+=========================  ==============  ==============  ===============  ==========  ==========
+sf, 70 C, 1.62 V           0.1186 s        1.4785 s        66.3 mV          1506.5 mV   619.0 mV
+ff, 70 C, 1.62 V           0.2690 s        1.1419 s        38.8 mV          1450.6 mV   656.1 mV
+ff, 70 C, 1.98 V           0.4047 s        1.7077 s        38.9 mV          1837.2 mV   637.1 mV
+tt, 27 C, gmin 1e-15 S     14.62 s         22.63 s         40.1 mV          1685.9 mV   728.8 mV
+tt, 27 C, gmin 1e-18 S     38.6 s          400.7 s         52.4 mV          1685.9 mV   728.8 mV
+ss, 0 C, gmin 1e-15 S      20.98 s         21.21 s         8.7 mV           1522.7 mV   801.8 mV
+ss, 0 C, gmin 1e-18 S      1679 s          11003 s         53.2 mV          1522.7 mV   801.8 mV
+=========================  ==============  ==============  ===============  ==========  ==========
+
+With wbl low a held 0 stays at 0 mV. At ss, 0 C even 1e-18 S leaves currents
+near 1e-18 A, so those two figures are bounds set by the simulator rather
+than the cell. One full hold of the column with wbl parked high for 1.6 s at
+sf, 70 C checks the method: every held 1 reached the readable level within
+1.85% of its predicted time (the worst node at 1.5118 s against 1.4846 s),
+and the held 0s rose to 64.6 mV against a predicted 66.3 mV.
+
+The spread of retention under mismatch, wbl parked high at sf, 70 C, comes
+from the same target. Mismatch barely moves it, because with wbl high the
+junction, not the write device's channel, carries most of the leak.
+
+==============================  =================  =================
+Figure                          Column, 20 samples Single cell, 200
+==============================  =================  =================
+Cells                           320                200
+Nominal retention               1.4785 s           1.3431 s
+Worst sample                    1.4749 s           1.3384 s
+Sigma of ln(retention)          0.00242            0.00132
+4.5 sigma retention             1.4657 s           1.3352 s
+4.5 sigma over nominal          0.9913             0.9941
+==============================  =================  =================
+
+The single cell has its own drivers and lumped row and column loads, and
+its node carries less capacitance than a drawn cell's. The retention monitor
+takes the column's factor, 0.9913.
+
+8 Crossings and listed misses
 =============================
 
 Before the layout, each block's shortest bench was run at the crossings of the
@@ -250,13 +318,15 @@ fs, 0 C           97.68 mV         106.98 mV        155.00 mV
 
 All 23 crossings were run again on the extracted column with the boosted
 driver (`make crossings` on the tree of commit ec62f65, doc/crossings.rst,
-section 13). Every row that they carry is met, with one listed miss: at ss,
-one mismatch sample of the offset bench left q between the rails in one step
-of its search and printed no offset, so the 30-sample offset row is
-unmeasured there. The other 29 samples give a sigma of 6.95 mV, and the sf
-case 7.96 mV, against the 12 mV limit.
+section 13). Every row that they carry is met, with one listed miss in that
+run: at ss, one mismatch sample of the offset bench left q between the rails
+in one step of its search and printed no offset, so the 30-sample offset row
+was unmeasured there. The search now decides at every step (design notes,
+6.5), and the same 30 samples give a sigma of 6.99 mV at ss against the 12 mV
+limit (`signoff sim` of the offset bench at ss, 30 samples, on 8c3282c with
+the new search).
 
-7 Area
+9 Area
 ======
 
 The drawn column is 5.6 um wide, so 16 columns abut side by side, and its
@@ -269,8 +339,8 @@ a 5.5 x 5.5 um MIM, are estimated at about 3,300 um2 (a 30 um strip beside the
 111 um tall array), about 13,300 um2 in all. The controller takes 8,558 um2
 of standard cells at 56% utilisation (flow bench).
 
-8 Power
-=======
+10 Power
+========
 
 Standby power counts the leakage of array and periphery from both supplies,
 averaged from 5 us to 10 us after the clock stops, plus the energy of a row
@@ -311,8 +381,8 @@ burst after the restart, which starts from written levels, so standby from the
 latter is also given. The last line adds one stop cycle every 4 ms, the most
 that section 3 allows, to that standby.
 
-9 Curves
-========
+11 Curves
+=========
 
 The curves below are drawn by scripts/datasheet_curves.py from the runs of
 `make curves` (commit 94f4d0b for the write and hold benches, 1f44264 for the

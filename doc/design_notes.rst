@@ -297,6 +297,29 @@ drew different samples, because the hand decks lacked signoff's .spiceinit
 (ngbehavior=hsa). Every hand run was repeated with it, and the nominal figures
 then matched signoff's exactly.
 
+6.5 Offset search step left undecided
+------------------------------------
+
+At ss, mismatch sample 4 printed no offset_mv, so the 30-sample latch_offset
+row was unmeasured there (`make crossings` on ec62f65). Step 11 of the search
+set rbl - vref within about 1 uV of that sample's flip, and the kickback
+through the 10 kohm feed moved the input through the decision. The out nodes
+sat together for about 1.1 ns, and q stood at 0.60 V when it was read 2.5 ns
+after sae. The search had no rule for a late decision, and the memory search
+had read a rising q of 0.24 V as 0 in sample 27. A step now decides when the
+out-node split exceeds half the supply and q is past 70% towards that side;
+otherwise it is run again with sae held 6 and then 12 ns, and after the third
+read the sign of the split decides, since the input is then at the flip
+within the latch's resolution. Sample 4 gives 22.94 mV and the sigma at ss
+6.99 mV over 30 samples, and sample 27's memory_mv moved by one step, from
+-1.318 to -1.355 mV (`signoff sim signoff/escram.toml offset --corner ss
+--samples 30` on 8c3282c with the new search). The regeneration
+time constant, now printed as tau_ps, is 60.2 ps at tt and 153.1 ps at ss,
+where the out nodes regenerate near 0.73 V with both cross-coupled pairs
+close to threshold. tests/test_offset.py runs the rule on the committed
+netlists: the schematic column needed 40 fF on its read bitline, the drawn
+column's own, because without it the kickback decided every read.
+
 7 Bootstrapped write wordline
 =============================
 
@@ -350,13 +373,25 @@ of the allowance, from `make curves` on commit 1f44264, about 70 s of CPU a
 corner. The CI run on dd8e066 gave the same five figures, 77 to 84 s of CPU a
 corner.
 
-1. C_sn first came out at 168 fF. The rig with drivers draws about 210 uA
-   from vdd after the operating point that .ic starts from, until row 0's
-   first wwl pulse, and that current fell inside the first write's window.
-   Two writes now settle the rig, and C_sn is taken from a 0-to-1 write less
-   a 1-to-1 write: 28 fF at tt. The source of the 210 uA was not found, and
-   the committed decks, which start from a plain operating point, were not
-   checked for it.
+1. C_sn first came out at 168 fF. The rig drew 210 uA from vdd after the
+   operating point until row 0's first wwl pulse (sf), inside the first
+   write's window. The 15 stand-in latches on vref started at the balanced
+   point of their NOR set-reset pair, q and qb both at 0.70 V (sf), which
+   the operating point finds because the pair is matched and both its inputs
+   are low with sae low, so each NOR conducted 7 uA until the boost edge of
+   row 0's first write tipped it (note 2.2 met the same state in the macro).
+   A .nodeset now starts every output latch decided in every deck that
+   column_rig() or the macro writes: the column's q low, as in the offset
+   bench, the stand-ins high, as their reads leave them, and the macro's q
+   low. vdd then draws 0.9 nA before the first write at sf and 0.04 nA at
+   tt, where it drew 339 uA in the write, hold, read_level, reset,
+   retention-hold and retention-level decks and 362 uA in the column's own
+   hold and the pattern (runs by hand of each deck on 8c3282c and with the
+   nodeset, first 15 ns at tt). The tipping had moved wwl0's boosted peak from
+   3.784 to 3.807 V, so row 0 was written 1.7 mV lower and set the write
+   bench's tt figure (114.06 mV, 112.35 mV without it). C_sn from the first
+   write is now 27.96 fF at sf; the schedule keeps the 0-to-1 write from a
+   written 0 (28.18 fF), because that is where a real write starts.
 2. A fixed 1 us leak step took 20 s of Icarus time for an 8 ms hold. Each
    node is now brought up to date only when it is written, sensed or probed,
    in steps of at most 1 mV, which takes 0.04 s.
@@ -462,3 +497,49 @@ With the standby bench through d_cosim, `make ci` took 31 min 28 s (clone of
 With bypass, `make ci` took 26 min 1 s (clone of 88664f0): the hold's 108
 runs used 5,647 s of analysis CPU and the pattern's five 1,139 s, against
 8,058 s and 1,292 s before.
+
+12 Retention to failure and the retention monitor
+=================================================
+
+1. The retention-level decks first forced each storage node through a 1 ohm
+   resistor. The current through it is the difference of two node voltages
+   near 1.5 V over 1 ohm, and it came out with steps of about 1e-16 A, a
+   tenth of a cell's leak at 27 C. The levels are forced by a source on the
+   node itself, whose branch current ngspice solves directly.
+2. That source on the node still leaves steps of about 0.9e-18 A, which at
+   0 C with gmin at 1e-18 S is the whole leak. The monitor bench hangs every
+   node on its level through 1 Mohm, where a femtoampere drops a nanovolt,
+   and the current then varies smoothly down to 1e-18 A (monitor bench at
+   sf, 0 C, gmin 1e-18 S, by hand on ff74421).
+3. The hold decks with wbl parked high stretched d_b's last edge over the
+   whole hold, because the parked level was written as a point at the end of
+   the hold. The edge now ends when the hold starts.
+4. The controller's parked-level check flagged writes that a reset cuts short,
+   where d_b leaves 0 without a wwl_en pulse. Such a write may end in a reset,
+   and the check allows it.
+5. With wbl parked high the reset bench's write-back of a 1 no longer tests
+   anything, since d_b is already at the level that writes a 1. The reset now
+   lands halfway through the write-back of a 0.
+6. `signoff sim --out` empties its folder first, so the retention-table target
+   runs the write and read_level benches at ff, 1.62 V into folders of their
+   own.
+7. The monitor's first free run integrated its supply currents to a negative
+   energy, because trapezoidal integration rang at 2 uA on both supplies
+   after arm. Its transients use Gear integration.
+8. ngspice passes a vector through `$&` with six digits. A probe 1 ns before
+   the end of a 24 ms run fell after the end, and after a run of seconds the
+   arm pulse's breakpoints merged and the replica was not recharged. The
+   re-arm now has a short run of its own, which starts the replica 5 mV
+   under the trip, and the figures at a run's end are read from its last
+   point.
+9. At ss, 0 C the free run tripped 5 mV under the DC sweep's trip: the
+   detector's nodes move on femtoamperes and lag the falling replica. The
+   period is taken to the free run's trip, and the bench fails if that lies
+   more than a sweep step above the sweep's.
+10. With only a .nodeset, the operating point of the free run landed on the
+    tripped side of the bistable detector in one run at sf, 0 C, gmin
+    1e-18 S. Each transient now sets the detector's two nodes with .ic.
+11. A planted trip at the lowest readable level first tried a weaker input
+    pfet (0.42/20 um): the detector never tripped above 0.8 V. A sink 330
+    times wider trips at 0.91 V at sf, 0 C, with a guard of 1.90, and is the
+    planted fault.

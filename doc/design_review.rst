@@ -286,3 +286,129 @@ sf; rule 6 is met by the stop-cycle run through d_cosim and the datasheet.
    the shortest stop cycle allowed, beside the standby row, which keeps the
    specification's definition; the controller's own power comes from the
    flow's report (T9).
+
+5 Review of the plan beyond the specification
+=============================================
+
+Once the specification was signed off, the plan for the steps beyond it
+(write bitlines parked high, a retention monitor, self-refresh with the
+system clock stopped, and the whole macro drawn) was reviewed against the
+built netlists and RTL. U1 to U3 fall on the self-refresh sequencer, which is
+not built yet, and stay open until their runs exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - A hand-back at clock restart that waits only for a synchronised busy
+       flag lets a monitor request start a self-refresh burst while the
+       controller drives its parked levels, so a row's 0s are written toward 1.
+     - high
+     - Ownership passes only by a four-phase handshake (give and took on
+       entry, take and given on exit).
+     - to come: ctrl bench with take raised at every half cycle of a
+       self-refresh burst and with req in the synchroniser window, and a
+       planted hand-over on a synchronised busy flag
+   * - U2
+     - A controller reset while the clock is stopped, or during a burst,
+       ends self-refresh for good.
+     - high
+     - The sequencer, monitor, oscillator and owner select sit in the
+       always-on domain with their own power-on reset, which the controller's
+       rst_n never reaches.
+     - to come: ctrl bench with resets during self-refresh, and a planted
+       sequencer that the controller's reset reaches
+   * - U3
+     - A write-back one oscillator half period long is barely boosted, so the
+       refreshed 1 stays far under vdd, and replicas charged to a full level
+       guard a level the cells never reach.
+     - high
+     - The slot is counted in oscillator cycles (wwl_en 25 ns or more at the
+       fastest oscillator corner). The replicas are charged through a row's
+       own wwl driver, so they reach the level that a row write reaches.
+     - to come: write bench and read level at the self-refresh timing.
+       Built: the monitor bench arms the replica for 50 ns through
+       escram_wwl_driver and reads its level after kickback (rearm_mv)
+   * - U4
+     - The self-refresh power table left out the controller's leakage,
+       vref's energy per burst and the trip detector's current over the slow
+       approach to its trip.
+     - high
+     - The controller may be switched off in self-refresh. vref is raised one
+       slot before a burst. The trip detector is current-starved.
+     - monitor_power on the monitor bench: supply power over the whole
+       approach from its leak currents by level, plus one trip and re-arm;
+       to come: the system standby rows
+   * - U5
+     - Retention to failure and the guard table by full holds would take
+       CPU-hours, far past the 30 minutes that CI aims at.
+     - medium
+     - Retention and period from leak currents in short runs, t = C dV / I
+       over the level, checked against one full hold at sf, 70 C. The guard
+       table is a make target with recorded results, and CI's monitor bench
+       starts its replica just above the trip.
+     - `make retention-table` (with its full hold at sf, 70 C) and `make
+       monitor-table`, both recorded in the datasheet; the monitor rows in
+       CI, with the bench's CPU time in the CI log
+
+6 Review of the landed work
+===========================
+
+The landed specification was read again as a designer would read it, and
+held-out cases were run on the extracted column. V4 and V5 fall on the wwl
+driver and the standby bench, which the drawn macro and the system standby
+steps rework.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 35 25
+
+   * - No.
+     - Failing case
+     - Repair
+     - Test or run
+   * - V1
+     - At ss, one mismatch sample of the offset search left q between the
+       rails in a bisection step and printed no offset, so the 30-sample row
+       was unmeasured there.
+     - A step decides when the out nodes are split by more than half the
+       supply and q has passed 70% of its swing; an undecided step is run
+       again with sae held 6 and 12 ns, and then the split's sign decides.
+       The bench prints the regeneration time constant, tau_ps.
+     - tests/test_offset.py (re-read and sign rule on steps within nanovolts
+       of the flip); offset bench at ss, 30 samples, sigma 6.99 mV, every
+       sample measured; tau in the datasheet, section 5
+   * - V2
+     - The model bench's rig draws about 210 uA from vdd after its .ic
+       operating point; the source was not found, and the committed decks
+       were not checked.
+     - The 15 stand-in latches started at the balanced point of their NOR
+       pair and drew the current until a wordline edge tipped them. Every
+       deck that holds the column rig or the macro now starts each output
+       latch decided with a .nodeset; the same start was in the write, hold,
+       read_level, reset, retention and pattern decks (339 to 362 uA at tt).
+     - vdd at the start of each rig deck after the repair, 0.04 nA at tt
+       and 0.9 nA at sf (design notes, section 8, note 1); the CI run
+   * - V3
+     - The 200-seed retention spread and the 20-sample column spread were
+       taken on the schematic only.
+     - Both run on the extracted column with wbl parked high, at sf, 70 C.
+     - `make retention-table` on 8c3282c: 4.5 sigma factor 0.9913 (column,
+       320 cells) and 0.9941 (single cell, 200 seeds); datasheet, section 6
+   * - V4
+     - At ff the wwl driver's rail switch sees 0.46 V of forward bias on its
+       source junction for a fraction of a ns at en rise.
+     - A well from the higher of vwr and the boosted rail, or 0.3 V at most
+       shown on the drawn slice, with close well taps.
+     - to come, with the drawn macro
+   * - V5
+     - The supply power after a clock stop falls from 6.2 nW to 0.69 nW over
+       8 us, and the tail was not traced.
+     - Trace it to its devices, then mend it or state it.
+     - to come, with the system standby

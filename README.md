@@ -110,9 +110,12 @@ subcircuit order.
 | escram_sense_latch | sae rbl vref q vdd vss | StrongARM latch, matched inverters on its out nodes and a NOR set-reset latch, q = 1 when rbl < vref |
 | escram_column | wwl0..15 rwl0..15 d_b pre_b sae vref q wbl rbl vdd vss | 16 cells, precharge, wbl driver, sense latch, 20 fF of vref MIM; drawn |
 | escram_macro | wwl_en0..15 rwl_b0..15 d_b0..15 pre_b sae vref q0..15 vdd vwr vss | 16 columns, 16 wwl and 16 rwl drivers, estimated hookup wires |
+| escram_retention_monitor | arm req vdd vwr vss | 16 replica storage nodes (the cell's write device from vdd, its read gate, a 2.65 x 2.65 um MIM) on one node, charged through a row's own wwl driver on arm; a current-starved trip detector that latches req until the next arm |
 
 Data is written through wbl = not d_b, and a stored 1 reads as q = 1. A refresh
-reads a row and writes it back with d_b = not q. vref is vdd - 0.2 V, fed through
+reads a row and writes it back with d_b = not q. Between operations, in reset and
+in every clock stop the controller holds d_b at 0, so the write bitlines park high
+and a held 1 leaks 5 to 12 times less at 70 C than into a low bitline. vref is vdd - 0.2 V, fed through
 2 kohm in the benches; at ss, the corner of least margin, the margin and access
 also hold with 10 kohm (rows read_margin_vref_10k and access_vref_10k). The power-up order is vdd before vwr.
 
@@ -158,7 +161,12 @@ On a fresh machine these two commands do all the set-up:
 `make tables`, `make netlists` and `make decks` rewrite the generated files, and
 `make gds` draws the column. `make crossings` and `make retention-spread` run the
 crossings of the specification's ranges and the single-cell retention spread,
-outside CI; doc/crossings.rst records them. `make ci` runs `signoff run` on
+outside CI; doc/crossings.rst records them. `make retention-table` gives the
+retention to failure of the extracted column at five cases, wbl low and parked
+high, with one full hold to check it and the spread under mismatch, and `make
+monitor-table` the retention monitor's guard over the corners and temperatures
+with both values of gmin and its period against temperature; the datasheet
+records both (sections 6 and 7). `make ci` runs `signoff run` on
 signoff/column.toml (DRC, LVS, extraction and the access row of the drawn
 column) and on signoff/escram.toml (every row, with the extracted column in
 every bench that holds it).
@@ -187,17 +195,18 @@ curves (`make curves`) need matplotlib.
 ## 8 Open items
 
 signoff/pending lists every row that is not met, with its figure, and every
-part of the specification that is not built yet. It holds no row now. Nine
+part of the specification that is not built yet. It holds no row now. Ten
 planted faults are caught in CI: wwl_pulldown_narrow and wwl_boost_cap_short
 (circuits; the second moves the model's written level), sn_via3_missing
 (layout), rdata_no_reset (logic, reset test), four controller slips of the
-design review caught by the ctrl bench, and the reset slip of design review R8
-caught again on transistors by the reset bench. The crossings, run again on
-the extracted column with the boosted driver, meet every row they carry but
-one: one mismatch sample of the offset search at ss left q between the rails
-and printed no offset, a listed miss (doc/crossings.rst, section 13). Not
-done: the source of a 210 uA supply current in the model bench's rig right
-after its .ic operating point was not found (design notes, section 8), and
-the retention spread was not run again on the extracted column. doc/design_review.rst gives the review findings and the runs that cover
-them. doc/design_notes.rst keeps the design
-failures met so far.
+design review caught by the ctrl bench, the reset slip of design review R8
+caught again on transistors by the reset bench, and a retention monitor that
+trips at the lowest readable level, caught by monitor_guard. The offset
+search, which once left one mismatch sample at ss undecided, now decides at
+every step (design notes, 6.5). The retention monitor's guard with gmin at
+1e-18 S is recorded with its cold cases, where the cells' leak is within
+attoamperes of the simulator's floor (datasheet, section 7). The self-refresh
+sequencer, its oscillator, the system standby and the drawn macro are the
+next steps; design review U1 to U4 and V4 and V5 wait for them.
+doc/design_review.rst gives the review findings and the runs that cover them.
+doc/design_notes.rst keeps the design failures met so far.
