@@ -10,7 +10,7 @@ SPECS   := build/signoff/escram_column/spec build/signoff/escram/spec
 CORNER  ?= tt
 
 .PHONY: all setup tables netlists decks generated gds cosim test pattern bench crossings retention-spread \
-        retention-table monitor-table \
+        retention-table monitor-table leak-resolution \
         stop-cycle curves signoff cpu-times ci clean flow model
 
 all: generated tables gds
@@ -173,6 +173,11 @@ monitor-table: setup generated gds
 	    | tee $(MONITOR_TABLE)/period.txt
 	$(PYTHON) scripts/monitor_figures.py table $(MONITOR_TABLE)/guard/spec/monitor > $(MONITOR_TABLE)/guard.txt; \
 	    status=$$?; cat $(MONITOR_TABLE)/guard.txt; exit $$status
+
+# The least leak that ngspice resolves, at ss with gmin 1e-18 S, cold and hot
+leak-resolution: setup generated
+	$(SIGNOFF) sim $(OWN) leak_resolution --corner ss --at temp=0,27,70 --at gmin_low=1 --samples 0 \
+	    -j $(JOBS) --out build/leak_resolution
 
 # -----------------------------------------------------------------------------
 # Clock-stop cycle, outside CI

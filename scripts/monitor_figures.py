@@ -44,6 +44,10 @@ RAMP_END_S = 2100e-9
 CAP_STEP_V = 0.02              # capacitance read every 20 mV of the ramp
 CAP_MARGIN_V = 0.02            # and not within this of its ends
 
+# ngspice goes on after an operating point that it could not find, from
+# whatever state it reached, so a run that logs one gives no figures.
+FAILED_RUN = ("could not be simulated", "timestep too small")
+
 
 class MonitorError(ValueError):
     pass
@@ -144,6 +148,9 @@ def figures(folder):
     folder = Path(folder)
     log = folder / "run.log"
     values = retention.log_values(log)
+    for line in log.read_text(errors="replace").splitlines():
+        if any(failure in line for failure in FAILED_RUN):
+            raise MonitorError(f"{log}: {line.strip()}")
     trip = log_figure(values, "trip_v", log)
     if trip > log_figure(values, "trip_dc_v", log) + SWEEP_STEP_V:
         raise MonitorError(f"{log}: the free run tripped more than a sweep step above the DC sweep's trip")

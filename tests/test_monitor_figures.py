@@ -107,6 +107,14 @@ def test_missing_trip_fails(tmp_path):
     assert monitor.main([str(write_folder(tmp_path, log_lines=lines))]) == 1
 
 
+def test_failed_operating_point_fails(tmp_path):
+    folder = write_folder(tmp_path)
+    with (folder / "run.log").open("a") as log:
+        log.write("Error: Transient op failed, timestep too small\n"
+                  "Error: The operating point could not be simulated successfully.\n")
+    assert monitor.main([str(folder)]) == 1
+
+
 def test_replica_charged_by_its_leak_fails(tmp_path):
     assert monitor.main([str(write_folder(tmp_path, rep_sign=-1.0))]) == 1
 
