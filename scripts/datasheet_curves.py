@@ -185,7 +185,9 @@ def plot_droop(curves, out):
 # -----------------------------------------------------------------------------
 # Monitor period against temperature
 # -----------------------------------------------------------------------------
-RUN_NAME = re.compile(r"^(?P<corner>[a-z]+)_temp_(?P<temp>-?[0-9.]+)(_gmin_low_(?P<gmin>[01])\.0)?$")
+# signoff names a run by its corner and then each swept parameter, in any order
+RUN_NAME = re.compile(r"^(?P<corner>[a-z]+)(?P<params>(_(temp|gmin_low)_-?[0-9]+(\.[0-9]+)?)+)$")
+RUN_PARAM = re.compile(r"_(temp|gmin_low)_(-?[0-9]+(?:\.[0-9]+)?)")
 
 
 def monitor_periods(bench_folder):
@@ -198,15 +200,16 @@ def monitor_periods(bench_folder):
     periods = {}
     for run in sorted(path for path in bench_folder.iterdir() if path.is_dir()):
         match = RUN_NAME.match(run.name)
-        if match is None:
-            raise FigureError(f"{run.name} is not CORNER_temp_T[_gmin_low_G.0]")
+        params = dict(RUN_PARAM.findall(match["params"])) if match else {}
+        if "temp" not in params or params.get("gmin_low", "0.0") not in ("0.0", "1.0"):
+            raise FigureError(f"{run.name} is not CORNER with _temp_T and, if swept, _gmin_low_0.0 or _gmin_low_1.0")
         try:
             values = monitor_figures.run_figures(run)
         except (monitor_figures.MonitorError, monitor_figures.retention.RetentionError) as error:
             print(f"no period from {run.name}: {error}")
             continue
-        key = (match["corner"], int(match["gmin"] or 0))
-        periods.setdefault(key, []).append((float(match["temp"]), values["period_ms"]))
+        key = (match["corner"], int(float(params.get("gmin_low", "0.0"))))
+        periods.setdefault(key, []).append((float(params["temp"]), values["period_ms"]))
     if not periods:
         raise FigureError(f"{bench_folder} holds no runs")
     return {key: sorted(points) for key, points in periods.items()}

@@ -164,12 +164,21 @@ def monitor_run(folder, name, period_ms):
 
 
 def test_monitor_periods_by_temperature_and_gmin(tmp_path):
-    monitor_run(tmp_path, "tt_temp_70.0_gmin_low_0.0", 236.0)
-    monitor_run(tmp_path, "tt_temp_0.0_gmin_low_0.0", 3466.0)
+    monitor_run(tmp_path, "tt_gmin_low_0.0_temp_70.0", 236.0)
+    monitor_run(tmp_path, "tt_gmin_low_0.0_temp_0.0", 3466.0)
     monitor_run(tmp_path, "tt_temp_0.0_gmin_low_1.0", 9000.0)
+    monitor_run(tmp_path, "sf_temp_27.0", 4600.0)
     periods = curves.monitor_periods(tmp_path)
     assert periods[("tt", 0)] == [(0.0, 3466.0), (70.0, 236.0)]
     assert periods[("tt", 1)] == [(0.0, 9000.0)]
+    assert periods[("sf", 0)] == [(27.0, 4600.0)]
+
+
+@pytest.mark.parametrize("name", ["tt_gmin_low_0.0", "tt_temp_27.0_gmin_low_2.0", "tt_temp_x", "tt_temp_."])
+def test_a_monitor_run_without_its_temperature_or_gmin_fails(tmp_path, name):
+    monitor_run(tmp_path, name, 236.0)
+    with pytest.raises(FigureError):
+        curves.monitor_periods(tmp_path)
 
 
 def test_a_monitor_run_of_another_name_fails(tmp_path):
