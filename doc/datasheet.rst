@@ -38,7 +38,7 @@ Every figure below names its source: the extracted column (the drawn
 escram_column, extracted, with schematic row drivers and stand-in latches on
 vref), the schematic, or the model. Margins are untrimmed. Unless a run is
 named, every figure comes from the CI run of `make ci` on a fresh clone of
-commit 88664f0.
+commit 71558ab.
 
 2 Pins
 ======
@@ -191,50 +191,56 @@ are tt (1.8 V, 27 C, vwr 3.3 V), ss (1.62 V, 0 C, 3.0 V), ff (1.98 V, 70 C,
 3.6 V), sf (fast n, slow p; 1.62 V, 70 C, 3.0 V) and fs (slow n, fast p;
 1.62 V, 0 C, 3.6 V).
 
-=======================  ========================  ============================  ==============  ===================  ===========
-Row                      Limit                     Worst figure                  Where           Source               Bench
-=======================  ========================  ============================  ==============  ===================  ===========
-function_tt              0 bits                    0 errors                      tt              extracted column     pattern
-pattern_bits             at least 512              512 bits read                 tt              extracted column     pattern
-function                 0 bits                    0 errors                      every corner    extracted column     pattern
-retention                0 bits after 8 ms         0 errors, 1 drooped 21.96 mV  ff, 1.62 V      extracted column     hold
-access                   at most 6 ns              3.91 ns                       ss              extracted column     hold
-access, column alone     at most 6 ns              4.16 ns                       ss              extracted column     column hold
-read_margin              at least 100 mV           203.72 mV, 20 samples         ss              extracted column     hold
-latch_offset             sigma at most 12 mV       7.85 mV, 30 samples           tt              extracted column     offset
-write_level              at most 200 mV            97.29 mV                      ss              extracted column     write
-standby                  at most 300 nW            29.81 nW                      tt              extracted column     standby
-model_droop              at most 1 of allowance    0.2165                        ff              model, extr. column  model
-ctrl_bench               0 checks                  0 failed checks               sf model        RTL around model     ctrl
-ctrl_reset               0 outputs                 0                             RTL             RTL in Icarus        ctrl
-flow_drc                 0 violations              0                             routed          flow                 flow
-flow_setup               at least 0 ns             11.259 ns                     slow, 5% derate routed netlist       flow
-flow_hold                at least 0 ns             0.114 ns                      fast, 5% derate routed netlist       flow
-retention_50ms           stretch, 0 bits           0 errors                      tt, 1.62 V      extracted column     hold
-standby_100nw            stretch, at most 100 nW   29.81 nW                      tt              extracted column     standby
-write_level_high_vdd     at most 200 mV            155.00 mV                     fs, 1.98/3.0 V  extracted column     write
-write_level_mismatch     at most 200 mV            98.09 mV, 30 samples          ss              extracted column     write
-held_data                0 bits                    0 errors                      every corner    extracted column     hold
-read_margin_vref_10k     at least 100 mV           218.33 mV                     ss              extracted column     hold
-access_vref_10k          at most 6 ns              3.92 ns                       ss              extracted column     hold
-latch_memory             within 5 mV               -1.28 mV                      ss              extracted column     offset
-standby_errors           0 bits                    0 errors                      tt              extracted column     standby
-reset_write_back         0 bits                    0 errors                      fs              extracted column     reset
-wwl_rise                 at most 3 ns              1.27 ns                       fs              schematic            wwl
-wwl_width_margin         at least 1.5 times        4.82 times                    fs              schematic            wwl
-wwl_probe_match          at most 1 ps              0 ps                          fs              schematic            wwl
-=======================  ========================  ============================  ==============  ===================  ===========
+======================  =======================  ============================  ===============  =====================  ===========
+Row                     Limit                    Worst figure                  Where            Source                 Bench
+======================  =======================  ============================  ===============  =====================  ===========
+function_tt             0 bits                   0 errors                      tt               extracted column       pattern
+pattern_bits            at least 512             512 bits read                 tt               extracted column       pattern
+function                0 bits                   0 errors                      every corner     extracted column       pattern
+retention               0 bits after 8 ms        0 errors, 1 drooped 21.50 mV  ff, 1.62 V       extracted column       hold
+access                  at most 6 ns             3.91 ns                       ss               extracted column       hold
+access, column alone    at most 6 ns             4.16 ns                       ss               extracted column       column hold
+read_margin             at least 100 mV          203.73 mV, 20 samples         ss               extracted column       hold
+latch_offset            sigma at most 12 mV      7.85 mV, 30 samples           tt               extracted column       offset
+write_level             at most 200 mV           97.29 mV                      ss               extracted column       write
+standby                 at most 300 nW           33.85 nW                      tt               extracted column       standby
+model_droop             at most 1 of allowance   0.2165                        ff               model, extr. column    model
+ctrl_bench              0 checks                 0 failed checks               sf model         RTL around model       ctrl
+ctrl_reset              0 outputs                0                             RTL              RTL in Icarus          ctrl
+flow_drc                0 violations             0                             routed           flow                   flow
+flow_setup              at least 0 ns            11.477 ns                     slow, 5% derate  routed netlist         flow
+flow_hold               at least 0 ns            0.107 ns                      fast, 5% derate  routed netlist         flow
+retention_50ms          stretch, 0 bits          0 errors                      tt, 1.62 V       extracted column       hold
+standby_100nw           stretch, at most 100 nW  33.85 nW                      tt               extracted column       standby
+write_level_high_vdd    at most 200 mV           149.92 mV                     fs, 1.98/3.0 V   extracted column       write
+write_level_mismatch    at most 200 mV           98.09 mV, 30 samples          ss               extracted column       write
+held_data               0 bits                   0 errors                      every corner     extracted column       hold
+held_data_parked        0 bits                   0 errors, 0 up to 18.49 mV    every corner     extracted column       hold
+read_margin_vref_10k    at least 100 mV          218.32 mV                     ss               extracted column       hold
+access_vref_10k         at most 6 ns             3.92 ns                       ss               extracted column       hold
+latch_memory            within 5 mV              -1.28 mV                      ss               extracted column       offset
+standby_errors          0 bits                   0 errors                      tt               extracted column       standby
+reset_write_back        0 bits                   0 errors, 0 at -196.0 mV      every corner     extracted column       reset
+wwl_rise                at most 3 ns             1.27 ns                       fs               schematic              wwl
+wwl_width_margin        at least 1.5 times       4.82 times                    fs               schematic              wwl
+wwl_probe_match         at most 1 ps             0 ps                          fs               schematic              wwl
+monitor_guard           at least 2 times         3.08 times                    sf, 0 C          extr. column, monitor  monitor
+monitor_guard_mismatch  at least 2 times         3.05 times, 30 samples        sf, 70 C         extr. column, monitor  monitor
+monitor_power           at most 0.5 nW           0.0201 nW                     tt               monitor schematic      monitor
+monitor_power_ff        stretch, at most 3 nW    0.688 nW                      ff, 70 C         monitor schematic      monitor
+======================  =======================  ============================  ===============  =====================  ===========
 
 The model's droop after the 8 ms hold agrees with the extracted column's at
-every corner: 0.0864, 0.0162, 0.2165, 0.1742 and 0.0406 of the allowance at
+every corner: 0.0864, 0.0162, 0.2165, 0.1740 and 0.0406 of the allowance at
 tt, ss, ff, sf and fs (the allowance is the larger of 15% of the column's droop
-and 10 mV). At sf the column droops 58.54 mV and the model 60.28 mV. The
-controller bench runs the controller around the model characterised at sf,
-with the leak scaled 15.0 times so that a 1 reaches the lowest readable level
-at exactly 8 ms, through three refresh periods, stops and resets at each half
-cycle of a refresh slot, the two chains of 3.4 ms, and user requests at each
-half cycle; it fails no check, and all 16 rows are lost when nothing refreshes
-for 9 ms.
+and 10 mV). At sf the column droops 58.54 mV and the model 60.28 mV, both
+with wbl held low as in the retention row. The controller bench runs the
+controller around the model characterised at sf, with its wbl-high leak
+scaled 187.1 times so that a 1 held with wbl parked high reaches the lowest
+readable level at exactly 8 ms, through three refresh periods, stops and
+resets at each half cycle of a refresh slot, the two chains of 3.4 ms, and
+user requests at each half cycle; it fails no check, and all 16 rows are lost
+when nothing refreshes for 9 ms.
 
 The sense latch regenerates with a time constant of 60.2 ps at tt, 153.1 ps
 at ss, 43.7 ps at ff, 86.0 ps at sf and 90.1 ps at fs (tau_ps of the offset
@@ -284,20 +290,133 @@ The spread of retention under mismatch, wbl parked high at sf, 70 C, comes
 from the same target. Mismatch barely moves it, because with wbl high the
 junction, not the write device's channel, carries most of the leak.
 
-==============================  =================  =================
-Figure                          Column, 20 samples Single cell, 200
-==============================  =================  =================
-Cells                           320                200
-Nominal retention               1.4785 s           1.3431 s
-Worst sample                    1.4749 s           1.3384 s
-Sigma of ln(retention)          0.00242            0.00132
-4.5 sigma retention             1.4657 s           1.3352 s
-4.5 sigma over nominal          0.9913             0.9941
-==============================  =================  =================
+==============================  ====================  ====================
+Figure                          Column, 20 samples    Single cell, 200
+==============================  ====================  ====================
+Cells                           320                   200
+Nominal retention               1.4785 s              1.3431 s
+Worst sample                    1.4749 s              1.3384 s
+Sigma of ln(retention)          0.00242               0.00132
+4.5 sigma retention             1.4657 s              1.3352 s
+4.5 sigma over nominal          0.9913                0.9941
+==============================  ====================  ====================
 
 The single cell has its own drivers and lumped row and column loads, and
 its node carries less capacitance than a drawn cell's. The retention monitor
 takes the column's factor, 0.9913.
+
+7 Retention monitor
+===================
+
+escram_retention_monitor tells a self-refresh sequencer when the array must be
+refreshed. Its node rep carries 16 replica units, each the cell's write device
+with its drain on vdd (the parked wbl level), a read device's gate and a
+2.65 um MIM capacitor, and their write gates hang on a copy of the row's write
+wordline driver. A pulse on arm charges rep through that driver to the level
+that a row write reaches, and clears req. rep then leaks as a held 1 does with
+wbl parked high. The unit carries about 17.4 fF against a drawn cell's
+28.4 fF, so rep falls about 1.6 times as fast per volt, and gmin, which acts
+per junction, cannot make the replica outlast the cells in simulation.
+
+A current-starved detector watches rep. Its input pfet, source on vdd, trips
+when its subthreshold current passes the off current of an lvt nfet, which
+grows with temperature as the pfet's does, so the trip stays between 347 and
+530 mV under vdd over the five corners and 0 to 70 C. Positive feedback then
+snaps the detector, and req rises and stays high until the next arm. Between
+trips the detector draws only the sink's off current and leakage.
+
+The pins are given in the table below.
+
+======  =========  ====================================================================
+Pin     Direction  Function
+======  =========  ====================================================================
+arm     input      high re-arms: charges rep and clears req (50 ns in the bench)
+req     output     rises when rep reaches the trip, held high until arm
+vdd     supply     core supply, 1.62 to 1.98 V
+vwr     supply     write wordline supply, 3.0 to 3.6 V
+vss     ground
+======  =========  ====================================================================
+
+The monitor bench reads, in one run, the leak current and capacitance of rep
+and of each of the 16 storage nodes of the extracted column by level, with wbl
+parked high. The period is the integral of C / I for rep from the re-armed
+level down to the trip. The cell's retention is the same integral for the
+worst storage node from the same re-armed level down to 841.08 mV, the highest
+of the five corners' lowest readable levels (fs, 0 C, 1.62 V), so it does not
+count the written 1's extra height above the re-armed level. The guard is the
+cell's retention times 0.9913, the 4.5 sigma factor of the column's spread
+(section 6), over the period. The bench then lets the monitor run free from
+one sweep step above its trip until req rises, and re-arms it in a short run,
+for the power and the trip level.
+
+The guard at each corner and temperature is given below, with signoff's gmin
+of 1e-15 S and with 1e-18 S (`make monitor-table` on commit 2ae0e32; the
+column extracted, the monitor a schematic, nominal devices).
+
+=======  =========  =========  =========  =========  =========  =========
+Corner   0 C        27 C       70 C       0 C        27 C       70 C
+         1e-15 S    1e-15 S    1e-15 S    1e-18 S    1e-18 S    1e-18 S
+=======  =========  =========  =========  =========  =========  =========
+tt       5.53       5.89       5.42       (1.96)     4.74       5.37
+ss       3.77       4.01       3.92       (1.48)     3.45       3.91
+ff       7.81       8.23       7.57       no run     6.28       7.52
+sf       3.08       3.16       3.16       no run     2.81       3.13
+fs       5.88       6.40       7.24       (2.34)     5.66       7.27
+=======  =========  =========  =========  =========  =========  =========
+
+The period from the same runs is given below.
+
+=======  =========  =========  =========  =========  =========  =========
+Corner   0 C        27 C       70 C       0 C        27 C       70 C
+         1e-15 S    1e-15 S    1e-15 S    1e-18 S    1e-18 S    1e-18 S
+=======  =========  =========  =========  =========  =========  =========
+tt       3.39 s     3.00 s     236 ms     (4924 s)   69.0 s     256 ms
+ss       4.95 s     4.37 s     309 ms     (6347 s)   89.7 s     332 ms
+ff       2.32 s     2.08 s     169 ms     no run     52.5 s     184 ms
+sf       5.06 s     4.64 s     317 ms     no run     91.2 s     343 ms
+fs       2.50 s     2.15 s     128 ms     (3144 s)   41.9 s     136 ms
+=======  =========  =========  =========  =========  =========  =========
+
+Every figure with signoff's gmin meets the guard of 2 that the monitor_guard
+row asks, the least being 3.08 at sf, 0 C. At tt, 27 C the period is 3.00 s
+with 1e-15 S and 69.0 s with 1e-18 S, over the aim of 1 s. With 1e-18 S at
+27 C the least guard is 2.81 at sf.
+
+The figures in parentheses are not resolved by the simulator. With gmin at
+1e-18 S, the leak of one replica unit read in groups of 1, 2, 4 and 16 on one
+node differs by 2.67 aA a unit at ss, at 0, 27 and 70 C alike, which is 261%
+of the unit's leak at 0 C, 3.9% at 27 C and 0.016% at 70 C
+(`make leak-resolution` on commit 54b1c8d). At 0 C with 1e-18 S every leak
+that the bench reads, about 1 to 3 aA a replica unit or storage node, is
+within that spread, so these guards measure ngspice rather than the circuit.
+At ff and sf, 0 C with 1e-18 S, the free run's operating point was not found,
+and the runs give no figures. Because each replica unit is built from the
+cell's own devices, a unit and a cell leak alike when the devices set the
+leak, and the guard then follows from the capacitance per unit and the two
+voltage spans alone, about 3.3 at ss, 0 C (1.6 times a span of 644 mV to the
+readable level over 315 mV to the trip).
+
+The monitor's supply power over a whole period, the approach from its leak
+currents plus one trip and re-arm, is given below (the same runs, gmin
+1e-15 S).
+
+==========================  ===========  ====================================
+Case                        Power        Row
+==========================  ===========  ====================================
+tt, 27 C                    0.0201 nW    monitor_power, at most 0.5 nW
+ff, 70 C                    0.688 nW     monitor_power_ff, at most 3 nW
+sf, 70 C                    1.00 nW      highest of the 15 cases
+==========================  ===========  ====================================
+
+Under mismatch of the monitor and the column together, 30 samples at sf,
+70 C (the monitor_guard_mismatch row, CI run on 71558ab), the trip lies
+between 1117.9 and 1140.2 mV against 1129.3 mV nominal, the period between
+306 and 328 ms against 317 ms, and the guard between 3.05 (sample 22) and
+3.26 against 3.16, so the least sample keeps 1.5 times the row's guard of 2.
+The monitor's power over a period lies between 0.73 and 1.56 nW in those
+samples.
+
+The period against temperature at tt is drawn in section 11.
 
 8 Crossings and listed misses
 =============================
@@ -315,6 +434,10 @@ Corner, vwr 3 V   vdd 1.62 V       vdd 1.8 V        vdd 1.98 V
 ss, 0 C           97.29 mV         107.28 mV        132.61 mV
 fs, 0 C           97.68 mV         106.98 mV        155.00 mV
 ================  ===============  ===============  ===============
+
+The CI run on 71558ab, whose decks start every output latch decided, gives
+132.61 mV at ss and 149.92 mV at fs with vdd at 1.98 V (row
+write_level_high_vdd) and 97.29 mV at ss with vdd at 1.62 V.
 
 All 23 crossings were run again on the extracted column with the boosted
 driver (`make crossings` on the tree of commit ec62f65, doc/crossings.rst,
@@ -351,10 +474,10 @@ through d_cosim, as a sixteenth of its energy less the leakage over it.
 ==========================================  ===============  ==============================================
 Item                                        Figure           Source
 ==========================================  ===============  ==============================================
-Macro leakage, tt                           0.70 nW          extracted column, standby bench
-Energy of a row refresh, tt                 7.28 pJ          extracted column, standby bench
-Macro standby, tt                           29.81 nW         extracted column, standby bench
-Controller at the refresh activity, tt      255.9 uW         routed netlist, flow bench
+Macro leakage, tt                           4.54 nW          extracted column, standby bench
+Energy of a row refresh, tt                 7.33 pJ          extracted column, standby bench
+Macro standby, tt                           33.85 nW         extracted column, standby bench
+Controller at the refresh activity, tt      256.2 uW         routed netlist, flow bench
 Burst before a clock stop, tt               118.56 pJ        extracted column, stop-cycle run
 Burst after the restart, tt                 120.03 pJ        extracted column, stop-cycle run
 Clock-stop cycle, tt                        238.59 pJ        extracted column, stop-cycle run
@@ -362,10 +485,24 @@ Macro standby from the restart burst, tt    30.71 nW         extracted column, s
 Macro at one stop every 4 ms, tt            90.35 nW         extracted column, stop-cycle run
 ==========================================  ===============  ==============================================
 
+With wbl parked high, the leakage that the bench averages over its 5 us is
+mostly charge flowing into the 0s. A write leaves a 0 about 240 mV below
+ground at tt, so its write device, with its gate at 0 V, conducts from the
+high bitline. A run by hand of the CI's standby deck (clone of 71558ab, tt),
+with every storage node read at both ends of that window, gives the 128 0s a
+rise of 2.70 to 2.87 mV and the 128 1s of 0.02 mV in the 5 us, about 2.0 nA
+into the 0s at about 28 fF a node, against 2.37 nA from vdd in all. The 0 rises
+more slowly as it nears ground: the hold bench with wbl parked high takes a
+held 0 from -242 to -104 mV in 8 ms at tt, so over a 4 ms refresh period
+the 0s draw at most 128 x 28 fF x 138 mV / 4 ms = 0.12 nA, 0.22 nW. The
+4.54 nW of the table therefore overstates the macro's leakage; it is kept as
+the bench measures it. The stop-cycle figures below come from before the
+parked bitlines and were not run again.
+
 The controller's figure is its own at 20 MHz, taken from a gate-level
 simulation of the routed netlist over one 250 us refresh period. Half of it is
 the clock tree and nearly all the rest the internal power of its 141
-flip-flops, so it is about 8,000 times the macro's standby. A user adds the
+flip-flops, so it is about 7,600 times the macro's standby. A user adds the
 two, and a system that needs the macro's figure must clock the controller
 slower or gate its clock between refreshes.
 
@@ -408,3 +545,11 @@ The drawn column, on its side in four strips (scripts/plot_layout.py).
 Droop of a written 1 over the 8 ms hold with clocks stopped and wbl low, model
 (dashed) against extracted column (solid), at the five corners, from the
 model bench's own runs.
+
+.. image:: curve_monitor_period.png
+
+The monitor's period against temperature at tt, with both values of gmin
+(`make monitor-table` on commit 2ae0e32, extracted column, monitor
+schematic). Below about 40 C the two curves part, because signoff's gmin sets
+the leak there. With 1e-18 S the spread of 2.67 aA a unit is 53% of
+the leak at 10 C and 11% at 20 C, and the 0 C point is not resolved.

@@ -298,7 +298,7 @@ drew different samples, because the hand decks lacked signoff's .spiceinit
 then matched signoff's exactly.
 
 6.5 Offset search step left undecided
-------------------------------------
+-------------------------------------
 
 At ss, mismatch sample 4 printed no offset_mv, so the 30-sample latch_offset
 row was unmeasured there (`make crossings` on ec62f65). Step 11 of the search
@@ -470,6 +470,16 @@ the sequencers pack their outputs into ports of at most 32 bits.
    holds 0.005 pJ, nothing beside a row refresh, but an average
    from 0.5 us to 2 us read 2.0 nW. Leakage is now averaged from 5 us to
    10 us after the stop. The source of the tail was not traced.
+6. Open: a helper's run of the standby bench at tt, during the work on
+   retention, read 2.45 mA from the supplies until 101 ns. The sequencers
+   declare rst_n low from time 0, so it never falls and the asynchronous
+   reset never fires. rwl_b stays unknown until the first clock fall, the
+   bridges drive that as 0 V, and every row's rwl is high until then. The
+   stop-cycle deck starts the same way. It lies before every measured
+   window, and it is not yet mended. The same helper saw the bypass decks'
+   supply currents ring by about 1.95 uA on vwr and 0.16 uA on vdd from
+   step to step, averaging near zero. Neither was run again here; both go
+   with the system standby (design review V5).
 
 11 CI time again
 ================
@@ -543,3 +553,35 @@ runs used 5,647 s of analysis CPU and the pattern's five 1,139 s, against
     pfet (0.42/20 um): the detector never tripped above 0.8 V. A sink 330
     times wider trips at 0.91 V at sf, 0 C, with a guard of 1.90, and is the
     planted fault.
+12. Note 2's smooth current does not make the leak right. With gmin at
+    1e-18 S, replica units in groups of 1, 2, 4 and 16 on nodes of their own
+    read 2.81, 1.87, 3.69 and 1.02 aA a unit at ss, 0 C, and differ by the
+    same 2.67 aA a unit at 27 and 70 C (`make leak-resolution` on 54b1c8d).
+    ngspice resolves a device's leak no better than that, so the 0 C guards
+    with 1e-18 S (1.48 at ss, 1.96 at tt, 2.34 at fs) are listed in the
+    datasheet as not resolved, and the deck's comment that claimed the
+    current was resolved well under an attoampere was corrected.
+13. The free run kept the deck's arm pulse at 1 s. With 1e-18 S at 27 C the
+    replica needs about 2 s to fall its 10 mV to the trip, so arm re-armed
+    it first and the run never tripped, at all five corners. arm now stays
+    low for twice the free run.
+14. The re-arm run's operating point, with the detector tripped, did not
+    converge at 0 C with 1e-18 S and ngspice stayed in its transient
+    operating point for more than 18 minutes. The re-arm lasts 12 us, in
+    which signoff's gmin moves the replica by about 1 uV, so it keeps that
+    gmin.
+15. ngspice goes on after an operating point that it could not find. At ff
+    and sf, 0 C with 1e-18 S the free run started that way and reported a
+    trip at 0 s. monitor_figures now refuses a run whose log holds such a
+    failure, and signoff reports the run as failed as well.
+16. The period curve expected the run folders to be named corner, temp and
+    gmin_low in that order. signoff orders the swept parameters by name, so
+    the curve script now reads them in any order.
+17. Note 5's reset bench ran at fs alone, the corner of the slowest wordline
+    fall. There the planted early release of d_b (ctrl_reset_releases_d_b)
+    leaves the write-back's 0 at 451 mV, which slow n at 0 C still reads as
+    0, and the CI run on 54b1c8d reported the fault as not caught. The same
+    patched copy leaves the 0 at 563 mV at ff, where it reads as 1, and at
+    411 mV at sf (`signoff sim` of the reset bench, one corner a run). The
+    row reset_write_back is now read at every corner; the unpatched
+    controller leaves the 0 between -297 and -196 mV at ff, sf, tt and ss.

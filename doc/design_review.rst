@@ -81,9 +81,12 @@ exist yet, and the finding stays open until it does.
        the next clock fall.
      - ctrl bench: reset at each half cycle of a refresh slot and the reset
        test's order check; fault ctrl_reset_releases_d_b. reset bench: the
-       controller in d_cosim reset halfway through writing back a 1, one
-       column at fs, row reset_write_back; the same fault planted as
-       ctrl_reset_releases_d_b_column fails it.
+       controller in d_cosim reset halfway through writing back a 0 (wbl
+       parks high, so an early release writes the 0 toward 1), one column at
+       every corner, row reset_write_back; the same fault planted as
+       ctrl_reset_releases_d_b_column fails it at ff, where the 0 is left
+       at 563 mV and reads as 1 (`signoff sim` of the reset bench on the
+       patched copy of 54b1c8d).
    * - R9
      - A controller copying q to d_b inverts the row on every refresh, and
        checks after an even number of visits pass.
@@ -226,7 +229,8 @@ that were not built then and were carried as rules (section 4).
      - high
      - Rule 5 of section 4.
      - ctrl bench, leak scaled so that a 1 reaches the readable level at
-       8 ms (15.0 times at sf); fault ctrl_timer_full_width
+       8 ms with wbl parked high (187.1 times at sf, CI run on 71558ab);
+       fault ctrl_timer_full_width
    * - T7
      - A model that gives q from rwl passes controllers that raise sae with
        rwl or keep pre_b high between reads.
@@ -354,8 +358,10 @@ not built yet, and stay open until their runs exist.
        table is a make target with recorded results, and CI's monitor bench
        starts its replica just above the trip.
      - `make retention-table` (with its full hold at sf, 70 C) and `make
-       monitor-table`, both recorded in the datasheet; the monitor rows in
-       CI, with the bench's CPU time in the CI log
+       monitor-table`, both recorded in the datasheet; `make
+       leak-resolution`, which shows the 0 C figures with gmin 1e-18 S
+       unresolved; the monitor rows in CI, with the bench's CPU time in the
+       CI log
 
 6 Review of the landed work
 ===========================
@@ -394,7 +400,8 @@ steps rework.
        latch decided with a .nodeset; the same start was in the write, hold,
        read_level, reset, retention and pattern decks (339 to 362 uA at tt).
      - vdd at the start of each rig deck after the repair, 0.04 nA at tt
-       and 0.9 nA at sf (design notes, section 8, note 1); the CI run
+       and 0.9 nA at sf (design notes, section 8, note 1); the CI run on
+       71558ab
    * - V3
      - The 200-seed retention spread and the 20-sample column spread were
        taken on the schematic only.

@@ -28,69 +28,84 @@ compared with a reference by one StrongARM latch per column.
 ## 2 Results
 
 The figures below come from one run of `make ci` (the test command of .ci/run)
-on a fresh clone of commit 88664f0 with an empty HOME. Benches that hold the
-column (pattern, hold, write, standby, reset, offset) simulate escram_column
-extracted from its drawn layout; the row drivers and the stand-in latches on
-vref stay schematics, with estimated wires between the blocks. The standby and
-reset benches take their controls from the controller's RTL through d_cosim. The
-wwl bench is schematic only. Nominal devices unless samples are given. The
-datasheet (doc/datasheet.rst) gives every row with its source, the timing,
-the operating conditions, area, power and the main curves.
+on a fresh clone of commit 71558ab with an empty HOME. Benches that hold the
+column (pattern, hold, write, standby, reset, offset, monitor) simulate
+escram_column extracted from its drawn layout; the row drivers, the stand-in
+latches on vref and the retention monitor stay schematics, with estimated
+wires between the blocks. The standby and reset benches take their controls
+from the controller's RTL through d_cosim. The wwl bench is schematic only.
+Nominal devices unless samples are given. The datasheet (doc/datasheet.rst)
+gives every row with its source, the timing, the operating conditions, area,
+power and the main curves.
 
 | Row | Limit | Worst figure | Where | Source | Bench |
 |---|---|---|---|---|---|
 | function_tt | 0 bits | 0 errors | tt | extracted column | pattern |
 | pattern_bits | at least 512 | 512 bits read | tt | extracted column | pattern |
 | function | 0 bits | 0 errors at every corner | tt, ss, ff, sf, fs | extracted column | pattern |
-| retention | 0 bits after 8 ms | 0 errors (a 1 drooped 21.96 mV) | ff, 1.62 V | extracted column | hold |
+| retention | 0 bits after 8 ms | 0 errors (a 1 drooped 21.50 mV) | ff, 1.62 V | extracted column | hold |
 | access | at most 6 ns | 3.91 ns | ss | extracted column | hold |
 | access, column alone | at most 6 ns | 4.16 ns | ss | extracted column, row lines from sources | column hold (signoff/column.toml) |
-| read_margin | at least 100 mV, 20 samples | 203.72 mV | ss, sample 15 | extracted column | hold |
+| read_margin | at least 100 mV, 20 samples | 203.73 mV | ss, sample 15 | extracted column | hold |
 | latch_offset | sigma at most 12 mV, 30 samples | 7.85 mV | tt | extracted column | offset |
 | write_level | at most 200 mV | 97.29 mV | ss | extracted column | write |
-| standby | at most 300 nW | 29.81 nW (0.70 nW leakage, 7.28 pJ a row refresh) | tt | extracted column, controller RTL in d_cosim | standby |
+| standby | at most 300 nW | 33.85 nW (4.54 nW leakage, 7.33 pJ a row refresh) | tt | extracted column, controller RTL in d_cosim | standby |
 | model_droop | at most 1 of allowance | 0.2165 | ff | model against extracted column | model |
 | ctrl_bench | 0 checks | 0 failed checks | model characterised at sf | RTL around the model | ctrl |
 | ctrl_reset | 0 outputs | 0 unknown outputs | | RTL in Icarus | ctrl |
 | flow_drc | 0 violations | 0 | | routed netlist | flow |
-| flow_setup | at least 0 ns | 11.259 ns | slow, 5% derate | routed netlist | flow |
-| flow_hold | at least 0 ns | 0.114 ns | fast, 5% derate | routed netlist | flow |
+| flow_setup | at least 0 ns | 11.477 ns | slow, 5% derate | routed netlist | flow |
+| flow_hold | at least 0 ns | 0.107 ns | fast, 5% derate | routed netlist | flow |
 | retention_50ms (stretch) | 0 bits after 50 ms | 0 errors | tt, 1.62 V | extracted column | hold |
-| standby_100nw (stretch) | at most 100 nW | 29.81 nW | tt | extracted column, controller RTL in d_cosim | standby |
+| standby_100nw (stretch) | at most 100 nW | 33.85 nW | tt | extracted column, controller RTL in d_cosim | standby |
 
-Both configurations gave SIGNOFF PASS in that run, with all nine planted
-faults caught. The hold, column hold and pattern decks set device bypass from
-that commit on, which moved the worst read margin from 203.40 to 203.72 mV and
-the margin with vref through 10 kohm from 218.48 to 218.33 mV and the
-retention droop from 21.95 to 21.96 mV against the run on dd8e066; the other
-figures that the tables quote round as before.
+Both configurations gave SIGNOFF PASS in that run, with all ten planted
+faults caught. Against the run on 88664f0, the .nodeset that starts every
+output latch decided (design notes, section 8, note 1) moved the retention
+droop from 21.96 to 21.50 mV and the write level at fs, 1.98 V from 155.00 to
+149.92 mV; the controller that parks d_b low moved the flow's setup slack from
+11.259 to 11.477 ns and its hold slack from 0.114 to 0.107 ns. Standby
+leakage rose from 0.70 to 4.54 nW: with wbl parked high, the 0s that a write
+leaves below ground charge through their write devices from the bitline in
+the 5 us after the burst that the standby bench averages (datasheet,
+section 10).
 
-The project's own rows, from the design reviews, are below.
+The project's own rows, from the design reviews and the retention monitor,
+are below.
 
 | Row | Limit | Worst figure | Where | Source | Bench |
 |---|---|---|---|---|---|
-| write_level_high_vdd | at most 200 mV | 155.00 mV | fs, vdd 1.98 V, vwr 3.0 V | extracted column | write |
+| write_level_high_vdd | at most 200 mV | 149.92 mV | fs, vdd 1.98 V, vwr 3.0 V | extracted column | write |
 | write_level_mismatch | at most 200 mV, 30 samples | 98.09 mV | ss, sample 28 | extracted column | write |
 | held_data | 0 bits | 0 errors at every corner | all five | extracted column | hold |
-| read_margin_vref_10k | at least 100 mV | 218.33 mV | ss, vref through 10 kohm | extracted column | hold |
+| held_data_parked | 0 bits | 0 errors at every corner (a held 0 at most 18.49 mV, at sf) | all five, wbl parked high | extracted column | hold |
+| read_margin_vref_10k | at least 100 mV | 218.32 mV | ss, vref through 10 kohm | extracted column | hold |
 | access_vref_10k | at most 6 ns | 3.92 ns | ss, vref through 10 kohm | extracted column | hold |
 | latch_memory | within 5 mV | -1.28 mV | ss | extracted column | offset |
 | standby_errors | 0 bits | 0 errors (16 reads, 256 storage nodes) | tt | extracted column, controller RTL in d_cosim | standby |
-| reset_write_back | 0 bits | 0 errors (a 1 held at 1487.9 mV) | fs | extracted column, controller RTL in d_cosim | reset |
+| reset_write_back | 0 bits | 0 errors at every corner (the 0 released at -196.0 mV, at ss) | all five | extracted column, controller RTL in d_cosim | reset |
 | wwl_rise | at most 3 ns | 1.27 ns | fs | schematic | wwl |
 | wwl_width_margin | at least 1.5 times | 4.82 times | fs | schematic | wwl |
 | wwl_probe_match | at most 1 ps | 0 ps | fs | schematic | wwl |
+| monitor_guard | at least 2 times | 3.08 times | sf, 0 C (15 cases, 3.08 to 8.23) | extracted column, monitor schematic | monitor |
+| monitor_guard_mismatch | at least 2 times, 30 samples | 3.05 times | sf, 70 C, sample 22 | extracted column, monitor schematic | monitor |
+| monitor_power | at most 0.5 nW | 0.0201 nW | tt | monitor schematic | monitor |
+| monitor_power_ff (stretch) | at most 3 nW | 0.688 nW | ff, 70 C | monitor schematic | monitor |
 
 The crossings of the specification's ranges and the retention spread were run on
 the schematic before the column was drawn, with the first write wordline driver,
 and the crossings again on the extracted column with the boosted driver; both
 are recorded in doc/crossings.rst. The CPU time of each bench is printed at
-the end of every CI run. The run on 88664f0 used 9,465 s of ngspice analysis
-time in 189 deck runs (hold 5,647 s in 108, offset 1,621 s, pattern 1,139 s,
-write 584 s, standby 259 s, the column's own hold 138 s, wwl 70 s, reset
-6 s). The command benches are not in that table, which reads ngspice's own
-timing: the model bench printed 62 to 81 s of CPU a corner. make ci took
-26 min 1 s on 8 cores, within the 30-minute aim.
+the end of every CI run. The run on 71558ab used 11,551 s of ngspice analysis
+time in 245 deck runs (hold 6,418 s in 113, monitor 1,816 s in 47, offset
+1,068 s in 35, pattern 1,035 s in 5, write 721 s in 33, standby 292 s, the
+column's own hold 118 s in 5, wwl 43 s, reset 41 s in 5). The command benches
+are not in that table, which reads ngspice's own timing. make ci took 39 min
+41 s on 8 cores, over the 30-minute aim of the specification (26 min 1 s on
+88664f0, before the parked-bitline hold and the monitor): the spec check took
+1,621 s and the faults check 669 s, of which the planted low trip waited
+626 s on its 15 monitor runs, which signoff ran two at a time. The miss is
+listed in signoff/pending.
 
 ## 3 Blocks
 
@@ -166,7 +181,9 @@ retention to failure of the extracted column at five cases, wbl low and parked
 high, with one full hold to check it and the spread under mismatch, and `make
 monitor-table` the retention monitor's guard over the corners and temperatures
 with both values of gmin and its period against temperature; the datasheet
-records both (sections 6 and 7). `make ci` runs `signoff run` on
+records both (sections 6 and 7). `make leak-resolution` reads replica units in
+groups of 1, 2, 4 and 16 at ss with gmin 1e-18 S, whose spread is the least
+leak that ngspice resolves. `make ci` runs `signoff run` on
 signoff/column.toml (DRC, LVS, extraction and the access row of the drawn
 column) and on signoff/escram.toml (every row, with the extracted column in
 every bench that holds it).
@@ -195,17 +212,22 @@ curves (`make curves`) need matplotlib.
 ## 8 Open items
 
 signoff/pending lists every row that is not met, with its figure, and every
-part of the specification that is not built yet. It holds no row now. Ten
+part of the specification that is not built yet. It holds one row, ci_time:
+make ci takes 39 min 41 s on 8 cores, over the specification's aim of 30
+minutes (section 2). Ten
 planted faults are caught in CI: wwl_pulldown_narrow and wwl_boost_cap_short
 (circuits; the second moves the model's written level), sn_via3_missing
 (layout), rdata_no_reset (logic, reset test), four controller slips of the
 design review caught by the ctrl bench, the reset slip of design review R8
-caught again on transistors by the reset bench, and a retention monitor that
+caught again on transistors by the reset bench (at ff, where the 0 that the
+early release leaves at 563 mV reads as 1), and a retention monitor that
 trips at the lowest readable level, caught by monitor_guard. The offset
 search, which once left one mismatch sample at ss undecided, now decides at
 every step (design notes, 6.5). The retention monitor's guard with gmin at
-1e-18 S is recorded with its cold cases, where the cells' leak is within
-attoamperes of the simulator's floor (datasheet, section 7). The self-refresh
+1e-18 S is recorded at 27 and 70 C. At 0 C with 1e-18 S the whole leak lies
+within the 2.67 aA a unit that ngspice resolves, so those three guards are
+listed as not resolved and two more runs found no operating point (datasheet,
+section 7). The self-refresh
 sequencer, its oscillator, the system standby and the drawn macro are the
 next steps; design review U1 to U4 and V4 and V5 wait for them.
 doc/design_review.rst gives the review findings and the runs that cover them.
