@@ -186,8 +186,8 @@ def plot_droop(curves, out):
 # Monitor period against temperature
 # -----------------------------------------------------------------------------
 # signoff names a run by its corner and then each swept parameter, in any order
-RUN_NAME = re.compile(r"^(?P<corner>[a-z]+)(?P<params>(_(temp|gmin_low)_-?[0-9]+(\.[0-9]+)?)+)$")
 RUN_PARAM = re.compile(r"_(temp|gmin_low)_(-?[0-9]+(?:\.[0-9]+)?)")
+RUN_NAME = re.compile(rf"^(?P<corner>[a-z]+)(?P<params>(?:{RUN_PARAM.pattern})+)$")
 
 
 def monitor_periods(bench_folder):
