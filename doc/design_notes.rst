@@ -582,6 +582,8 @@ runs used 5,647 s of analysis CPU and the pattern's five 1,139 s, against
     leaves the write-back's 0 at 451 mV, which slow n at 0 C still reads as
     0, and the CI run on 54b1c8d reported the fault as not caught. The same
     patched copy leaves the 0 at 563 mV at ff, where it reads as 1, and at
-    411 mV at sf (`signoff sim` of the reset bench, one corner a run). The
-    row reset_write_back is now read at every corner; the unpatched
-    controller leaves the 0 between -297 and -196 mV at ff, sf, tt and ss.
+    411 mV at sf (`signoff sim` of the reset bench on the patched copy of
+    54b1c8d, extracted column, one corner a run). The row reset_write_back
+    is now read at every corner; the unpatched controller leaves the 0
+    between -297 and -196 mV at ff, sf, tt and ss (the CI run on 71558ab,
+    extracted column).

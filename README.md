@@ -220,7 +220,8 @@ planted faults are caught in CI: wwl_pulldown_narrow and wwl_boost_cap_short
 (layout), rdata_no_reset (logic, reset test), four controller slips of the
 design review caught by the ctrl bench, the reset slip of design review R8
 caught again on transistors by the reset bench (at ff, where the 0 that the
-early release leaves at 563 mV reads as 1), and a retention monitor that
+early release leaves at 563 mV reads as 1; `signoff sim` of the reset bench
+on a patched copy of 54b1c8d, extracted column), and a retention monitor that
 trips at the lowest readable level, caught by monitor_guard. The offset
 search, which once left one mismatch sample at ss undecided, now decides at
 every step (design notes, 6.5). The retention monitor's guard with gmin at
