@@ -186,3 +186,69 @@ def test_read_level_reads_a_0_before_the_cell_under_test():
 
 def test_committed_decks_are_current():
     assert waves.main(["--check"]) == 0
+
+
+# -----------------------------------------------------------------------------
+# Self-refresh slot
+# -----------------------------------------------------------------------------
+@pytest.mark.parametrize("half_ns", waves.SR_HALF_LIMITS_NS)
+def test_slot_write_is_at_least_as_long_as_at_20_mhz(half_ns):
+    schedule = waves.Schedule(columns=1)
+    schedule.slot(2, write=[1], half_ns=half_ns)
+    start = waves.START_NS
+    wwl_rises, wwl_falls = edges(schedule.waves["wwl_en2"])
+    data_set, data_parked = edges(schedule.waves["d_b0"])
+    assert data_set == start + 4 * half_ns
+    assert (wwl_rises, wwl_falls) == (start + 5 * half_ns, start + 10 * half_ns)
+    assert wwl_falls - wwl_rises >= waves.HALF_NS
+    assert data_parked - wwl_falls == 2 * half_ns
+    assert schedule.end == start + 14 * half_ns
+
+
+@pytest.mark.parametrize("half_ns", waves.SR_HALF_LIMITS_NS)
+def test_slot_read_keeps_the_phases_apart_and_senses_after_t_rs(half_ns):
+    schedule = waves.Schedule(columns=1)
+    schedule.slot(4, read=[1], half_ns=half_ns)
+    pre_b, rwl_b, sae = schedule.waves["pre_b"], schedule.waves["rwl_b4"], schedule.waves["sae"]
+    read = schedule.reads[0]
+    assert edges(pre_b)[0] == waves.START_NS
+    assert rwl_b.changes == [(read.rwl, 0), (read.rwl + 2 * half_ns, 1)]
+    assert sae.changes == [(read.sae, 1), (read.sae + half_ns, 0)]
+    assert read.rwl - (edges(pre_b)[0] + waves.EDGE_NS) >= 1.0
+    assert edges(pre_b)[1] - (edges(sae)[1] + waves.EDGE_NS) >= 1.0
+    assert read.sae - read.rwl >= waves.FAST_SENSE_NS
+    assert edges(sae)[1] < read.time < read.end == waves.START_NS + 4 * half_ns
+
+
+def test_slot_refuses_half_periods_outside_its_range_and_an_empty_slot():
+    schedule = waves.Schedule(columns=1)
+    for half_ns in (5.9, 25.1):
+        with pytest.raises(waves.WaveError):
+            schedule.slot(0, write=[1], half_ns=half_ns)
+    with pytest.raises(waves.WaveError):
+        schedule.slot(0)
+    with pytest.raises(waves.WaveError):
+        schedule.slot(0, write=[2])
+
+
+def test_write_sr_reads_each_node_after_d_b_is_back_and_before_the_next_slot():
+    deck = waves.write_deck(waves.write_sr_schedule(), waves.WRITE_SR_TITLE)
+    slot_ns = 14 * waves.SR_HALF_NS
+    for row in range(waves.ROWS):
+        at = waves.START_NS + (row + 1) * slot_ns - 1.0
+        assert f"meas tran sn{row} find v(xcol.xcell{row}.sn) at={at:g}n" in deck
+    assert deck.startswith("* Escram write at the self-refresh slot")
+
+
+def test_read_level_sr_runs_the_fast_reads_first_then_the_slot_reads():
+    schedule = waves.read_level_sr_schedule()
+    fast = waves.read_level_schedule()
+    assert schedule.reads[:2] == fast.reads
+    slot_zero, slot_one = schedule.reads[2:]
+    assert (slot_zero.row, slot_zero.expected, slot_one.row, slot_one.expected) == (1, 0, 0, 1)
+    assert slot_one.sae - slot_one.rwl == waves.SR_HALF_NS
+    deck = waves.read_level_sr_deck()
+    assert f"tran 0.1n {fast.end + 1:g}n 0" in deck
+    assert f"meas tran q_read find v(q) at={slot_one.time:g}n" in deck
+    for figure in ("read_level_mv", "read_level_sr_mv", "sr_excess_mv"):
+        assert f'echo "{figure} = $&{figure}"' in deck
