@@ -1152,13 +1152,14 @@ def model_hold_deck():
 # the free run, which starts the replica just above the trip and lets it trip,
 # and for the re-arm run, which starts it just under the trip and arms it.
 MONITOR_SWEEP_LOW_V = 0.8      # under the highest of the corners' lowest readable levels
-MONITOR_SWEEP_STEP_V = 0.01
+MONITOR_SWEEP_STEP_V = 0.02    # 10 mV took about 3 times as long and moved sf's guards by 0.06 at most
 MONITOR_RUN_FALL_V = 0.03      # the free run lasts the replica's fall by this at the trip's leak
 MONITOR_RUN_MIN_US = 200.0     # and at least this, for the detector's own snap
 MONITOR_ARM_NS = 50.0          # a write's wordline pulse, twice the write time
 MONITOR_ARM_DELAY_US = 2.0     # from the re-arm run's start to arm
 MONITOR_SETTLE_US = 10.0       # after arm falls
 MONITOR_REARM_BELOW_V = 0.005  # the re-arm run's replica under the trip, so it starts tripped
+MONITOR_REARM_STEP_NS = 20.0   # the re-arm run's largest step; the arm pulse's edges are breakpoints
 MONITOR_NODES = ["xmon.rep", "xmon.a", "xmon.b", "req"]
 
 
@@ -1263,7 +1264,7 @@ def monitor_deck():
              f"alterparam rep_start = $&below", f"alterparam t_arm = {MONITOR_ARM_DELAY_US:g}u",
              "alterparam a_start = $&vdd_value", "alterparam b_start = 0", "reset",
              "option method=gear",
-             f"tran 1n {MONITOR_ARM_DELAY_US + (arm_end * 1e-3) + MONITOR_SETTLE_US:g}u 0 5n",
+             f"tran 1n {MONITOR_ARM_DELAY_US + (arm_end * 1e-3) + MONITOR_SETTLE_US:g}u 0 {MONITOR_REARM_STEP_NS:g}n",
              "rusage time",
              "let last = length(time) - 1",
              "let rearm_v = v(xmon.rep)[last]", "let req_start = v(req)[0]", "let req_end = v(req)[last]",

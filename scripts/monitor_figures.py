@@ -38,7 +38,7 @@ READ_LEVEL_V = 0.84108
 # Retention to failure; make retention-table on 8c3282c).
 TAIL_FACTOR = 0.9913
 
-SWEEP_STEP_V = 0.01            # the deck's DC sweep, whose trip falls between two steps
+SWEEP_STEP_V = 0.02            # the deck's DC sweep, whose trip falls between two steps
 RAMP_START_S = 100e-9          # the deck's capacitance ramp
 RAMP_END_S = 2100e-9
 CAP_STEP_V = 0.02              # capacitance read every 20 mV of the ramp
