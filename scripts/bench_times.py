@@ -7,13 +7,14 @@
     bench_times.py SPEC_FOLDER [SPEC_FOLDER ...]
 
 Each SPEC_FOLDER (build/signoff/NAME/spec, one a configuration) holds one
-folder a bench and one a run below it, each with a run.log (signoff's
-layout); benches are listed as NAME/BENCH. Every analysis in a deck is followed by
-'rusage time', whose line "Total analysis time (seconds) = X" gives the
-CPU time of that analysis alone (ngspice starts it again after each
-reset); a run's time is the sum of its lines. Parsing the deck and writing
-output are not in it. A run without that line, or with a garbled one,
-exits 1.
+folder a bench and one a run below it, each with a run.log of a deck or a
+command.log of a command bench (signoff's layout); benches are listed as
+NAME/BENCH. Every analysis in a deck is followed by 'rusage time', whose line
+"Total analysis time (seconds) = X" gives the CPU time of that analysis alone
+(ngspice starts it again after each reset); a run's time is the sum of its
+lines. Parsing the deck and writing output are not in it. A command bench
+prints its children's CPU time once, as "cpu_s = X". A run without its line,
+or with a garbled one, exits 1.
 """
 
 import re
@@ -21,6 +22,7 @@ import sys
 from pathlib import Path
 
 LINE = re.compile(r"(?m)^Total analysis time \(seconds\) = (\S+)\s*$")
+COMMAND_LINE = re.compile(r"(?m)^cpu_s = (\S+)\s*$")
 
 
 class TimeError(ValueError):
@@ -40,16 +42,31 @@ def run_seconds(text, where):
     return sum(seconds)
 
 
+def command_seconds(text, where):
+    found = COMMAND_LINE.findall(text)
+    if len(found) != 1:
+        raise TimeError(f"{where}: {len(found)} 'cpu_s' lines, not one")
+    try:
+        seconds = float(found[0])
+    except ValueError:
+        raise TimeError(f"{where}: '{found[0]}' is not a time") from None
+    if not seconds >= 0:
+        raise TimeError(f"{where}: a negative time")
+    return seconds
+
+
 def bench_times(folder):
-    """{bench: (runs, seconds)} over every run folder with a run.log."""
+    """{bench: (runs, seconds)} over every run folder with a run.log or a command.log."""
     folder = Path(folder)
     if not folder.is_dir():
         raise TimeError(f"{folder} is not a folder")
     times = {}
-    for log in sorted(folder.glob("*/*/run.log")):
+    logs = [(log, run_seconds) for log in folder.glob("*/*/run.log")]
+    logs += [(log, command_seconds) for log in folder.glob("*/*/command.log")]
+    for log, seconds_of in sorted(logs):
         bench = log.parent.parent.name
         runs, seconds = times.get(bench, (0, 0.0))
-        times[bench] = (runs + 1, seconds + run_seconds(log.read_text(errors="replace"), log))
+        times[bench] = (runs + 1, seconds + seconds_of(log.read_text(errors="replace"), log))
     if not times:
         raise TimeError(f"{folder} holds no run logs")
     return times

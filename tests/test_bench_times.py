@@ -6,10 +6,10 @@ import pytest
 import bench_times
 
 
-def write_run(root, bench, point, text):
+def write_run(root, bench, point, text, name="run.log"):
     folder = root / bench / point
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text(text)
+    (folder / name).write_text(text)
 
 
 def test_runs_add_up_per_bench(tmp_path):
@@ -17,6 +17,20 @@ def test_runs_add_up_per_bench(tmp_path):
     write_run(tmp_path, "hold", "ff", "Total analysis time (seconds) = 7.25\n")
     write_run(tmp_path, "write", "ss", "Total analysis time (seconds) = 0.5\n")
     assert bench_times.bench_times(tmp_path) == {"hold": (2, 19.75), "write": (1, 0.5)}
+
+
+def test_command_benches_are_counted_beside_decks(tmp_path):
+    write_run(tmp_path, "hold", "tt", "Total analysis time (seconds) = 2\n")
+    write_run(tmp_path, "model", "tt", "failures = 0\ncpu_s = 61.5\n", name="command.log")
+    write_run(tmp_path, "model", "ss", "cpu_s = 80\n", name="command.log")
+    assert bench_times.bench_times(tmp_path) == {"hold": (1, 2.0), "model": (2, 141.5)}
+
+
+@pytest.mark.parametrize("text", ["", "failures = 0\n", "cpu_s = abc\n", "cpu_s = -1\n",
+                                  "cpu_s = nan\n", "cpu_s = 1\ncpu_s = 2\n"])
+def test_a_command_without_one_good_time_fails(text):
+    with pytest.raises(bench_times.TimeError):
+        bench_times.command_seconds(text, "command")
 
 
 def test_every_analysis_of_a_run_adds_up():
