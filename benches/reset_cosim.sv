@@ -14,13 +14,14 @@ module escram_reset_cosim (
     localparam real INTO_NS  = 12.5;    // halfway through wwl_en's half cycle
 
     logic        clk = 1'b0, rst_n = 1'b0, mark = 1'b0;
-    logic        stop_ack, ready;
+    logic        stop_ack, ready, give, take;
     logic [15:0] rdata, wwl_en, rwl_b, d_b;
     logic        pre_b, sae;
 
     escram_ctrl controller (
         .clk, .rst_n, .stop_req(1'b0), .stop_ack, .req(1'b0), .we(1'b0), .addr(4'd0), .wdata(16'd0),
-        .ready, .rdata, .wwl_en, .rwl_b, .d_b, .pre_b, .sae, .q);
+        .ready, .rdata, .wwl_en, .rwl_b, .d_b, .pre_b, .sae, .q,
+        .give, .take, .took(give), .given(take));      // no sequencer: each request answers itself
 
     assign rows    = {wwl_en, rwl_b};
     assign columns = {d_b[0], pre_b, sae, mark};

@@ -19,12 +19,14 @@ module escram_standby_cosim #(
     logic        clk = 1'b0, run = 1'b1;
     logic        rst_n = 1'b0, stop_req = 1'b0, req = 1'b0;
     logic        stop_ack, ready, mark = 1'b0;
+    logic        give, take;
     logic [15:0] rdata, wwl_en, rwl_b, d_b;
     logic        pre_b, sae;
 
     escram_ctrl controller (
         .clk, .rst_n, .stop_req, .stop_ack, .req, .we(1'b0), .addr(4'd0), .wdata(16'd0),
-        .ready, .rdata, .wwl_en, .rwl_b, .d_b, .pre_b, .sae, .q);
+        .ready, .rdata, .wwl_en, .rwl_b, .d_b, .pre_b, .sae, .q,
+        .give, .take, .took(give), .given(take));      // no sequencer: each request answers itself
 
     assign rows    = {wwl_en, rwl_b};
     assign columns = {d_b, pre_b, sae, mark};

@@ -7,7 +7,7 @@ module escram_ctrl #(parameter int REFRESH_CYCLES = 5000) (  // 250 us a row at 
     input  logic        clk,
     input  logic        rst_n,      // asserted asynchronously
     input  logic        stop_req,   // clock-stop request
-    output logic        stop_ack,   // parked: the clock may stop
+    output logic        stop_ack,   // handed over: the clock may stop
     input  logic        req,        // user request, four-phase with ready
     input  logic        we,         // 1 write, 0 read
     input  logic [3:0]  addr,       // row
@@ -19,7 +19,11 @@ module escram_ctrl #(parameter int REFRESH_CYCLES = 5000) (  // 250 us a row at 
     output logic [15:0] d_b,        // wbl = not d_b; parked 0, wbl high
     output logic        pre_b,      // precharge while low; standby 0
     output logic        sae,
-    input  logic [15:0] q           // 1 = stored 1
+    input  logic [15:0] q,          // 1 = stored 1
+    output logic        give,       // parked, the sequencer may take the macro
+    output logic        take,       // asks for the macro back
+    input  logic        took,       // from the self-refresh sequencer
+    input  logic        given
 );
 
     localparam int TIMER_BITS = $clog2(REFRESH_CYCLES);
@@ -39,6 +43,23 @@ module escram_ctrl #(parameter int REFRESH_CYCLES = 5000) (  // 250 us a row at 
 
     always_ff @(negedge clk)
         release_fall <= release_sync;
+
+    // -------------------------------------------------------------------------
+    // Hand-over to the self-refresh sequencer
+    // -------------------------------------------------------------------------
+    // Four-phase on each side: give and took on entry, take and given on the
+    // way back. took and given come from the always-on domain and are used only
+    // after two flops. Out of reset the controller waits at CHECK for took to
+    // pass them, so a reset while the sequencer owns the macro ends in a take.
+    typedef enum logic [2:0] {CHECK, OWN, GIVE, HANDED, TAKE} hand_t;
+
+    hand_t hand;
+    logic  took_meta, took_seen, given_meta, given_seen;
+    logic  handed;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) {took_seen, took_meta, given_seen, given_meta} <= 4'b0000;
+        else        {took_seen, took_meta, given_seen, given_meta} <= {took_meta, took, given_meta, given};
 
     // -------------------------------------------------------------------------
     // Sequencer state, rising edge
@@ -74,6 +95,15 @@ module escram_ctrl #(parameter int REFRESH_CYCLES = 5000) (  // 250 us a row at 
     wire start_user   = !burst && !due && !stop_req && !parked && req && !served;
     wire start_any    = start_burst || start_due || start_user;
 
+    // The slot machine is held from give until given has passed its flops,
+    // and out of reset while the sequencer owns the macro. It runs on the
+    // first edge of TAKE after a parked stop, which re-arms the restart burst
+    // while parked still keeps every slot from starting, so the burst starts
+    // on the edge that sees given.
+    wire owns    = (hand == CHECK && !took_seen) || hand == OWN || (hand == TAKE && (parked || given_seen));
+    wire active  = running && owns;
+    wire parking = active && slot_edge && stop_pending && burst_done;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             busy        <= 1'b0;
@@ -92,7 +122,7 @@ module escram_ctrl #(parameter int REFRESH_CYCLES = 5000) (  // 250 us a row at 
             timer       <= '0;
             parked      <= 1'b0;
             served      <= 1'b0;
-        end else if (running) begin
+        end else if (active) begin
 
             // refresh timer, frozen while parked
             if (!parked) begin
@@ -144,8 +174,9 @@ module escram_ctrl #(parameter int REFRESH_CYCLES = 5000) (  // 250 us a row at 
                     end
                 end
 
-                // restart: a burst before anything else
-                if (parked && !stop_req) begin
+                // restart: a burst before anything else, and after every
+                // hand-back whatever stop_req has done since
+                if (parked && (!stop_req || hand == TAKE)) begin
                     parked      <= 1'b0;
                     burst       <= 1'b1;
                     burst_count <= 4'd0;
@@ -157,7 +188,55 @@ module escram_ctrl #(parameter int REFRESH_CYCLES = 5000) (  // 250 us a row at 
         end
     end
 
-    assign stop_ack = parked;
+    // hand-over state; a new give waits for the last took and given to fall
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            hand   <= CHECK;
+            give   <= 1'b0;
+            take   <= 1'b0;
+            handed <= 1'b0;
+        end else if (running) begin
+            case (hand)
+                CHECK:
+                    if (!took_seen) begin
+                        hand <= OWN;
+                    end else if (stop_req) begin
+                        hand   <= HANDED;
+                        handed <= 1'b1;
+                    end else begin
+                        hand <= TAKE;
+                        take <= 1'b1;
+                    end
+                OWN:
+                    if ((parking || (parked && stop_req)) && !took_seen && !given_seen) begin
+                        hand <= GIVE;
+                        give <= 1'b1;
+                    end
+                GIVE:
+                    if (took_seen && stop_req) begin
+                        hand   <= HANDED;
+                        handed <= 1'b1;
+                    end else if (took_seen) begin
+                        hand <= TAKE;
+                        take <= 1'b1;
+                    end
+                HANDED:
+                    if (!stop_req) begin
+                        hand   <= TAKE;
+                        take   <= 1'b1;
+                        handed <= 1'b0;
+                    end
+                TAKE:
+                    if (given_seen) begin
+                        hand <= OWN;
+                        give <= 1'b0;
+                        take <= 1'b0;
+                    end
+                default: hand <= CHECK;
+            endcase
+        end
+
+    assign stop_ack = handed;
     assign ready    = served;
 
     // -------------------------------------------------------------------------
@@ -166,7 +245,7 @@ module escram_ctrl #(parameter int REFRESH_CYCLES = 5000) (  // 250 us a row at 
     // An output that moves on both edges is the AND (or OR) of a rising-edge
     // and a falling-edge flop, and each of its edges comes from one flop only,
     // so it never glitches.
-    wire at_r0 = running && slot_edge && start_any;
+    wire at_r0 = active && slot_edge && start_any;
     wire at_r1 = busy && cycle == 2'd0;
     wire at_r2 = busy && cycle == 2'd1;
     wire at_r3 = busy && cycle == 2'd2;

@@ -594,7 +594,7 @@ REFRESH_RATE = 4000            # row refreshes a second: 16 rows every 4 ms
 LEAK_SETTLE_NS = 5000.0        # after the clock stops, before leakage is averaged
 LEAK_WINDOW_NS = 5000.0        # leakage averaged over this
 STANDBY_END_NS = 14000.0       # benches/standby_cosim.sv stops the clock at about 3.5 us
-STOP_CYCLE_END_NS = 20600.0    # and ends its whole stop cycle at about 20.4 us
+STOP_CYCLE_END_NS = 21000.0    # and ends its whole stop cycle at about 20.6 us
 STOP_CYCLE_NS = 4.0e6          # the shortest clock-stop cycle that the datasheet allows
 COSIM_DIR = "$ROOT/build/cosim"
 

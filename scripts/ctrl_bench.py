@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # =============================================================================
-# ctrl_bench.py    refresh controller bench and reset test
+# ctrl_bench.py    controller and self-refresh bench, reset test
 # =============================================================================
-"""Run the controller's testbench around the model, and its reset test.
+"""Run the logic's testbench around the model, and the controller's reset test.
 
     ctrl_bench.py [--work DIR] [--reset-only]
 
@@ -10,14 +10,22 @@ The work folder is $SIGNOFF_DIR under signoff, else build/ctrl. The model's
 parameters come from this run's own characterisation of the extracted column
 at the leakiest corner (sf), whose header is made from the one that signoff
 gives, with the corner's values from the locked limits. The leak is scaled so
-that a 1 held with wbl parked high reaches the lowest readable level in 8 ms. Prints failures,
-reset_unknowns and reset_order_failures; exits 1 when a test cannot be built
-or run, times out, or leaves a figure unprinted.
+that a 1 held with wbl parked high reaches the lowest readable level in 8 ms.
+The monitor bench runs once at the same corner; its period over the worst
+cell's retention, times the scaled hold, is the monitor's period in the
+testbench. The testbench runs twice, with the refresh oscillator at each end
+of its half-period range. Prints failures (summed over both runs), the rows lost
+without refresh and the self-refresh bursts (the fewer of the two runs), each
+run's own failures and bursts, reset_unknowns, reset_order_failures, the
+monitor's period as simulated and as scaled, and the CPU seconds of the
+children; exits 1 when a test cannot be built or run, times out, or leaves a
+figure unprinted.
 """
 
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 import tomllib
@@ -25,15 +33,25 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import characterise  # noqa: E402
+import monitor_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "escram_ctrl.sv", ROOT / "tb" / "escram_ctrl_reset_tb.sv"]
-BENCH_SOURCES = [ROOT / "rtl" / "escram_ctrl.sv", ROOT / "model" / "escram_model.sv", ROOT / "tb" / "escram_ctrl_tb.sv"]
+BENCH_SOURCES = [ROOT / "rtl" / "escram_ctrl.sv", ROOT / "rtl" / "escram_selfrefresh.sv", ROOT / "rtl" / "escram_logic.sv",
+                 ROOT / "model" / "escram_model.sv", ROOT / "tb" / "escram_osc_model.sv",
+                 ROOT / "tb" / "escram_monitor_model.sv", ROOT / "tb" / "escram_ctrl_tb.sv"]
 LIMITS = ROOT / "signoff" / "escram.limits.toml"
 FIGURES = ("reset_unknowns", "reset_order_failures")
 LEAKIEST = "sf"
 HOLD_S = 8e-3
 TIMEOUT_S = 300
+
+# Oscillator half periods: the shortest that a read allows and the longest
+# that the late-sae margin covers.
+OSC_HALF_NS = (6.0, 25.0)
+
+MONITOR_DECK = ROOT / "benches" / "monitor.sp"
+MONITOR_INCLUDE = ".include ../cells/escram_retention_monitor.spice"
 
 
 class BenchError(RuntimeError):
@@ -106,7 +124,21 @@ def parse_bench_log(text):
     lost = re.findall(r"^rows lost without refresh = (\d+)\s*$", text, flags=re.M)
     if len(lost) != 1:
         raise BenchError("the testbench did not print the rows lost without refresh")
-    return {"failures": failures, "rows_lost_without_refresh": int(lost[0])}
+    bursts = re.findall(r"^self_refresh_bursts = (\d+)\s*$", text, flags=re.M)
+    if len(bursts) != 1:
+        raise BenchError("the testbench did not print its self-refresh bursts")
+    return {"failures": failures, "rows_lost_without_refresh": int(lost[0]), "self_refresh_bursts": int(bursts[0])}
+
+
+def combined(runs):
+    """Figures of the runs by half period: failures summed, the evidence of each run at its weakest."""
+    figures = {"failures": sum(run["failures"] for run in runs.values()),
+               "rows_lost_without_refresh": min(run["rows_lost_without_refresh"] for run in runs.values()),
+               "self_refresh_bursts": min(run["self_refresh_bursts"] for run in runs.values())}
+    for half_ns, run in runs.items():
+        figures[f"failures_osc_{half_ns:g}ns"] = run["failures"]
+        figures[f"self_refresh_bursts_osc_{half_ns:g}ns"] = run["self_refresh_bursts"]
+    return figures
 
 
 def run_icarus(work, name, sources, plusargs=()):
@@ -128,9 +160,40 @@ def run_icarus(work, name, sources, plusargs=()):
     return run.stdout
 
 
-def run_bench(work, params_path, leak_scale):
-    return parse_bench_log(run_icarus(work, "ctrl_tb", BENCH_SOURCES,
-                                      [f"+escram_params={params_path}", f"+escram_leak_scale={leak_scale:.6g}"]))
+# -----------------------------------------------------------------------------
+# Monitor period
+# -----------------------------------------------------------------------------
+def monitor_deck(text, header_path, netlist_path, flat):
+    """The monitor bench's deck with the corner's header, and the monitor taken from the netlist."""
+    if text.count(MONITOR_INCLUDE) != 1:
+        raise BenchError(f"the monitor deck has {text.count(MONITOR_INCLUDE)} monitor includes, not one")
+    return characterise.placed(text.replace(MONITOR_INCLUDE + "\n", ""), header_path, netlist_path, flat)
+
+
+def scaled_period_ns(period_ms, retention_ms, hold_s=HOLD_S):
+    """The monitor's period in the bench's time, where the cell's retention is scaled to hold_s."""
+    if not 0 < period_ms < retention_ms:
+        raise BenchError(f"a monitor period of {period_ms:g} ms against a cell retention of {retention_ms:g} ms")
+    return hold_s * period_ms / retention_ms * 1e9
+
+
+def monitor_period(header_path, netlist_path, workdir):
+    """period_ms and retention_cell_ms of one run of the monitor bench, in workdir."""
+    netlist_path = Path(netlist_path).resolve()
+    text = monitor_deck(MONITOR_DECK.read_text(), Path(header_path).resolve(), netlist_path,
+                        characterise.flat_netlist(netlist_path))
+    characterise.run_deck("run", text, workdir)
+    figures = monitor_figures.figures(workdir)
+    return figures["period_ms"], figures["retention_cell_ms"]
+
+
+def run_bench(work, params_path, leak_scale, monitor_period_ns, half_periods=OSC_HALF_NS):
+    runs = {}
+    for half_ns in half_periods:
+        plusargs = [f"+escram_params={params_path}", f"+escram_leak_scale={leak_scale:.6g}",
+                    f"+osc_half_ns={half_ns:g}", f"+monitor_period_ns={monitor_period_ns:.6f}"]
+        runs[half_ns] = parse_bench_log(run_icarus(work, f"ctrl_tb_osc_{half_ns:g}ns", BENCH_SOURCES, plusargs))
+    return combined(runs)
 
 
 def run_reset_test(work):
@@ -157,13 +220,19 @@ def main(argv=None):
             characterise.write_params(params, params_path)
             # the controller parks wbl high, so a held 1 leaks on that curve
             scale = characterise.leak_scale_for(params, HOLD_S, curve="leak_high")
-            figures |= run_bench(args.work, params_path.resolve(), scale)
-            figures["leak_scale"] = scale
-    except (BenchError, characterise.CharacteriseError, subprocess.TimeoutExpired, OSError) as error:
+            period_ms, retention_ms = monitor_period(header, os.environ["SIGNOFF_NETLIST"], args.work / "monitor")
+            period_ns = scaled_period_ns(period_ms, retention_ms)
+            figures |= run_bench(args.work, params_path.resolve(), scale, period_ns)
+            figures |= {"leak_scale": scale, "monitor_period_ms": period_ms, "retention_cell_ms": retention_ms,
+                        "monitor_period_scaled_ms": period_ns * 1e-6}
+    except (BenchError, characterise.CharacteriseError, monitor_figures.MonitorError, subprocess.TimeoutExpired,
+            OSError) as error:
         print(f"ctrl_bench: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

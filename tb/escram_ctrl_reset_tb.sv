@@ -6,7 +6,7 @@
 module escram_ctrl_reset_tb;
 
     localparam real HALF_NS   = 25.0;
-    localparam int  OUT_BITS  = 68;
+    localparam int  OUT_BITS  = 70;
     localparam int  HOLD_HALF = 6;       // reset width in half cycles
 
     logic        clk = 1'b0;
@@ -18,12 +18,13 @@ module escram_ctrl_reset_tb;
     logic [15:0] wdata = 16'h0000;
     logic [15:0] q = 16'ha5c3;           // d_b of a write-back is ~q, so some bits rise
 
-    logic        stop_ack, ready, pre_b, sae;
+    logic        stop_ack, ready, pre_b, sae, give, take;
     logic [15:0] rdata, wwl_en, rwl_b, d_b;
 
     escram_ctrl #(.REFRESH_CYCLES(40)) dut (
         .clk, .rst_n, .stop_req, .stop_ack, .req, .we, .addr, .wdata,
-        .ready, .rdata, .wwl_en, .rwl_b, .d_b, .pre_b, .sae, .q
+        .ready, .rdata, .wwl_en, .rwl_b, .d_b, .pre_b, .sae, .q,
+        .give, .take, .took(1'b0), .given(1'b0)     // no sequencer: the controller keeps the macro
     );
 
     always #(HALF_NS) clk = ~clk;
@@ -31,7 +32,7 @@ module escram_ctrl_reset_tb;
     // -------------------------------------------------------------------------
     // Unknown outputs
     // -------------------------------------------------------------------------
-    wire [OUT_BITS-1:0] outputs = {stop_ack, ready, pre_b, sae, rdata, wwl_en, rwl_b, d_b};
+    wire [OUT_BITS-1:0] outputs = {give, take, stop_ack, ready, pre_b, sae, rdata, wwl_en, rwl_b, d_b};
 
     logic                checking = 1'b0;
     logic [OUT_BITS-1:0] seen_unknown = '0;

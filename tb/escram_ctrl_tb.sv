@@ -1,5 +1,5 @@
 // =============================================================================
-// escram_ctrl_tb.sv    refresh controller around the macro model
+// escram_ctrl_tb.sv    controller and self-refresh around the macro model
 // =============================================================================
 `timescale 1ns / 1ps
 
@@ -10,20 +10,53 @@ module escram_ctrl_tb;
     localparam real SLOT_NS     = 200.0;
     localparam real BURST_NS    = 16 * SLOT_NS + 200.0;   // a burst and the release synchroniser
     localparam real BOUND_MS    = 7.6;
+    localparam int  SR_SLOT     = 14;                     // half periods of the oscillator
 
     logic        clk = 1'b0, clock_on = 1'b1;
-    logic        rst_n = 1'b0, stop_req = 1'b0, req = 1'b0, we = 1'b0;
+    logic        stop_req = 1'b0, req = 1'b0, we = 1'b0;
+    logic        rst_n, por_n, ctrl_on = 1'b1;     // resets asserted from unknown, so their edges reset
     logic [3:0]  addr = 4'd0;
     logic [15:0] wdata = 16'h0000;
     logic        stop_ack, ready;
     logic [15:0] rdata, wwl_en, rwl_b, d_b, q;
     logic        pre_b, sae;
+    logic        osc_clk, osc_en, arm, mon_req, vref_en;
 
-    escram_ctrl dut (.clk, .rst_n, .stop_req, .stop_ack, .req, .we, .addr, .wdata, .ready, .rdata,
-                     .wwl_en, .rwl_b, .d_b, .pre_b, .sae, .q);
-    escram_model macro (.wwl_en, .rwl_b, .d_b, .pre_b, .sae, .q);
+    escram_logic dut (.clk, .rst_n, .ctrl_on, .stop_req, .stop_ack, .req, .we, .addr, .wdata, .ready, .rdata,
+                      .por_n, .osc_clk, .osc_en, .arm, .mon_req, .vref_en,
+                      .wwl_en, .rwl_b, .d_b, .pre_b, .sae, .q);
+    escram_model         macro      (.wwl_en, .rwl_b, .d_b, .pre_b, .sae, .q);
+    escram_osc_model     oscillator (.en(osc_en), .clk(osc_clk));
+    escram_monitor_model monitor    (.arm, .req(mon_req));
 
-    always #(HALF_NS) if (clock_on) clk = ~clk;
+    // The clock restarts half a cycle after clock_on rises, so a bench can
+    // place the controller's first edge after a stop where it wants it.
+    initial forever begin
+        #(HALF_NS);
+        if (clock_on) clk = ~clk;
+        else          wait (clock_on);
+    end
+
+    // -------------------------------------------------------------------------
+    // Self-refresh timing
+    // -------------------------------------------------------------------------
+    // The hand-over bound covers the oscillator's start and the sequencer's
+    // synchroniser, the row under way, the slot that brings vref up and the
+    // controller's own synchroniser. A row in self-refresh is refreshed within
+    // a monitor period of its last refresh, plus the sequencer's burst, one
+    // controller burst around a hand-over, and the hand-over itself.
+    real osc_half_ns, monitor_period_ns;
+    real handover_ns, sr_burst_ns, sr_allowed_ns;
+
+    initial begin
+        if (!$value$plusargs("osc_half_ns=%f", osc_half_ns))
+            $fatal(1, "escram_ctrl_tb: give +osc_half_ns=NS");
+        if (!$value$plusargs("monitor_period_ns=%f", monitor_period_ns))
+            $fatal(1, "escram_ctrl_tb: give +monitor_period_ns=NS");
+        handover_ns   = 40 * osc_half_ns + 300.0;
+        sr_burst_ns   = 18 * SR_SLOT * osc_half_ns;
+        sr_allowed_ns = monitor_period_ns + sr_burst_ns + BURST_NS + handover_ns;
+    end
 
     // -------------------------------------------------------------------------
     // Checks
@@ -32,6 +65,7 @@ module escram_ctrl_tb;
     bit  chain = 1'b0;                 // ages bounded by BOUND_MS too
     bit  watching = 1'b0;              // ages asserted
     real down_ns = 0.0;                // time in stops and resets so far
+    bit  sr_ages = 1'b0;               // ages bounded by the self-refresh bound instead
     real last_pulse [16];
     real down_at_pulse [16];
     logic [15:0] expected [16];
@@ -48,6 +82,7 @@ module escram_ctrl_tb;
             age_ns = $realtime - last_pulse[r];
             allowed_ns = PERIOD_MS * 1e6 + SLOT_NS + (down_ns - down_at_pulse[r])
                          + ((down_ns > down_at_pulse[r]) ? BURST_NS : 0.0);
+            if (sr_ages) allowed_ns = sr_allowed_ns;
             if (watching && age_ns > allowed_ns)
                 fail($sformatf("row %0d refreshed %.1f us after its last write, %.1f us allowed",
                                r, age_ns / 1e3, allowed_ns / 1e3));
@@ -58,18 +93,21 @@ module escram_ctrl_tb;
         end
     end
 
-    // parked write data: d_b leaves 0 only at R2 of a write and is back by F3,
-    // with the write's wwl_en pulse between, unless a reset cut the write short
+    // parked write data: d_b leaves 0 only at R2 of a write and is back by F3
+    // (E4 to E12 in self-refresh), with the write's wwl_en pulse between,
+    // unless a reset cut the write short
     bit      parking_checked = 1'b0;
     realtime unparked_at = -1.0;
+    real     unparked_for = 0.0;
     bit      wrote = 1'b0;
 
     always @(d_b) begin
         if (d_b !== 16'h0000 && unparked_at < 0.0) begin
             unparked_at = $realtime;
+            unparked_for = dut.owner ? 8 * osc_half_ns : 3 * HALF_NS;
             wrote = 1'b0;
         end else if (d_b === 16'h0000 && unparked_at >= 0.0) begin
-            if (parking_checked && $realtime - unparked_at > 3 * HALF_NS + 0.5)
+            if (parking_checked && $realtime - unparked_at > unparked_for + 0.5)
                 fail($sformatf("d_b left its parked 0 for %.1f ns", $realtime - unparked_at));
             if (parking_checked && !wrote)
                 fail("d_b left its parked 0 with no write");
@@ -78,6 +116,57 @@ module escram_ctrl_tb;
     end
 
     always @(posedge |wwl_en or negedge rst_n) if (unparked_at >= 0.0) wrote = 1'b1;
+
+    // every control at standby on both sides of each change of owner
+    function automatic bit at_standby(logic [15:0] wwl, logic [15:0] rwl, logic [15:0] data, logic pre, logic sense);
+        return wwl === 16'h0000 && rwl === 16'hffff && data === 16'h0000 && pre === 1'b0 && sense === 1'b0;
+    endfunction
+
+    int owner_changes = 0;
+
+    always @(dut.owner) if (parking_checked) begin
+        owner_changes++;
+        if (!at_standby(dut.seq_wwl_en, dut.seq_rwl_b, dut.seq_d_b, dut.seq_pre_b, dut.seq_sae))
+            fail($sformatf("owner set to %b with the sequencer's controls away from standby", dut.owner));
+        if (!at_standby(dut.wwl_en_iso, dut.rwl_b_iso, dut.d_b_iso, dut.pre_b_iso, dut.sae_iso))
+            fail($sformatf("owner set to %b with the controller's controls away from standby", dut.owner));
+        #0.001;
+        if (!at_standby(wwl_en, rwl_b, d_b, pre_b, sae))
+            fail($sformatf("macro controls away from standby just after owner set to %b", dut.owner));
+    end
+
+    // no unknown reaches the macro, whatever the controller's power does
+    bit macro_known = 1'b1;
+
+    always @(wwl_en or rwl_b or d_b or pre_b or sae) if (parking_checked) begin
+        if ((^{wwl_en, rwl_b, d_b, pre_b, sae} === 1'bx) && macro_known)
+            fail($sformatf("unknown macro control: wwl_en %h rwl_b %h d_b %h pre_b %b sae %b", wwl_en, rwl_b, d_b, pre_b, sae));
+        macro_known = !(^{wwl_en, rwl_b, d_b, pre_b, sae} === 1'bx);
+    end
+
+    // vref up for at least one sequencer slot before every read
+    real vref_rose_at = 0.0;
+
+    always @(posedge vref_en) vref_rose_at = $realtime;
+
+    always @(posedge sae) if (parking_checked)
+        if (vref_en !== 1'b1 || $realtime - vref_rose_at < SR_SLOT * osc_half_ns - 0.01)
+            fail($sformatf("sae with vref_en %b, up for %.1f ns", vref_en, $realtime - vref_rose_at));
+
+    // bursts seen, and a stopped oscillator between them
+    int  sr_bursts = 0;
+    bit  quiet_watch = 1'b0;
+    real arm_fell_at = 0.0;
+
+    always @(posedge wwl_en[15]) if (dut.owner === 1'b1) sr_bursts++;
+
+    always @(negedge arm) begin
+        arm_fell_at = $realtime;
+        if (quiet_watch) begin
+            #(2000.0);
+            if (quiet_watch && osc_en !== 1'b0) fail("oscillator still enabled 2 us after a re-arm");
+        end
+    end
 
     // -------------------------------------------------------------------------
     // User port
@@ -134,8 +223,90 @@ module escram_ctrl_tb;
         #(ms * 1e6);
         down_ns += ms * 1e6;
         clock_on = 1'b1;
-        #(HALF_NS);
+        #(HALF_NS + 5.0);
         stop_req = 1'b0;
+    endtask
+
+    // -------------------------------------------------------------------------
+    // Self-refresh
+    // -------------------------------------------------------------------------
+    task automatic sr_enter();
+        int waited;
+        stop_req = 1'b1;
+        waited = 0;
+        while (!stop_ack && waited < 400) begin
+            @(posedge clk);
+            waited++;
+        end
+        if (!stop_ack) fail("stop not acknowledged in 400 cycles");
+        if (dut.owner !== 1'b1) fail("stop acknowledged before the sequencer took the macro");
+        if (!at_standby(wwl_en, rwl_b, d_b, pre_b, sae)) fail("stop acknowledged outside the parked standby state");
+        sr_ages = 1'b1;
+        @(negedge clk);
+        clock_on = 1'b0;
+    endtask
+
+    // the clock restarts and its first rise, at_ns from now, raises take
+    task automatic sr_leave_at(real at_ns);
+        if (at_ns < HALF_NS) fail("take placed before the clock can restart");
+        #(at_ns - HALF_NS);
+        stop_req = 1'b0;
+        clock_on = 1'b1;
+        #(HALF_NS + handover_ns + BURST_NS);
+        sr_ages = 1'b0;
+    endtask
+
+    // n rows into the sequencer's next burst, at its E0
+    task automatic sequencer_row(int n);
+        bit seen;
+        seen = 1'b0;
+        fork
+            begin
+                repeat (n + 1) @(posedge dut.seq_pre_b);
+                seen = 1'b1;
+            end
+            #(2 * monitor_period_ns);
+        join_any
+        disable fork;
+        if (!seen) fail("no self-refresh burst within two monitor periods");
+    endtask
+
+    task automatic expect_bursts(int bursts_at, int least, string when);
+        if (sr_bursts - bursts_at < least)
+            fail($sformatf("%0d self-refresh bursts %s, %0d expected", sr_bursts - bursts_at, when, least));
+    endtask
+
+    // The controller's domain switched off: its outputs unknown, and the flops
+    // that have no reset lose their state.
+    task automatic power_off();
+        ctrl_on = 1'b0;
+        rst_n = 1'b0;
+        force dut.ctrl_give = 1'bx;
+        force dut.ctrl_take = 1'bx;
+        force dut.ctrl_wwl_en = 16'hxxxx;
+        force dut.ctrl_rwl_b = 16'hxxxx;
+        force dut.ctrl_d_b = 16'hxxxx;
+        force dut.ctrl_pre_b = 1'bx;
+        force dut.ctrl_sae = 1'bx;
+        force dut.controller.release_fall = 1'bx;
+        force dut.controller.pre_rise = 1'bx;
+        force dut.controller.d_rise = 16'hxxxx;
+        force dut.controller.d_fall = 1'bx;
+    endtask
+
+    task automatic power_on();
+        ctrl_on = 1'b1;
+        release dut.ctrl_give;
+        release dut.ctrl_take;
+        release dut.ctrl_wwl_en;
+        release dut.ctrl_rwl_b;
+        release dut.ctrl_d_b;
+        release dut.ctrl_pre_b;
+        release dut.ctrl_sae;
+        release dut.controller.release_fall;
+        release dut.controller.pre_rise;
+        release dut.controller.d_rise;
+        release dut.controller.d_fall;
     endtask
 
     task automatic reset_for(real ms);
@@ -157,7 +328,11 @@ module escram_ctrl_tb;
         end
 
         // power-up reset and data
-        #(10 * HALF_NS);
+        rst_n = 1'b0;
+        por_n = 1'b0;
+        #(4 * HALF_NS);
+        por_n = 1'b1;
+        #(6 * HALF_NS);
         rst_n = 1'b1;
         parking_checked = 1'b1;
         #(BURST_NS);
@@ -212,6 +387,84 @@ module escram_ctrl_tb;
         end
         check_all("after requests during refreshes");
 
+        // self-refresh with the clock stopped, three and a half monitor periods
+        begin
+            int bursts_at;
+            bursts_at = sr_bursts;
+            quiet_watch = 1'b1;
+            sr_enter();
+            #(3.5 * monitor_period_ns);
+            quiet_watch = 1'b0;
+            sr_leave_at(HALF_NS);
+            expect_bursts(bursts_at, 3, "in three and a half monitor periods");
+            check_all("after self-refresh with the clock stopped");
+        end
+
+        // take at each half period of a row slot in a self-refresh burst
+        for (int k = 0; k < SR_SLOT; k++) begin
+            sr_enter();
+            sequencer_row(3);
+            sr_leave_at((SR_SLOT + k + 0.4) * osc_half_ns);
+            check_all($sformatf("after a take at half period %0d of a self-refresh slot", k));
+        end
+
+        // take within two controller cycles of the monitor's request, either side
+        for (int k = 0; k < 8; k++) begin
+            real offset_ns;
+            offset_ns = (k < 4) ? -95.0 + 25.0 * k : 20.0 + 25.0 * (k - 4);
+            sr_enter();
+            wait (arm === 1'b0);
+            sr_leave_at(arm_fell_at + monitor_period_ns + offset_ns - $realtime);
+            check_all($sformatf("after a take %.0f ns from the monitor's request", offset_ns));
+        end
+
+        // controller reset in self-refresh, the clock stopped: between bursts, then in one
+        begin
+            int bursts_at;
+            sr_enter();
+            #(0.5 * monitor_period_ns);
+            bursts_at = sr_bursts;
+            rst_n = 1'b0;
+            #(1000.0);
+            rst_n = 1'b1;
+            #(2 * monitor_period_ns);
+            expect_bursts(bursts_at, 2, "in two monitor periods after a reset between bursts");
+            sr_leave_at(HALF_NS);
+            check_all("after a reset in self-refresh between bursts");
+
+            sr_enter();
+            sequencer_row(6);
+            #(3 * osc_half_ns);
+            bursts_at = sr_bursts;
+            rst_n = 1'b0;
+            #(200.0);
+            rst_n = 1'b1;
+            #(2 * monitor_period_ns);
+            expect_bursts(bursts_at, 2, "in two monitor periods after a reset in a burst");
+            sr_leave_at(HALF_NS);
+            check_all("after a reset in a self-refresh burst");
+        end
+
+        // controller switched off in self-refresh, and on again
+        begin
+            int bursts_at;
+            sr_enter();
+            #(0.3 * monitor_period_ns);
+            bursts_at = sr_bursts;
+            power_off();
+            #(2 * monitor_period_ns);
+            expect_bursts(bursts_at, 2, "in two monitor periods with the controller off");
+            power_on();
+            clock_on = 1'b1;
+            #(10 * HALF_NS);
+            stop_req = 1'b0;
+            #(4 * HALF_NS);
+            rst_n = 1'b1;
+            #(handover_ns + BURST_NS + 200.0);
+            sr_ages = 1'b0;
+            check_all("after the controller was switched off in self-refresh");
+        end
+
         // nothing refreshes: held in reset past 8 ms, the 1s must be lost
         watching = 1'b0;
         rst_n = 1'b0;
@@ -229,12 +482,14 @@ module escram_ctrl_tb;
             $display("rows lost without refresh = %0d", lost);
         end
 
-        $display("failures = %0d", failures);
+        $display("owner_changes = %0d", owner_changes);
+        $display("self_refresh_bursts = %0d", sr_bursts);
+        $display("failures = %0d", failures + oscillator.failures + monitor.failures);
         $finish;
     end
 
     initial begin
-        #(200.0 * 1e6);
+        #(400.0 * 1e6);
         $display("FAIL controller bench timed out");
         $fatal(1);
     end

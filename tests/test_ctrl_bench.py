@@ -1,5 +1,5 @@
 # =============================================================================
-# test_ctrl_bench.py    reset test figures of the controller bench
+# test_ctrl_bench.py    figures of the controller and self-refresh bench
 # =============================================================================
 import pytest
 
@@ -30,17 +30,41 @@ def test_the_reset_test_of_the_rtl_runs_clean(tmp_path):
 # -----------------------------------------------------------------------------
 # Testbench figures
 # -----------------------------------------------------------------------------
-def test_failures_and_lost_rows_are_read():
-    text = "FAIL row 3 refreshed late at 10\nrows lost without refresh = 16\nfailures = 1\n"
-    assert bench.parse_bench_log(text) == {"failures": 1, "rows_lost_without_refresh": 16}
+BENCH_END = "rows lost without refresh = 16\nowner_changes = 70\nself_refresh_bursts = 10\n"
 
 
-@pytest.mark.parametrize("text", ["", "failures = 0\n", "rows lost without refresh = 16\nfailures = x\n",
-                                  "FAIL late\nrows lost without refresh = 16\nfailures = 0\n",
-                                  "rows lost without refresh = 16\nfailures = 0\nfailures = 0\n"])
+def test_failures_lost_rows_and_bursts_are_read():
+    text = "FAIL row 3 refreshed late at 10\n" + BENCH_END + "failures = 1\n"
+    assert bench.parse_bench_log(text) == {"failures": 1, "rows_lost_without_refresh": 16, "self_refresh_bursts": 10}
+
+
+@pytest.mark.parametrize("text", ["", "failures = 0\n", BENCH_END + "failures = x\n",
+                                  "FAIL late\n" + BENCH_END + "failures = 0\n",
+                                  BENCH_END + "failures = 0\nfailures = 0\n",
+                                  "rows lost without refresh = 16\nfailures = 0\n",
+                                  BENCH_END + "self_refresh_bursts = 3\nfailures = 0\n"])
 def test_a_missing_garbled_or_uncounted_figure_fails(text):
     with pytest.raises(bench.BenchError):
         bench.parse_bench_log(text)
+
+
+def test_the_two_oscillator_runs_are_summed_and_their_evidence_kept():
+    runs = {6.0: {"failures": 2, "rows_lost_without_refresh": 16, "self_refresh_bursts": 10},
+            25.0: {"failures": 1, "rows_lost_without_refresh": 12, "self_refresh_bursts": 9}}
+    figures = bench.combined(runs)
+    assert figures["failures"] == 3
+    assert figures["rows_lost_without_refresh"] == 12 and figures["self_refresh_bursts"] == 9
+    assert figures["failures_osc_6ns"] == 2 and figures["self_refresh_bursts_osc_25ns"] == 9
+
+
+def test_the_bench_runs_at_both_ends_of_the_oscillator_range():
+    assert bench.OSC_HALF_NS == (6.0, 25.0)
+
+
+def test_the_bench_sources_build(tmp_path):
+    build = bench.subprocess.run(["iverilog", "-g2012", "-o", str(tmp_path / "tb.vvp"), *map(str, bench.BENCH_SOURCES)],
+                                 capture_output=True, text=True)
+    assert build.returncode == 0, build.stdout + build.stderr
 
 
 # -----------------------------------------------------------------------------
@@ -83,3 +107,32 @@ def test_the_leakiest_corner_comes_from_the_limits(tmp_path):
         bench.corner_values("sf", limits)
     with pytest.raises(bench.BenchError):
         bench.corner_values("nokit", limits)
+
+
+# -----------------------------------------------------------------------------
+# Monitor period
+# -----------------------------------------------------------------------------
+def test_the_period_scales_with_the_cell_retention():
+    # 300 ms against a 1200 ms cell: a quarter of the 8 ms hold
+    assert bench.scaled_period_ns(300.0, 1200.0) == pytest.approx(2e6)
+    assert bench.scaled_period_ns(600.0, 1200.0) == pytest.approx(4e6)
+
+
+@pytest.mark.parametrize("period_ms, retention_ms", [(1200.0, 300.0), (0.0, 300.0), (-1.0, 300.0), (300.0, 300.0)])
+def test_a_period_that_does_not_fit_under_the_retention_fails(period_ms, retention_ms):
+    with pytest.raises(bench.BenchError):
+        bench.scaled_period_ns(period_ms, retention_ms)
+
+
+def test_the_monitor_deck_takes_the_monitor_from_the_netlist():
+    text = bench.monitor_deck(bench.MONITOR_DECK.read_text(), "/h/header.spice", "/n/netlist.spice", True)
+    assert "escram_retention_monitor.spice" not in text
+    assert ".include /h/header.spice\n.include /n/netlist.spice" in text
+    assert "xmon" in text
+
+
+@pytest.mark.parametrize("text", ["* no monitor\n.include ../cells/escram_column.spice\n",
+                                  bench.MONITOR_INCLUDE + "\n" + bench.MONITOR_INCLUDE + "\n"])
+def test_a_monitor_deck_of_another_shape_fails(text):
+    with pytest.raises(bench.BenchError):
+        bench.monitor_deck(text, "/h/header.spice", "/n/netlist.spice", True)
