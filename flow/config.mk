@@ -1,16 +1,22 @@
 # =============================================================================
-# config.mk    OpenROAD flow settings for the refresh controller
+# config.mk    OpenROAD flow settings for the controller and sequencer
 # =============================================================================
 FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
 LIB_DIR  := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-export DESIGN_NAME        = escram_ctrl
-export DESIGN_NICKNAME    = escram_ctrl
+export DESIGN_NAME        = escram_logic
+export DESIGN_NICKNAME    = escram_logic
 export PLATFORM           = sky130hd
 
-export VERILOG_FILES      = $(FLOW_DIR)/../rtl/escram_ctrl.sv
-export SDC_FILE           = $(FLOW_DIR)/escram_ctrl.sdc
+export VERILOG_FILES      = $(FLOW_DIR)/../rtl/escram_ctrl.sv \
+                            $(FLOW_DIR)/../rtl/escram_selfrefresh.sv \
+                            $(FLOW_DIR)/../rtl/escram_logic.sv
+export SDC_FILE           = $(FLOW_DIR)/escram_logic.sdc
 export SYNTH_HDL_FRONTEND = slang
+
+# The controller and the sequencer keep their own modules, so the sequencer's
+# cells and leakage can be read apart in the routed netlist.
+export SYNTH_HIERARCHICAL = 1
 
 # -----------------------------------------------------------------------------
 # Corners

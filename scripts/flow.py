@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # =============================================================================
-# flow.py    refresh controller through the stock OpenROAD flow
+# flow.py    controller and sequencer through the OpenROAD flow
 # =============================================================================
-"""Run the controller through the stock OpenROAD flow and print its figures.
+"""Run the controller and the self-refresh sequencer through the stock OpenROAD flow.
 
     flow.py [--work DIR]
 
@@ -12,15 +12,17 @@ The work folder is $SIGNOFF_DIR under signoff, else build/flow.
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_CONFIG = ROOT / "flow" / "config.mk"
-SDC = ROOT / "flow" / "escram_ctrl.sdc"
+SDC = ROOT / "flow" / "escram_logic.sdc"
 POWER_TB = ROOT / "tb" / "escram_ctrl_power_tb.sv"
-DESIGN = "escram_ctrl"
+DESIGN = "escram_logic"
+BLOCKS = ("controller", "sequencer")      # instance names in escram_logic
 
 LIB_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNER_LIBS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
@@ -66,15 +68,62 @@ def parse_worst_slack(text, kind):
     return value
 
 
-def parse_total_power(text):
-    """Total power in W from OpenSTA's report_power."""
+def power_totals(text):
+    """Internal, switching, leakage and total power in W from OpenSTA's report_power."""
     found = re.findall(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+100\.0%\s*$", text, re.MULTILINE)
     if len(found) != 1:
         raise FlowError(f"expected one Total line in the power report, found {len(found)}")
     internal, switching, leakage, total = (float(value) for value in found[0])
     if total <= 0 or abs(internal + switching + leakage - total) > 0.02 * total:
         raise FlowError(f"power report's Total line does not add up: {found[0]}")
-    return total
+    return internal, switching, leakage, total
+
+
+def parse_total_power(text):
+    """Total power in W from OpenSTA's report_power."""
+    return power_totals(text)[3]
+
+
+INSTANCE_LINE = re.compile(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def parse_leakage_by_block(text, blocks):
+    """{block: (cells, leakage W)} from OpenSTA's report_power -instances.
+
+    An instance belongs to the block whose name leads its own before a '/'
+    (escaped or not); every other instance is counted under "top". Every
+    block must hold at least one cell, and the instances' leakage must add
+    up to the Total line's.
+    """
+    groups = {name: [0, 0.0] for name in (*blocks, "top")}
+    rows = 0
+    for line in text.splitlines():
+        found = INSTANCE_LINE.match(line)
+        if not found:
+            continue
+        try:
+            leakage = [float(value) for value in found.groups()[:4]][2]
+        except ValueError:
+            continue
+        if leakage < 0:
+            raise FlowError(f"a negative leakage in '{line.strip()}'")
+        name = found.group(5).replace("\\/", "/")
+        block = name.split("/", 1)[0] if "/" in name else "top"
+        group = groups[block if block in groups else "top"]
+        group[0] += 1
+        group[1] += leakage
+        rows += 1
+    if not rows:
+        raise FlowError("the instance power report lists no instance")
+    for name, (cells, _) in groups.items():
+        if name != "top" and not cells:
+            raise FlowError(f"the instance power report holds no cell of {name}")
+    # a line dropped by the parser would show as leakage missing from the total
+    listed = sum(leakage for _, leakage in groups.values())
+    total = power_totals(text)[2]
+    if abs(listed - total) > 0.01 * total:
+        raise FlowError(f"the instances' leakage adds up to {listed:.6g} W, the report's total to {total:.6g} W")
+    return {name: (cells, leakage) for name, (cells, leakage) in groups.items()}
 
 
 def worst(values):
@@ -143,12 +192,24 @@ def refresh_power(work, results, pdk_root):
     if slots != ["1"]:
         raise FlowError(f"the power window must hold one refresh slot, the simulation gave {slots}")
 
+    # osc_clk is stopped while the controller owns the macro. A clock with no
+    # transitions in the VCD would be taken as running at its constrained
+    # period, which adds 640 uW of sequencer that never toggles.
     lib = Path(pdk_root) / LIB_DIR / POWER_LIB
     text = sta_session(work, results, lib, [
+        "delete_clock [get_clocks osc_clk]",
         f"read_vcd -scope escram_ctrl_power_tb/dut {work / 'power.vcd'}",
         "report_power -digits 6",
     ], "sta_power")
     return parse_total_power(text)
+
+
+def leakage_by_block(work, results, pdk_root):
+    """Cells and Liberty leakage at tt, 25 C of the controller, the sequencer and the top."""
+    lib = Path(pdk_root) / LIB_DIR / POWER_LIB
+    text = sta_session(work, results, lib, ["report_power -digits 6",
+                                            "report_power -instances [get_cells *] -digits 6"], "sta_leakage")
+    return parse_leakage_by_block(text, BLOCKS)
 
 
 # -----------------------------------------------------------------------------
@@ -187,6 +248,7 @@ def main(argv=None):
         setup_slack, setup_corner = worst(setup)
         hold_slack, hold_corner = worst(hold)
         power_w = refresh_power(work, results, pdk_root)
+        blocks = leakage_by_block(work, results, pdk_root)
     except (FlowError, OSError) as error:
         print(f"flow.py: {error}", file=sys.stderr)
         return 1
@@ -199,6 +261,13 @@ def main(argv=None):
     print(f"setup_slack_ns = {setup_slack:.4f}")
     print(f"hold_slack_ns = {hold_slack:.4f}")
     print(f"refresh_power_nw = {power_w * 1e9:.1f}")
+    print("# cells and leakage: tt 25 C 1.8 V Liberty of the routed netlist; top holds the owner "
+          "select, the isolation, both clock trees and the hold buffers")
+    for name, (cells, leakage) in blocks.items():
+        print(f"{name}_cells = {cells}")
+        print(f"{name}_leakage_nw = {leakage * 1e9:.4f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 

@@ -1,5 +1,5 @@
 // =============================================================================
-// escram_ctrl_power_tb.sv    activity of the routed controller at refresh rate
+// escram_ctrl_power_tb.sv    activity of the routed logic at refresh rate
 // =============================================================================
 `timescale 1ns / 1ps
 
@@ -10,15 +10,19 @@ module escram_ctrl_power_tb;
 
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
+    logic        por_n = 1'b0;
     logic [15:0] q = 16'ha5c3;
 
-    logic        stop_ack, ready, pre_b, sae;
+    logic        stop_ack, ready, pre_b, sae, osc_en, arm, vref_en;
     logic [15:0] rdata, wwl_en, rwl_b, d_b;
 
-    escram_ctrl dut (
-        .clk(clk), .rst_n(rst_n), .stop_req(1'b0), .stop_ack(stop_ack), .req(1'b0), .we(1'b0),
-        .addr(4'd0), .wdata(16'h0000), .ready(ready), .rdata(rdata), .wwl_en(wwl_en),
-        .rwl_b(rwl_b), .d_b(d_b), .pre_b(pre_b), .sae(sae), .q(q)
+    // The sequencer sits idle with its oscillator stopped, as it does while
+    // the controller owns the macro.
+    escram_logic dut (
+        .clk(clk), .rst_n(rst_n), .ctrl_on(1'b1), .stop_req(1'b0), .stop_ack(stop_ack), .req(1'b0),
+        .we(1'b0), .addr(4'd0), .wdata(16'h0000), .ready(ready), .rdata(rdata),
+        .por_n(por_n), .osc_clk(1'b0), .osc_en(osc_en), .arm(arm), .mon_req(1'b0), .vref_en(vref_en),
+        .wwl_en(wwl_en), .rwl_b(rwl_b), .d_b(d_b), .pre_b(pre_b), .sae(sae), .q(q)
     );
 
     always #(HALF_NS) clk = ~clk;
@@ -28,7 +32,9 @@ module escram_ctrl_power_tb;
     initial begin
         int slots;
 
-        repeat (3) @(negedge clk);
+        repeat (2) @(negedge clk);
+        por_n = 1'b1;
+        @(negedge clk);
         rst_n = 1'b1;
         repeat (16 * 4 + 16) @(posedge clk);
 

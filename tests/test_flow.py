@@ -90,3 +90,30 @@ def test_power_columns_must_add_up():
 def test_garbled_power_fails(garbled):
     with pytest.raises(flow.FlowError):
         flow.parse_total_power(garbled)
+
+
+# -----------------------------------------------------------------------------
+# Leakage by block
+# -----------------------------------------------------------------------------
+def test_leakage_split_by_block():
+    blocks = flow.parse_leakage_by_block(case("flow_sta_leakage.log"), ("controller", "sequencer"))
+    assert blocks["controller"][0] == 2 and blocks["controller"][1] == pytest.approx(5e-12)
+    assert blocks["sequencer"][0] == 2 and blocks["sequencer"][1] == pytest.approx(3e-12)
+    assert blocks["top"][0] == 1 and blocks["top"][1] == pytest.approx(2e-12)
+
+
+def test_a_garbled_instance_line_fails():
+    text = case("flow_sta_leakage.log").replace("2.000000e-12 1.300002e-06", "2.0000e-1x 1.300002e-06")
+    with pytest.raises(flow.FlowError):
+        flow.parse_leakage_by_block(text, ("controller", "sequencer"))
+
+
+def test_a_block_without_cells_fails():
+    with pytest.raises(flow.FlowError):
+        flow.parse_leakage_by_block(case("flow_sta_leakage.log"), ("controller", "monitor"))
+
+
+@pytest.mark.parametrize("garbled", ["", "Total 1 1 1 3 100.0%\n"])
+def test_an_empty_leakage_report_fails(garbled):
+    with pytest.raises(flow.FlowError):
+        flow.parse_leakage_by_block(garbled, ("controller", "sequencer"))
