@@ -408,6 +408,24 @@ module escram_ctrl_tb;
             check_all($sformatf("after a take at half period %0d of a self-refresh slot", k));
         end
 
+        // take at each half period from the monitor's request to the first row,
+        // through the synchroniser and the slot that brings vref up
+        for (int k = 0; k < SR_SLOT + 4; k++) begin
+            sr_enter();
+            wait (arm === 1'b0);
+            sr_leave_at(arm_fell_at + monitor_period_ns + (k + 0.4) * osc_half_ns - $realtime);
+            check_all($sformatf("after a take at half period %0d from the monitor's request", k));
+        end
+
+        // take at each half period of the second half of the last row's slot,
+        // the arm pulse and the return to between bursts
+        for (int k = 0; k < SR_SLOT + 2; k++) begin
+            sr_enter();
+            sequencer_row(15);
+            sr_leave_at((SR_SLOT / 2 + k + 0.4) * osc_half_ns);
+            check_all($sformatf("after a take at half period %0d of the last row's slot", SR_SLOT / 2 + k));
+        end
+
         // take within two controller cycles of the monitor's request, either side
         for (int k = 0; k < 8; k++) begin
             real offset_ns;
