@@ -44,7 +44,7 @@ LIMITS = ROOT / "signoff" / "escram.limits.toml"
 FIGURES = ("reset_unknowns", "reset_order_failures")
 LEAKIEST = "sf"
 HOLD_S = 8e-3
-TIMEOUT_S = 300
+TIMEOUT_S = 900                  # a testbench run takes about 130 s alone, longer on a loaded machine
 
 # Oscillator half periods: the shortest that a read allows and the longest
 # that the late-sae margin covers.
