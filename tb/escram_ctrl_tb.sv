@@ -271,6 +271,20 @@ module escram_ctrl_tb;
         if (!seen) fail("no self-refresh burst within two monitor periods");
     endtask
 
+    // a controller reset with the clock stopped, then two monitor periods
+    // before the clock runs again
+    task automatic sr_reset(real width_ns, string when);
+        int bursts_at;
+        bursts_at = sr_bursts;
+        rst_n = 1'b0;
+        #(width_ns);
+        rst_n = 1'b1;
+        #(2 * monitor_period_ns);
+        expect_bursts(bursts_at, 2, $sformatf("in two monitor periods after a reset %s", when));
+        sr_leave_at(HALF_NS);
+        check_all($sformatf("after a reset %s", when));
+    endtask
+
     task automatic expect_bursts(int bursts_at, int least, string when);
         if (sr_bursts - bursts_at < least)
             fail($sformatf("%0d self-refresh bursts %s, %0d expected", sr_bursts - bursts_at, when, least));
@@ -437,31 +451,14 @@ module escram_ctrl_tb;
         end
 
         // controller reset in self-refresh, the clock stopped: between bursts, then in one
-        begin
-            int bursts_at;
-            sr_enter();
-            #(0.5 * monitor_period_ns);
-            bursts_at = sr_bursts;
-            rst_n = 1'b0;
-            #(1000.0);
-            rst_n = 1'b1;
-            #(2 * monitor_period_ns);
-            expect_bursts(bursts_at, 2, "in two monitor periods after a reset between bursts");
-            sr_leave_at(HALF_NS);
-            check_all("after a reset in self-refresh between bursts");
+        sr_enter();
+        #(0.5 * monitor_period_ns);
+        sr_reset(1000.0, "in self-refresh between bursts");
 
-            sr_enter();
-            sequencer_row(6);
-            #(3 * osc_half_ns);
-            bursts_at = sr_bursts;
-            rst_n = 1'b0;
-            #(200.0);
-            rst_n = 1'b1;
-            #(2 * monitor_period_ns);
-            expect_bursts(bursts_at, 2, "in two monitor periods after a reset in a burst");
-            sr_leave_at(HALF_NS);
-            check_all("after a reset in a self-refresh burst");
-        end
+        sr_enter();
+        sequencer_row(6);
+        #(3 * osc_half_ns);
+        sr_reset(200.0, "in a self-refresh burst");
 
         // controller switched off in self-refresh, and on again
         begin
