@@ -508,6 +508,28 @@ With bypass, `make ci` took 26 min 1 s (clone of 88664f0): the hold's 108
 runs used 5,647 s of analysis CPU and the pattern's five 1,139 s, against
 8,058 s and 1,292 s before.
 
+3. With the retention monitor, `make ci` took 39 min 41 s (clone of 71558ab).
+   The monitor bench's 47 runs and its planted fault's 15 took about 36 s of
+   analysis CPU each, most of it in the level sweep (10 mV steps, 12 to 19 s)
+   and the re-arm run (12 us in steps of 5 ns, 11 to 16 s). With 20 mV steps
+   and steps of up to 20 ns in the re-arm (the arm pulse's edges are still
+   breakpoints) a run took 11 to 13 s at sf (`signoff sim` of the monitor at
+   sf, 0, 27 and 70 C, schematic monitor, extracted column, on a copy of
+   3bdf34e with the two changes). The free run now starts 20 mV above the
+   sweep's trip, and the trip moved by 2 to 6 mV, the period at 70 C from
+   316.8 to 311.5 ms, and the guards from 3.080, 3.156 and 3.161 to 3.059,
+   3.213 and 3.215 at 0, 27 and 70 C. The re-armed level moved by 0.12 mV.
+4. The first whole CI run with 20 mV steps (clone of c00752d) gave no
+   monitor figures at tt, 70 C and fs, 0 C, so monitor_guard and the low-trip
+   fault failed. The free run, which starts one sweep step above the sweep's
+   trip, lasted the replica's fall by 30 mV at the trip's leak, enough for a
+   10 mV step but not for 20 mV: the transient trip lies 12 and 15 mV under
+   the sweep's there. The run now lasts a step and 30 mV. With it, all 47
+   runs of the bench give figures, and the least guard is 2.97 at sf, 0 C
+   against 3.06 before, because the free run there now trips at 1078.5 mV
+   (`signoff sim` of the monitor at every corner, temperature and sample,
+   extracted column, monitor schematic).
+
 12 Retention to failure and the retention monitor
 =================================================
 
@@ -587,3 +609,59 @@ runs used 5,647 s of analysis CPU and the pattern's five 1,139 s, against
     is now read at every corner; the unpatched controller leaves the 0
     between -297 and -196 mV at ff, sf, tt and ss (the CI run on 71558ab,
     extracted column).
+
+13 Self-refresh
+===============
+
+1. The refresh oscillator's first ring, L = 4 um with lvt pfets, ran at a
+   28.6 ns half period at tt (hand runs on the kit's library, outside
+   signoff). The estimate had taken more current per unit of gate
+   capacitance than the devices give. Delay grows about as L squared, so the
+   length was cut to 2.5 um and then tuned.
+2. Each lvt pfet that is off in the stopped ring leaked 3.2 pA, about 12 pW
+   at tt in all, and spread no less over the corners (2.36 times against
+   2.19 for regular pfets). The ring uses pfet_01v8 throughout.
+3. With the en nfet at the bottom of the NAND's stack, the supply drew
+   174 pA from 0.1 to 0.6 us after a stop and still 16 pA at 2 us, against
+   1.2 pA settled. The node between the two nfets floated and charged
+   through the feedback nfet, which acted as a source follower. The en nfet
+   now sits next to the NAND's output, where the stopped ring's feedback
+   nfet holds the node at vss, and the off leakage is 2.29 pW at tt, 27 C
+   (osc bench, schematic).
+4. At L = 2.1 um the half periods ran from 8.74 to 19.23 ns over the five
+   corners at 0 and 70 C, 1.46 times from the lower bound and 1.30 times from
+   the upper. At 2.05 um they run from 8.35 ns (ff, 0 C) to 18.38 ns (ss,
+   70 C), 1.39 and 1.36 times (osc bench, schematic, one `signoff sim` a
+   corner at 0 and 70 C).
+5. The osc bench counted edges as a mean times a length, which gave
+   9.9999999 for 10 at fs, 70 C, so it reported fewer than 10 cycles and no
+   figures. The counts are now rounded.
+6. The stop-cycle deck ends 100 ns after the last event that it must see.
+   With the hand-over the controller waits for given through its two flops
+   before its restart burst, so the burst ended at 20,625 ns, past the
+   deck's end of 20.6 us (test_cosim's check of the sequencers). The deck
+   now ends at 21 us.
+7. The first routed power of escram_logic read 901.5 uW at the refresh
+   activity against 256.2 uW for the controller alone. osc_clk has no
+   transition in the gate-level simulation, and OpenSTA then took it as
+   running at its constrained 12 ns period, which clocked the sequencer's
+   flops and clock tree at 83 MHz. The power session now deletes osc_clk
+   before it reads the activity, and gives 260.7 uW (OpenSTA by hand on
+   the routed netlist of a `signoff sim` of the flow).
+8. Kept modules named in SYNTH_KEEP_MODULES were not kept, because the slang
+   front end names an instance's module after its parent
+   (escram_selfrefresh$escram_logic.sequencer). The flow synthesises
+   hierarchically instead, and the cells of each block are told apart in
+   the routed netlist by their instance prefixes (controller/ and
+   sequencer/); the rest, named top, are the isolation, the owner select,
+   the clock trees and the hold buffers.
+9. The planted fault ctrl_park_precharge_off switched the precharge off on
+   stop_ack. With the hand-over, stop_ack rises only once the sequencer owns
+   the macro, and the owner select then gives the macro the sequencer's
+   pre_b, so the patched pre_b never reached a bitline and the first whole
+   CI run (clone of c00752d) reported the fault as not caught. stop_ack used
+   to be the controller's parked state, so the patch now switches the
+   precharge off on parked, which also covers the hand-over's wait for took
+   and the time from given to the restart burst. The ctrl bench fails 138
+   checks with it, every one a change of owner with the controller's
+   controls away from standby (`signoff sim` of ctrl on a patched copy).

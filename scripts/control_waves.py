@@ -1144,7 +1144,9 @@ def model_hold_deck():
 # and for the re-arm run, which starts it just under the trip and arms it.
 MONITOR_SWEEP_LOW_V = 0.8      # under the highest of the corners' lowest readable levels
 MONITOR_SWEEP_STEP_V = 0.02    # 10 mV took about 3 times as long and moved sf's guards by 0.06 at most
-MONITOR_RUN_FALL_V = 0.03      # the free run lasts the replica's fall by this at the trip's leak
+# The free run lasts the replica's fall by a sweep step and 30 mV at the trip's
+# leak: it starts a step above the sweep's trip and trips up to 15 mV under it.
+MONITOR_RUN_FALL_V = MONITOR_SWEEP_STEP_V + 0.03
 MONITOR_RUN_MIN_US = 200.0     # and at least this, for the detector's own snap
 MONITOR_ARM_NS = 50.0          # a write's wordline pulse, twice the write time
 MONITOR_ARM_DELAY_US = 2.0     # from the re-arm run's start to arm
