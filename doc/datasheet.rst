@@ -16,6 +16,14 @@ refresh controller escram_ctrl, a synthesised block on a 20 MHz clock,
 refreshes one row every 250 us, so every row every 4 ms, and serves user reads
 and writes of whole rows between its refreshes.
 
+When the system stops its clock, the controller hands the macro to a
+self-refresh sequencer in the always-on domain. The sequencer refreshes all
+16 rows each time the retention monitor (section 7) trips, on the clock of its
+own gated ring oscillator, and hands the macro back when the clock runs
+again. The controller may be switched off meanwhile. The controller, the
+sequencer and the owner select between them form the logic block
+escram_logic (section 11).
+
 ::
 
             vwr (3.0-3.6 V)      vdd (1.62-1.98 V)
@@ -32,13 +40,15 @@ and writes of whole rows between its refreshes.
                                          |
                                         q[c]
 
-   host <-> [ escram_ctrl ] -> wwl_en, rwl_b, d_b, pre_b, sae ; q -> escram_ctrl
+   host <-> [ escram_ctrl ]--+
+                             +--[ owner select ] -> wwl_en, rwl_b, d_b, pre_b, sae ; q -> both
+   monitor, oscillator <-> [ escram_selfrefresh ]--+
 
 Every figure below names its source: the extracted column (the drawn
 escram_column, extracted, with schematic row drivers and stand-in latches on
 vref), the schematic, or the model. Margins are untrimmed. Unless a run is
 named, every figure comes from the CI run of `make ci` on a fresh clone of
-commit 71558ab.
+commit 30d4317.
 
 2 Pins
 ======
@@ -60,8 +70,9 @@ vwr                 supply     write wordline supply
 vss                 supply     ground
 ==================  =========  ==========================================================
 
-The controller's pins are listed below. Every macro control is one of its
-outputs.
+The pins of escram_logic are listed below. Every macro control is one of its
+outputs. The first group belongs to the controller's domain, the second to
+the always-on domain.
 
 ==================  =========  ==========================================================
 Pin                 Direction  Function
@@ -69,13 +80,20 @@ Pin                 Direction  Function
 clk                 in         20 MHz clock; both edges are used
 rst_n               in         reset, asserted asynchronously
 stop_req            in         clock-stop request
-stop_ack            out        parked after a burst; the clock may stop
+stop_ack            out        macro handed to the sequencer; the clock may stop
 req                 in         user request, four-phase with ready
 we                  in         1 write, 0 read
 addr[3:0]           in         row
 wdata[15:0]         in         row data to write
 ready               out        high once the request is served, until req falls
 rdata[15:0]         out        row data of the last user read
+ctrl_on             in         1 while the controller's domain is powered
+por_n               in         always-on power-on reset, asserted asynchronously
+osc_clk             in         from escram_refresh_osc; both edges are used
+osc_en              out        to escram_refresh_osc
+arm                 out        to escram_retention_monitor, re-arms it
+mon_req             in         from escram_retention_monitor, high once tripped
+vref_en             out        1 while vref must be up
 wwl_en, rwl_b, d_b  out        16 bits each, to the macro
 pre_b, sae          out        to the macro
 q[15:0]             in         from the macro
@@ -96,8 +114,8 @@ vref                                            vdd - 0.2 V
 Largest source impedance of vref                10 kohm
 Power-up order                                  vdd before vwr
 Refresh period of every row                     4 ms (one row every 250 us)
-Total time in stops and resets between bursts   at most 3.5 ms
-Clock stops                                     at most one every 4 ms
+Time in reset between bursts, controller owner  at most 3.5 ms
+Clock stops                                     any length, in self-refresh
 ==================================================================================
 
 With vwr up and vdd down, the level shifters' state is undefined, so vdd must
@@ -106,13 +124,16 @@ margin and access rows hold at ss, the corner of least margin (rows
 read_margin_vref_10k and access_vref_10k).
 
 The refresh timer stops with the clock. The controller therefore refreshes
-all 16 rows back to back (a burst of 3.2 us) before it acknowledges a stop,
-after the clock restarts, and after every reset. A row may be 4 ms old when a
-stop or reset begins, so the time spent in stops and resets between two
-completed bursts must not exceed 3.5 ms, which keeps every row younger than
-7.6 ms. The controller cannot enforce this bound; the host must. Each stop
-costs two bursts, and the power of section 10 holds for one stop every 4 ms at
-most.
+all 16 rows back to back (a burst of 3.2 us) before it hands the macro over
+for a stop, after it takes the macro back, and after every reset. Through a
+stop the sequencer refreshes the macro, so a stop may last any time. A reset
+while the controller owns the macro leaves it unrefreshed, and a row may be
+4 ms old when the reset begins, so the time in reset between two completed
+bursts must not exceed 3.5 ms, which keeps every row younger than 7.6 ms. The
+controller cannot enforce this bound; the host must. A reset while the
+sequencer owns the macro costs nothing: the controller comes out of it asking
+for the macro back. Each stop costs two bursts, and the stop-cycle figures of
+section 10 hold for one stop every 4 ms at most.
 
 4 Timing
 ========
@@ -191,56 +212,69 @@ are tt (1.8 V, 27 C, vwr 3.3 V), ss (1.62 V, 0 C, 3.0 V), ff (1.98 V, 70 C,
 3.6 V), sf (fast n, slow p; 1.62 V, 70 C, 3.0 V) and fs (slow n, fast p;
 1.62 V, 0 C, 3.6 V).
 
-======================  =======================  ============================  ===============  =====================  ===========
-Row                     Limit                    Worst figure                  Where            Source                 Bench
-======================  =======================  ============================  ===============  =====================  ===========
-function_tt             0 bits                   0 errors                      tt               extracted column       pattern
-pattern_bits            at least 512             512 bits read                 tt               extracted column       pattern
-function                0 bits                   0 errors                      every corner     extracted column       pattern
-retention               0 bits after 8 ms        0 errors, 1 drooped 21.50 mV  ff, 1.62 V       extracted column       hold
-access                  at most 6 ns             3.91 ns                       ss               extracted column       hold
-access, column alone    at most 6 ns             4.16 ns                       ss               extracted column       column hold
-read_margin             at least 100 mV          203.73 mV, 20 samples         ss               extracted column       hold
-latch_offset            sigma at most 12 mV      7.85 mV, 30 samples           tt               extracted column       offset
-write_level             at most 200 mV           97.29 mV                      ss               extracted column       write
-standby                 at most 300 nW           33.85 nW                      tt               extracted column       standby
-model_droop             at most 1 of allowance   0.2165                        ff               model, extr. column    model
-ctrl_bench              0 checks                 0 failed checks               sf model         RTL around model       ctrl
-ctrl_reset              0 outputs                0                             RTL              RTL in Icarus          ctrl
-flow_drc                0 violations             0                             routed           flow                   flow
-flow_setup              at least 0 ns            11.477 ns                     slow, 5% derate  routed netlist         flow
-flow_hold               at least 0 ns            0.107 ns                      fast, 5% derate  routed netlist         flow
-retention_50ms          stretch, 0 bits          0 errors                      tt, 1.62 V       extracted column       hold
-standby_100nw           stretch, at most 100 nW  33.85 nW                      tt               extracted column       standby
-write_level_high_vdd    at most 200 mV           149.92 mV                     fs, 1.98/3.0 V   extracted column       write
-write_level_mismatch    at most 200 mV           98.09 mV, 30 samples          ss               extracted column       write
-held_data               0 bits                   0 errors                      every corner     extracted column       hold
-held_data_parked        0 bits                   0 errors, 0 up to 18.49 mV    every corner     extracted column       hold
-read_margin_vref_10k    at least 100 mV          218.32 mV                     ss               extracted column       hold
-access_vref_10k         at most 6 ns             3.92 ns                       ss               extracted column       hold
-latch_memory            within 5 mV              -1.28 mV                      ss               extracted column       offset
-standby_errors          0 bits                   0 errors                      tt               extracted column       standby
-reset_write_back        0 bits                   0 errors, 0 at -196.0 mV      every corner     extracted column       reset
-wwl_rise                at most 3 ns             1.27 ns                       fs               schematic              wwl
-wwl_width_margin        at least 1.5 times       4.82 times                    fs               schematic              wwl
-wwl_probe_match         at most 1 ps             0 ps                          fs               schematic              wwl
-monitor_guard           at least 2 times         3.08 times                    sf, 0 C          extr. column, monitor  monitor
-monitor_guard_mismatch  at least 2 times         3.05 times, 30 samples        sf, 70 C         extr. column, monitor  monitor
-monitor_power           at most 0.5 nW           0.0201 nW                     tt               monitor schematic      monitor
-monitor_power_ff        stretch, at most 3 nW    0.688 nW                      ff, 70 C         monitor schematic      monitor
-======================  =======================  ============================  ===============  =====================  ===========
+========================  =======================  ============================  ===============  =====================  =============
+Row                       Limit                    Worst figure                  Where            Source                 Bench
+========================  =======================  ============================  ===============  =====================  =============
+function_tt               0 bits                   0 errors                      tt               extracted column       pattern
+pattern_bits              at least 512             512 bits read                 tt               extracted column       pattern
+function                  0 bits                   0 errors                      every corner     extracted column       pattern
+retention                 0 bits after 8 ms        0 errors, 1 drooped 21.50 mV  ff, 1.62 V       extracted column       hold
+access                    at most 6 ns             3.91 ns                       ss               extracted column       hold
+access, column alone      at most 6 ns             4.16 ns                       ss               extracted column       column hold
+read_margin               at least 100 mV          203.73 mV, 20 samples         ss               extracted column       hold
+latch_offset              sigma at most 12 mV      7.85 mV, 30 samples           tt               extracted column       offset
+write_level               at most 200 mV           97.29 mV                      ss               extracted column       write
+standby                   at most 300 nW           33.83 nW                      tt               extracted column       standby
+model_droop               at most 1 of allowance   0.2165                        ff               model, extr. column    model
+ctrl_bench                0 checks                 0 failed checks               sf model         RTL around model       ctrl
+ctrl_reset                0 outputs                0                             RTL              RTL in Icarus          ctrl
+flow_drc                  0 violations             0                             routed           flow                   flow
+flow_setup                at least 0 ns            0.247 ns                      slow, osc_clk    routed netlist         flow
+flow_hold                 at least 0 ns            0.110 ns                      fast, 5% derate  routed netlist         flow
+retention_50ms            stretch, 0 bits          0 errors                      tt, 1.62 V       extracted column       hold
+standby_100nw             stretch, at most 100 nW  33.83 nW                      tt               extracted column       standby
+write_level_high_vdd      at most 200 mV           149.92 mV                     fs, 1.98/3.0 V   extracted column       write
+write_level_mismatch      at most 200 mV           98.09 mV, 30 samples          ss               extracted column       write
+held_data                 0 bits                   0 errors                      every corner     extracted column       hold
+held_data_parked          0 bits                   0 errors, 0 up to 18.49 mV    every corner     extracted column       hold
+read_margin_vref_10k      at least 100 mV          218.32 mV                     ss               extracted column       hold
+access_vref_10k           at most 6 ns             3.92 ns                       ss               extracted column       hold
+latch_memory              within 5 mV              -1.28 mV                      ss               extracted column       offset
+standby_errors            0 bits                   0 errors                      tt               extracted column       standby
+reset_write_back          0 bits                   0 errors, 0 at -196.0 mV      every corner     extracted column       reset
+wwl_rise                  at most 3 ns             1.27 ns                       fs               schematic              wwl
+wwl_width_margin          at least 1.5 times       4.82 times                    fs               schematic              wwl
+wwl_probe_match           at most 1 ps             0 ps                          fs               schematic              wwl
+monitor_guard             at least 2 times         2.97 times                    sf, 0 C          extr. column, monitor  monitor
+monitor_guard_mismatch    at least 2 times         3.02 times, 30 samples        sf, 70 C         extr. column, monitor  monitor
+monitor_power             at most 0.5 nW           0.0206 nW                     tt               monitor schematic      monitor
+monitor_power_ff          stretch, at most 3 nW    0.662 nW                      ff, 70 C         monitor schematic      monitor
+osc_half_period_min       at least 6 ns            8.35 ns                       ff, 0 C          osc schematic          osc
+osc_half_period_max       at most 25 ns            18.38 ns                      ss, 70 C         osc schematic          osc
+osc_clean_stop            0 edges                  0 edges                       every corner     osc schematic          osc
+osc_leakage               at most 0.3 nW           0.0023 nW                     tt               osc schematic          osc
+write_level_self_refresh  at most 200 mV           128.13 mV                     fs, 1.98/3.0 V   extracted column       write_sr
+read_level_self_refresh   at most 0 mV             -36.09 mV                     fs, 1.98/3.0 V   extracted column       read_level_sr
+========================  =======================  ============================  ===============  =====================  =============
 
 The model's droop after the 8 ms hold agrees with the extracted column's at
 every corner: 0.0864, 0.0162, 0.2165, 0.1740 and 0.0406 of the allowance at
 tt, ss, ff, sf and fs (the allowance is the larger of 15% of the column's droop
 and 10 mV). At sf the column droops 58.54 mV and the model 60.28 mV, both
-with wbl held low as in the retention row. The controller bench runs the
-controller around the model characterised at sf, with its wbl-high leak
+with wbl held low as in the retention row. The controller bench runs
+escram_logic around the model characterised at sf, with its wbl-high leak
 scaled 187.1 times so that a 1 held with wbl parked high reaches the lowest
-readable level at exactly 8 ms, through three refresh periods, stops and
-resets at each half cycle of a refresh slot, the two chains of 3.4 ms, and
-user requests at each half cycle; it fails no check, and all 16 rows are lost
-when nothing refreshes for 9 ms.
+readable level at exactly 8 ms. The monitor's period in the bench is its
+period at sf, 70 C over the worst cell's retention there (311.5 ms over
+1010.3 ms, from the monitor bench run inside the ctrl bench), times 8 ms,
+so 2.47 ms. The bench runs three refresh periods, stops and resets at each
+half cycle of a refresh slot, the two chains of 3.4 ms, user requests at each
+half cycle, three and a half monitor periods in self-refresh, take at every
+half period of a self-refresh burst's row slot, of its first slot and of its
+end, take around the monitor's request, controller resets in self-refresh
+and the controller switched off, each with the oscillator's half period at
+6 and 25 ns. It fails no check in either run, counts 26 self-refresh bursts
+in each, and all 16 rows are lost when nothing refreshes for 9 ms.
 
 The sense latch regenerates with a time constant of 60.2 ps at tt, 153.1 ps
 at ss, 43.7 ps at ff, 86.0 ps at sf and 90.1 ps at fs (tau_ps of the offset
@@ -382,6 +416,13 @@ row asks, the least being 3.08 at sf, 0 C. At tt, 27 C the period is 3.00 s
 with 1e-15 S and 69.0 s with 1e-18 S, over the aim of 1 s. With 1e-18 S at
 27 C the least guard is 2.81 at sf.
 
+The CI's monitor bench sweeps the level in 20 mV steps rather than the
+table's 10 mV and lets the free run last longer (design notes, section 11).
+Its free run trips 12 to 15 mV under the sweep's trip at some corners, which
+lengthens the period there, and its least guard is 2.97 at sf, 0 C (period
+5.25 s), with 3.13 and 3.22 at sf, 27 and 70 C. The powers of the CI run are
+0.0206 nW at tt and 0.662 nW at ff, 70 C.
+
 The figures in parentheses are not resolved by the simulator. With gmin at
 1e-18 S, the leak of one replica unit read in groups of 1, 2, 4 and 16 on one
 node differs by 2.67 aA a unit at ss, at 0, 27 and 70 C alike, which is 261%
@@ -409,14 +450,14 @@ sf, 70 C                    1.00 nW      highest of the 15 cases
 ==========================  ===========  ====================================
 
 Under mismatch of the monitor and the column together, 30 samples at sf,
-70 C (the monitor_guard_mismatch row, CI run on 71558ab), the trip lies
-between 1117.9 and 1140.2 mV against 1129.3 mV nominal, the period between
-306 and 328 ms against 317 ms, and the guard between 3.05 (sample 22) and
-3.26 against 3.16, so the least sample keeps 1.5 times the row's guard of 2.
-The monitor's power over a period lies between 0.73 and 1.56 nW in those
+70 C (the monitor_guard_mismatch row), the trip lies between 1114.8 and
+1139.4 mV against 1134.7 mV nominal, the period between 307 and 331 ms
+against 311 ms, and the guard between 3.02 (sample 22) and 3.26 against
+3.22, so the least sample keeps 1.5 times the row's guard of 2. The
+monitor's power over a period lies between 0.73 and 1.56 nW in those
 samples.
 
-The period against temperature at tt is drawn in section 11.
+The period against temperature at tt is drawn in section 12.
 
 8 Crossings and listed misses
 =============================
@@ -459,8 +500,9 @@ configuration). The sense latch alone is 105.03 um2.
 The macro is not drawn. As an estimate, 16 columns take 16 x 622.97 =
 9,968 um2, and the row drivers, whose bootstrapped write wordline driver holds
 a 5.5 x 5.5 um MIM, are estimated at about 3,300 um2 (a 30 um strip beside the
-111 um tall array), about 13,300 um2 in all. The controller takes 8,558 um2
-of standard cells at 56% utilisation (flow bench).
+111 um tall array), about 13,300 um2 in all. escram_logic, the controller
+with the self-refresh sequencer and the owner select, takes 14,533 um2 of
+standard cells at 50% utilisation (flow bench).
 
 10 Power
 ========
@@ -474,10 +516,10 @@ through d_cosim, as a sixteenth of its energy less the leakage over it.
 ==========================================  ===============  ==============================================
 Item                                        Figure           Source
 ==========================================  ===============  ==============================================
-Macro leakage, tt                           4.54 nW          extracted column, standby bench
+Macro leakage, tt                           4.52 nW          extracted column, standby bench
 Energy of a row refresh, tt                 7.33 pJ          extracted column, standby bench
-Macro standby, tt                           33.85 nW         extracted column, standby bench
-Controller at the refresh activity, tt      256.2 uW         routed netlist, flow bench
+Macro standby, tt                           33.83 nW         extracted column, standby bench
+Logic at the refresh activity, tt           260.7 uW         routed netlist, flow bench
 Burst before a clock stop, tt               118.56 pJ        extracted column, stop-cycle run
 Burst after the restart, tt                 120.03 pJ        extracted column, stop-cycle run
 Clock-stop cycle, tt                        238.59 pJ        extracted column, stop-cycle run
@@ -495,16 +537,20 @@ into the 0s at about 28 fF a node, against 2.37 nA from vdd in all. The 0 rises
 more slowly as it nears ground: the hold bench with wbl parked high takes a
 held 0 from -242 to -104 mV in 8 ms at tt, so over a 4 ms refresh period
 the 0s draw at most 128 x 28 fF x 138 mV / 4 ms = 0.12 nA, 0.22 nW. The
-4.54 nW of the table therefore overstates the macro's leakage; it is kept as
+4.52 nW of the table therefore overstates the macro's leakage; it is kept as
 the bench measures it. The stop-cycle figures below come from before the
 parked bitlines and were not run again.
 
-The controller's figure is its own at 20 MHz, taken from a gate-level
-simulation of the routed netlist over one 250 us refresh period. Half of it is
-the clock tree and nearly all the rest the internal power of its 141
-flip-flops, so it is about 7,600 times the macro's standby. A user adds the
-two, and a system that needs the macro's figure must clock the controller
-slower or gate its clock between refreshes.
+The logic's figure is its own at 20 MHz, taken from a gate-level
+simulation of the routed escram_logic over one 250 us refresh period with the
+sequencer idle and its oscillator stopped. Half of it is the controller's
+clock tree and nearly all the rest the internal power of its flip-flops, so
+it is about 7,700 times the macro's standby. A system that needs the macro's
+figure stops the clock and leaves refresh to the sequencer (section 11),
+and may then switch the controller off. The Liberty leakage of the routed
+cells at tt, 25 C is 3.24 nW for the controller (585 cells), 2.00 nW for the
+sequencer (418 cells) and 1.27 nW for the rest (257 cells: the isolation,
+the owner select, both clock trees and the hold buffers).
 
 A clock stop costs a burst before it and one after the restart. The
 stop-cycle run (`make stop-cycle` at tt, outside CI, on commit 3e92981) drives
@@ -518,7 +564,164 @@ burst after the restart, which starts from written levels, so standby from the
 latter is also given. The last line adds one stop cycle every 4 ms, the most
 that section 3 allows, to that standby.
 
-11 Curves
+11 Self-refresh
+===============
+
+11.1 Hand-over
+--------------
+
+The controller and the self-refresh sequencer pass the macro's controls to
+each other by a four-phase handshake, and the owner select in escram_logic
+follows the sequencer's owner flag. Each side reads the other's signals
+through two flops of its own clock, and the owner changes only while both
+sides hold every control at its standby level (wwl_en low, rwl_b high, sae
+low, pre_b low, d_b low). The steps are given in the table below.
+
+=========  ==========================================  ==============================================
+Step       Controller (clk)                            Sequencer (osc_clk)
+=========  ==========================================  ==============================================
+Enter      on stop_req, finishes its burst, parks,     starts its oscillator on give, takes the
+           raises give                                 controls, raises took, arms the monitor
+Stopped    on took, raises stop_ack; clk may stop      on mon_req, a burst, then a new arm; its
+           and the domain may be switched off          oscillator runs only for these
+Leave      clk running and stop_req low, raises take   finishes the row under way, keeps vref up for
+                                                       one slot, hands the controls back, raises given
+Back       on given, runs its restart burst, drops     drops took and given once give and take are low
+           give and take
+=========  ==========================================  ==============================================
+
+take and give reach the always-on domain through isolation that holds them,
+and every other control of the controller, at its standby level while ctrl_on
+is low. A controller reset while the sequencer owns the macro changes nothing
+there. The controller comes out of reset in a check state, sees took, and
+raises take as after a stop (or raises stop_ack again if stop_req is still
+high). The power-on reset por_n resets only the always-on domain and the
+controller's rst_n never reaches it.
+
+11.2 Burst
+----------
+
+The sequencer's row slot is 14 half periods of its oscillator, E0 to E13,
+with E0 a rising edge. The edges below are those of the controller's slot,
+stretched so that at the shortest half period allowed (6 ns) every phase is
+at least as long as at 20 MHz.
+
+=========  ==============================================  ===============
+Edge       Event                                           At 6 ns
+=========  ==============================================  ===============
+E0         pre_b rises (precharge ends)                    0 ns
+E1         rwl_b of the row falls                          6 ns
+E2         sae rises, one half period after rwl            12 ns
+E3         rwl_b rises, sae falls, q taken                 18 ns
+E4         pre_b falls, d_b = not q                        24 ns
+E5         wwl_en of the row rises                         30 ns
+E10        wwl_en falls, 5 half periods after its rise     60 ns
+E12        d_b returns to all 0, one cycle after wwl_en    72 ns
+E14        next slot                                       84 ns
+=========  ==============================================  ===============
+
+On mon_req the sequencer starts its oscillator, raises vref_en and waits
+one slot for vref to settle, refreshes rows 0 to 15 in 16 slots, then pulses
+arm for 5 half periods, lowers vref_en and stops the oscillator. vref must
+therefore settle within 14 half periods, 117 ns at the oscillator's fastest
+corner (ff, 0 C). A burst takes 17 slots, the oscillator's start and
+synchroniser and the arm pulse, about 2.1 us at ff, 0 C and 4.6 us at ss,
+70 C (section 11.3). The arm pulse is 42 to 92 ns long over that range. The
+monitor bench arms the replica for 50 ns, and a shorter pulse leaves the
+replica lower, so it trips sooner. Nothing in the sequencer is clocked
+between bursts.
+
+11.3 Refresh oscillator
+-----------------------
+
+escram_refresh_osc is a NAND and four inverters of long-channel devices
+(L = 2.05 um). It starts within a cycle of en and, when en falls, finishes
+the high phase under way and stops with clk low. Its pins are given below.
+
+======  =========  ==================================================
+Pin     Direction  Function
+======  =========  ==================================================
+en      in         runs while high
+clk     out        clock to the sequencer, low when stopped
+vdd     supply     core supply
+vss     supply     ground
+======  =========  ==================================================
+
+The table below gives the shortest and longest half period at each corner
+(osc bench, schematic). The rows osc_half_period_min and
+osc_half_period_max bound them at 6 and 25 ns.
+
+==========  ============  ============  ============  ============  ==========
+Corner      0 C, min      0 C, max      70 C, min     70 C, max     Start, 0 C
+==========  ============  ============  ============  ============  ==========
+tt          11.09 ns      11.76 ns      12.66 ns      13.09 ns      10.38 ns
+ss          15.89 ns      17.35 ns      17.43 ns      18.38 ns      15.09 ns
+ff          8.35 ns       8.63 ns       9.78 ns       9.91 ns       7.71 ns
+sf          15.18 ns      16.36 ns      16.17 ns      16.82 ns      14.06 ns
+fs          13.64 ns      15.05 ns      15.13 ns      16.20 ns      13.00 ns
+==========  ============  ============  ============  ============  ==========
+
+At tt, 27 C the half period runs from 11.72 to 12.29 ns. The oscillator
+starts 10.95 ns after en, takes 0.49 pJ a cycle and leaks 2.29 pW while
+stopped (row osc_leakage, at most 0.3 nW). The stopped ring leaks most at
+ff, 70 C (19.95 pW). No corner gives an edge after the last full high phase
+(row osc_clean_stop).
+
+11.4 Write and read at the self-refresh slot
+--------------------------------------------
+
+The write bench and the fast read's lowest readable level were run again
+with the sequencer's slot at a 6 ns half period, at ss and fs, 0 C, vwr
+3.0 V (benches write_sr and read_level_sr, extracted column). The
+table below compares them with the controller's timing.
+
+============  ===============  ===============  ===============  ===============
+Case, 0 C     Written 1 below  Written 1 below  Lowest 1 read,   Lowest 1 read,
+              vdd, controller  vdd, slot        fast read        slot
+============  ===============  ===============  ===============  ===============
+ss, 1.62 V    97.29 mV         89.77 mV         801.77 mV        764.39 mV
+ss, 1.98 V    132.61 mV        110.05 mV        786.45 mV        749.53 mV
+fs, 1.62 V    97.68 mV (a)     92.46 mV         847.53 mV        810.47 mV
+fs, 1.98 V    149.92 mV        128.13 mV        831.15 mV        795.06 mV
+============  ===============  ===============  ===============  ===============
+
+(a) From `make curves` on commit 94f4d0b (section 8). The CI runs the
+controller's write at fs with vwr 3.0 V only at vdd 1.98 V.
+
+At a 6 ns half period wwl_en is high for 30 ns against the controller's
+25 ns, so the written 1 lands closer to vdd in every case. With sae one half
+period after rwl the read takes a 1 that is 36 to 38 mV lower than the fast
+read, with sae 3.5 ns after rwl, does. The monitor's guard, taken down to the
+fast read's lowest readable level, therefore also holds for the sequencer's
+read.
+
+11.5 Logic
+----------
+
+escram_logic is routed as one block in the kit's OpenROAD flow with
+sky130_fd_sc_hd. clk is timed at 20 MHz and osc_clk at a 6 ns half period,
+the shortest that the rows allow and 1.4 times faster than the oscillator's
+fastest corner, with the two clocks asynchronous to each other. The routed
+figures are given below (flow bench).
+
+==============================  ==================================
+Figure                          Value
+==============================  ==================================
+Setup slack, slow, 5% derate    0.247 ns (osc_clk, sequencer to wwl_en)
+Hold slack, fast, 5% derate     0.110 ns (clk, reset synchroniser)
+Routing violations              0
+Standard-cell area              14,533 um2 at 50% utilisation
+Controller                      585 cells, 3.24 nW leakage
+Sequencer                       418 cells, 2.00 nW leakage
+Isolation, owner select, rest   257 cells, 1.27 nW leakage
+==============================  ==================================
+
+Leakage is the kit's Liberty at tt, 25 C, 1.8 V. The sequencer, the owner
+select and the isolation stay powered in self-refresh, and the controller
+may be switched off. Each edge of a sequencer output comes from one flop,
+as in the controller, so none glitches.
+
+12 Curves
 =========
 
 The curves below are drawn by scripts/datasheet_curves.py from the runs of

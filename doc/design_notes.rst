@@ -530,6 +530,10 @@ runs used 5,647 s of analysis CPU and the pattern's five 1,139 s, against
    (`signoff sim` of the monitor at every corner, temperature and sample,
    extracted column, monitor schematic).
 
+With both, the oscillator, the sequencer's decks and its faults, `make ci`
+took 29 min 16 s (clone of 30d4317). The monitor's 47 runs took 639 s of
+CPU against 1,816 s, and the faults check 386 s against 669 s.
+
 12 Retention to failure and the retention monitor
 =================================================
 

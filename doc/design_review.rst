@@ -297,8 +297,9 @@ sf; rule 6 is met by the stop-cycle run through d_cosim and the datasheet.
 Once the specification was signed off, the plan for the steps beyond it
 (write bitlines parked high, a retention monitor, self-refresh with the
 system clock stopped, and the whole macro drawn) was reviewed against the
-built netlists and RTL. U1 to U3 fall on the self-refresh sequencer, which is
-not built yet, and stay open until their runs exist.
+built netlists and RTL. U1 to U3 fall on the self-refresh sequencer and are
+covered by the ctrl bench and the write and read level rows at the
+self-refresh slot.
 
 .. list-table::
    :header-rows: 1
@@ -316,9 +317,15 @@ not built yet, and stay open until their runs exist.
      - high
      - Ownership passes only by a four-phase handshake (give and took on
        entry, take and given on exit).
-     - to come: ctrl bench with take raised at every half cycle of a
-       self-refresh burst and with req in the synchroniser window, and a
-       planted hand-over on a synchronised busy flag
+     - ctrl bench (row ctrl_bench): take raised at each of the 14 half
+       periods of a row slot in a self-refresh burst, at each half period
+       from the monitor's request through the slot that brings vref up to
+       the first row, and from the middle of the last row's slot through
+       the arm pulse, and at eight points in half-cycle steps from 95 ns
+       before to 95 ns after the monitor's request, at both ends of the
+       oscillator's range; every control at standby on both
+       sides of each change of owner; planted fault
+       ctrl_handover_busy_flag
    * - U2
      - A controller reset while the clock is stopped, or during a burst,
        ends self-refresh for good.
@@ -326,8 +333,11 @@ not built yet, and stay open until their runs exist.
      - The sequencer, monitor, oscillator and owner select sit in the
        always-on domain with their own power-on reset, which the controller's
        rst_n never reaches.
-     - to come: ctrl bench with resets during self-refresh, and a planted
-       sequencer that the controller's reset reaches
+     - ctrl bench (row ctrl_bench): a controller reset in self-refresh with
+       the clock stopped, between bursts and inside one, and the controller
+       switched off with its outputs unknown and on again, with every row's
+       age asserted against the monitor's period; planted fault
+       sequencer_reset_by_rst_n
    * - U3
      - A write-back one oscillator half period long is barely boosted, so the
        refreshed 1 stays far under vdd, and replicas charged to a full level
@@ -336,9 +346,11 @@ not built yet, and stay open until their runs exist.
      - The slot is counted in oscillator cycles (wwl_en 25 ns or more at the
        fastest oscillator corner). The replicas are charged through a row's
        own wwl driver, so they reach the level that a row write reaches.
-     - to come: write bench and read level at the self-refresh timing.
-       Built: the monitor bench arms the replica for 50 ns through
-       escram_wwl_driver and reads its level after kickback (rearm_mv)
+     - rows write_level_self_refresh and read_level_self_refresh (benches
+       write_sr and read_level_sr, the slot at a 6 ns half period, ss and
+       fs, 0 C, vwr 3.0 V, vdd 1.62 and 1.98 V, extracted column); the
+       monitor bench arms the replica for 50 ns through escram_wwl_driver
+       and reads its level after kickback (rearm_mv)
    * - U4
      - The self-refresh power table left out the controller's leakage,
        vref's energy per burst and the trip detector's current over the slow
@@ -348,7 +360,9 @@ not built yet, and stay open until their runs exist.
        slot before a burst. The trip detector is current-starved.
      - monitor_power on the monitor bench: supply power over the whole
        approach from its leak currents by level, plus one trip and re-arm;
-       to come: the system standby rows
+       osc_leakage on the osc bench; the flow's sequencer leakage; the ctrl
+       bench asserts vref up one slot before every read and switches the
+       controller off; to come: the system standby rows
    * - U5
      - Retention to failure and the guard table by full holds would take
        CPU-hours, far past the 30 minutes that CI aims at.

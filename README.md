@@ -28,7 +28,7 @@ compared with a reference by one StrongARM latch per column.
 ## 2 Results
 
 The figures below come from one run of `make ci` (the test command of .ci/run)
-on a fresh clone of commit 71558ab with an empty HOME. Benches that hold the
+on a fresh clone of commit 30d4317 with an empty HOME. Benches that hold the
 column (pattern, hold, write, standby, reset, offset, monitor) simulate
 escram_column extracted from its drawn layout; the row drivers, the stand-in
 latches on vref and the retention monitor stay schematics, with estimated
@@ -49,29 +49,31 @@ power and the main curves.
 | read_margin | at least 100 mV, 20 samples | 203.73 mV | ss, sample 15 | extracted column | hold |
 | latch_offset | sigma at most 12 mV, 30 samples | 7.85 mV | tt | extracted column | offset |
 | write_level | at most 200 mV | 97.29 mV | ss | extracted column | write |
-| standby | at most 300 nW | 33.85 nW (4.54 nW leakage, 7.33 pJ a row refresh) | tt | extracted column, controller RTL in d_cosim | standby |
+| standby | at most 300 nW | 33.83 nW (4.52 nW leakage, 7.33 pJ a row refresh) | tt | extracted column, controller RTL in d_cosim | standby |
 | model_droop | at most 1 of allowance | 0.2165 | ff | model against extracted column | model |
-| ctrl_bench | 0 checks | 0 failed checks | model characterised at sf | RTL around the model | ctrl |
+| ctrl_bench | 0 checks | 0 failed checks, 26 self-refresh bursts a run | model and monitor period characterised at sf; oscillator at 6 and 25 ns | RTL around the model | ctrl |
 | ctrl_reset | 0 outputs | 0 unknown outputs | | RTL in Icarus | ctrl |
 | flow_drc | 0 violations | 0 | | routed netlist | flow |
-| flow_setup | at least 0 ns | 11.477 ns | slow, 5% derate | routed netlist | flow |
-| flow_hold | at least 0 ns | 0.107 ns | fast, 5% derate | routed netlist | flow |
+| flow_setup | at least 0 ns | 0.247 ns | slow, 5% derate, osc_clk at 6 ns | routed netlist | flow |
+| flow_hold | at least 0 ns | 0.110 ns | fast, 5% derate | routed netlist | flow |
 | retention_50ms (stretch) | 0 bits after 50 ms | 0 errors | tt, 1.62 V | extracted column | hold |
-| standby_100nw (stretch) | at most 100 nW | 33.85 nW | tt | extracted column, controller RTL in d_cosim | standby |
+| standby_100nw (stretch) | at most 100 nW | 33.83 nW | tt | extracted column, controller RTL in d_cosim | standby |
 
-Both configurations gave SIGNOFF PASS in that run, with all ten planted
-faults caught. Against the run on 88664f0, the .nodeset that starts every
-output latch decided (design notes, section 8, note 1) moved the retention
-droop from 21.96 to 21.50 mV and the write level at fs, 1.98 V from 155.00 to
-149.92 mV; the controller that parks d_b low moved the flow's setup slack from
-11.259 to 11.477 ns and its hold slack from 0.114 to 0.107 ns. Standby
-leakage rose from 0.70 to 4.54 nW: with wbl parked high, the 0s that a write
-leaves below ground charge through their write devices from the bitline in
-the 5 us after the burst that the standby bench averages (datasheet,
-section 10).
+Both configurations gave SIGNOFF PASS in that run, with all twelve planted
+faults caught. Against the run on 71558ab, the flow now routes the
+controller with the self-refresh sequencer, and its setup slack is set by
+the sequencer's outputs at the oscillator's 6 ns half period (0.247 ns)
+rather than by the controller at 20 MHz (11.477 ns). The hand-over moved the
+clock stop of the standby bench by a few cycles, and its leakage from 4.54 to
+4.52 nW. The monitor bench's coarser sweep and longer free run moved the
+least guard from 3.08 to 2.97 (design notes, section 11, notes 3 and 4).
+Standby leakage is 4.52 nW rather than the 0.70 nW before parked bitlines:
+the 0s that a write leaves below ground charge through their write devices
+from the high bitline in the 5 us after the burst that the standby bench
+averages (datasheet, section 10).
 
-The project's own rows, from the design reviews and the retention monitor,
-are below.
+The project's own rows, from the design reviews, the retention monitor, the
+refresh oscillator and the self-refresh slot, are below.
 
 | Row | Limit | Worst figure | Where | Source | Bench |
 |---|---|---|---|---|---|
@@ -87,25 +89,30 @@ are below.
 | wwl_rise | at most 3 ns | 1.27 ns | fs | schematic | wwl |
 | wwl_width_margin | at least 1.5 times | 4.82 times | fs | schematic | wwl |
 | wwl_probe_match | at most 1 ps | 0 ps | fs | schematic | wwl |
-| monitor_guard | at least 2 times | 3.08 times | sf, 0 C (15 cases, 3.08 to 8.23) | extracted column, monitor schematic | monitor |
-| monitor_guard_mismatch | at least 2 times, 30 samples | 3.05 times | sf, 70 C, sample 22 | extracted column, monitor schematic | monitor |
-| monitor_power | at most 0.5 nW | 0.0201 nW | tt | monitor schematic | monitor |
-| monitor_power_ff (stretch) | at most 3 nW | 0.688 nW | ff, 70 C | monitor schematic | monitor |
+| monitor_guard | at least 2 times | 2.97 times | sf, 0 C (15 cases, 2.97 to 8.38) | extracted column, monitor schematic | monitor |
+| monitor_guard_mismatch | at least 2 times, 30 samples | 3.02 times | sf, 70 C, sample 22 | extracted column, monitor schematic | monitor |
+| monitor_power | at most 0.5 nW | 0.0206 nW | tt | monitor schematic | monitor |
+| monitor_power_ff (stretch) | at most 3 nW | 0.662 nW | ff, 70 C | monitor schematic | monitor |
+| osc_half_period_min | at least 6 ns | 8.35 ns | ff, 0 C (five corners at 0 and 70 C) | oscillator schematic | osc |
+| osc_half_period_max | at most 25 ns | 18.38 ns | ss, 70 C | oscillator schematic | osc |
+| osc_clean_stop | 0 edges | 0 edges | every corner at 0 and 70 C | oscillator schematic | osc |
+| osc_leakage | at most 0.3 nW | 0.0023 nW | tt | oscillator schematic | osc |
+| write_level_self_refresh | at most 200 mV | 128.13 mV | fs, 0 C, vdd 1.98 V, vwr 3.0 V, 6 ns half period | extracted column | write_sr |
+| read_level_self_refresh | at most 0 mV | -36.09 mV | fs, 0 C, vdd 1.98 V, vwr 3.0 V, 6 ns half period | extracted column | read_level_sr |
 
 The crossings of the specification's ranges and the retention spread were run on
 the schematic before the column was drawn, with the first write wordline driver,
 and the crossings again on the extracted column with the boosted driver; both
 are recorded in doc/crossings.rst. The CPU time of each bench is printed at
-the end of every CI run. The run on 71558ab used 11,551 s of ngspice analysis
-time in 245 deck runs (hold 6,418 s in 113, monitor 1,816 s in 47, offset
-1,068 s in 35, pattern 1,035 s in 5, write 721 s in 33, standby 292 s, the
-column's own hold 118 s in 5, wwl 43 s, reset 41 s in 5). The command benches
-are not in that table, which reads ngspice's own timing. make ci took 39 min
-41 s on 8 cores, over the 30-minute aim of the specification (26 min 1 s on
-88664f0, before the parked-bitline hold and the monitor): the spec check took
-1,621 s and the faults check 669 s, of which the planted low trip waited
-626 s on its 15 monitor runs, which signoff ran two at a time. The miss is
-listed in signoff/pending.
+the end of every CI run. The run on 30d4317 used 9,452 s in 271 runs (hold
+4,498 s in 113, offset 1,290 s in 35, pattern 808 s in 5, monitor 639 s in
+47, write 497 s in 33, ctrl 327 s, flow 310 s, model 289 s in 5,
+read_level_sr 243 s in 4, standby 227 s, osc 98 s in 11, the column's own
+hold 95 s in 5, write_sr 55 s in 4, wwl 48 s, reset 28 s in 5). Decks count
+ngspice's analysis time and the command benches (ctrl, flow, model) the CPU
+time of their children. make ci took 29 min 16 s on 8 cores, inside the
+30-minute aim of the specification: the spec check took 1,272 s and the
+faults check 386 s.
 
 ## 3 Blocks
 
@@ -126,6 +133,7 @@ subcircuit order.
 | escram_column | wwl0..15 rwl0..15 d_b pre_b sae vref q wbl rbl vdd vss | 16 cells, precharge, wbl driver, sense latch, 20 fF of vref MIM; drawn |
 | escram_macro | wwl_en0..15 rwl_b0..15 d_b0..15 pre_b sae vref q0..15 vdd vwr vss | 16 columns, 16 wwl and 16 rwl drivers, estimated hookup wires |
 | escram_retention_monitor | arm req vdd vwr vss | 16 replica storage nodes (the cell's write device from vdd, its read gate, a 2.65 x 2.65 um MIM) on one node, charged through a row's own wwl driver on arm; a current-starved trip detector that latches req until the next arm |
+| escram_refresh_osc | en clk vdd vss | gated ring of a NAND and four inverters, every device 2.05 um long, nfet 0.42 um and pfet 1.5 um wide; stops with clk low and then draws only leakage |
 
 Data is written through wbl = not d_b, and a stored 1 reads as q = 1. A refresh
 reads a row and writes it back with d_b = not q. Between operations, in reset and
@@ -157,6 +165,10 @@ a clock rise and raises wwl_en for the next half cycle. A read ends precharge on
 clock rise, raises rwl on the fall, fires sae on the next rise, and ends on the
 following fall, with precharge back 2 ns after rwl and sae are low. The benches'
 fast read raises rwl 2 ns after precharge ends and fires sae 3.5 ns after rwl.
+In self-refresh the sequencer runs the same phases in a slot of 14 half
+periods of the refresh oscillator (8.35 to 18.38 ns over the corners at 0 and
+70 C), with wwl_en high for five of them, so 30 ns or more at the 6 ns that
+the slot is designed for (datasheet, section 11).
 
 ## 6 Tools and commands
 
@@ -197,12 +209,20 @@ model bench (scripts/model_bench.py) characterises the extracted column and
 its drivers at the corner, holds 8 ms in Icarus and in ngspice, and prints
 droop_agreement. The refresh controller (rtl/escram_ctrl.sv) runs one row
 refresh every 250 us on a 20 MHz clock, bursts all 16 rows around clock stops
-and resets, and serves user reads and writes between refreshes. The ctrl
-bench (scripts/ctrl_bench.py) characterises the model at sf and runs the
-controller's testbench around it (tb/escram_ctrl_tb.sv) and its reset test in
-Icarus. The flow bench (scripts/flow.py) takes the controller through the
-kit's stock OpenROAD flow with sky130_fd_sc_hd at 20 MHz, slow and fast
-corners and a 5% derate. The standby and reset benches run the controller's
+and resets, and serves user reads and writes between refreshes. For a clock
+stop it hands the macro to the self-refresh sequencer
+(rtl/escram_selfrefresh.sv), which refreshes all 16 rows on the refresh
+oscillator's clock each time the retention monitor trips, and takes it back
+by a four-phase handshake when the clock runs again. rtl/escram_logic.sv
+holds both, the isolation of the controller's outputs and the owner select.
+The ctrl bench (scripts/ctrl_bench.py) characterises the model and runs the
+monitor bench at sf, and runs the logic's testbench around the model, the
+monitor's period and the oscillator at both ends of its range
+(tb/escram_ctrl_tb.sv), and the controller's reset test, in Icarus. The flow
+bench (scripts/flow.py) takes escram_logic through the kit's stock OpenROAD
+flow with sky130_fd_sc_hd at 20 MHz and the oscillator's clock at a 6 ns half
+period, slow and fast corners and a 5% derate, and prints the cells and
+leakage of the controller and the sequencer. The standby and reset benches run the controller's
 RTL in Icarus through ngspice's d_cosim, with a short sequencer each
 (benches/standby_cosim.sv, benches/reset_cosim.sv, built by `make cosim`), so
 the refresh and the reset order are proved on transistors by the product's own
@@ -212,24 +232,24 @@ curves (`make curves`) need matplotlib.
 ## 8 Open items
 
 signoff/pending lists every row that is not met, with its figure, and every
-part of the specification that is not built yet. It holds one row, ci_time:
-make ci takes 39 min 41 s on 8 cores, over the specification's aim of 30
-minutes (section 2). Ten
-planted faults are caught in CI: wwl_pulldown_narrow and wwl_boost_cap_short
+part of the specification that is not built yet. It holds no row: the
+ci_time row came off once make ci took 29 min 16 s (section 2). Twelve planted
+faults are caught in CI: wwl_pulldown_narrow and wwl_boost_cap_short
 (circuits; the second moves the model's written level), sn_via3_missing
 (layout), rdata_no_reset (logic, reset test), four controller slips of the
 design review caught by the ctrl bench, the reset slip of design review R8
 caught again on transistors by the reset bench (at ff, where the 0 that the
 early release leaves at 563 mV reads as 1; `signoff sim` of the reset bench
-on a patched copy of 54b1c8d, extracted column), and a retention monitor that
-trips at the lowest readable level, caught by monitor_guard. The offset
-search, which once left one mismatch sample at ss undecided, now decides at
-every step (design notes, 6.5). The retention monitor's guard with gmin at
-1e-18 S is recorded at 27 and 70 C. At 0 C with 1e-18 S the whole leak lies
-within the 2.67 aA a unit that ngspice resolves, so those three guards are
-listed as not resolved and two more runs found no operating point (datasheet,
-section 7). The self-refresh
-sequencer, its oscillator, the system standby and the drawn macro are the
-next steps; design review U1 to U4 and V4 and V5 wait for them.
-doc/design_review.rst gives the review findings and the runs that cover them.
-doc/design_notes.rst keeps the design failures met so far.
+on a patched copy of 54b1c8d, extracted column), a retention monitor that
+trips at the lowest readable level, caught by monitor_guard, and the two
+self-refresh faults of design review U1 and U2 (a hand-over on a
+synchronised busy flag, and a sequencer that the controller's reset
+reaches), caught by the ctrl bench. The retention monitor's guard with gmin
+at 1e-18 S is recorded at 27 and 70 C. At 0 C with 1e-18 S the whole leak
+lies within the 2.67 aA a unit that ngspice resolves, so those three guards
+are listed as not resolved and two more runs found no operating point
+(datasheet, section 7). The system standby in self-refresh on transistors,
+beside the kit's latch array, and the drawn macro are the next steps;
+design review U4 (in part), V4 and V5 wait for them. doc/design_review.rst
+gives the review findings and the runs that cover them. doc/design_notes.rst
+keeps the design failures met so far.
