@@ -102,7 +102,7 @@ def parse_leakage_by_block(text, blocks):
         if not found:
             continue
         try:
-            leakage = [float(value) for value in found.groups()[:4]][2]
+            internal, switching, leakage, total = (float(value) for value in found.groups()[:4])
         except ValueError:
             continue
         if leakage < 0:

@@ -207,7 +207,8 @@ module escram_ctrl_tb;
         #(k * HALF_NS + 5.0);
     endtask
 
-    task automatic clock_stop(real ms);
+    // stop_req raised, and stop_ack awaited for up to 400 cycles
+    task automatic request_stop();
         int waited;
         stop_req = 1'b1;
         waited = 0;
@@ -216,8 +217,11 @@ module escram_ctrl_tb;
             waited++;
         end
         if (!stop_ack) fail("stop not acknowledged in 400 cycles");
-        if (pre_b !== 1'b0 || sae !== 1'b0 || wwl_en !== 16'h0000 || rwl_b !== 16'hffff || d_b !== 16'h0000)
-            fail("stop acknowledged outside the parked standby state");
+    endtask
+
+    task automatic clock_stop(real ms);
+        request_stop();
+        if (!at_standby(wwl_en, rwl_b, d_b, pre_b, sae)) fail("stop acknowledged outside the parked standby state");
         @(negedge clk);
         clock_on = 1'b0;
         #(ms * 1e6);
@@ -231,14 +235,7 @@ module escram_ctrl_tb;
     // Self-refresh
     // -------------------------------------------------------------------------
     task automatic sr_enter();
-        int waited;
-        stop_req = 1'b1;
-        waited = 0;
-        while (!stop_ack && waited < 400) begin
-            @(posedge clk);
-            waited++;
-        end
-        if (!stop_ack) fail("stop not acknowledged in 400 cycles");
+        request_stop();
         if (dut.owner !== 1'b1) fail("stop acknowledged before the sequencer took the macro");
         if (!at_standby(wwl_en, rwl_b, d_b, pre_b, sae)) fail("stop acknowledged outside the parked standby state");
         sr_ages = 1'b1;
