@@ -532,7 +532,11 @@ runs used 5,647 s of analysis CPU and the pattern's five 1,139 s, against
 
 With both, the oscillator, the sequencer's decks and its faults, `make ci`
 took 29 min 16 s (clone of 30d4317). The monitor's 47 runs took 639 s of
-CPU against 1,816 s, and the faults check 386 s against 669 s.
+CPU against 1,816 s, and the faults check 386 s against 669 s. An hour
+later a clone of 4e44428, whose decks and figures are the same, took
+39 min 42 s, with every bench's CPU time 30 to 60% higher (hold 6,163 s
+against 4,498 s), so the 30-minute aim is met or missed with the machine's
+speed at the time of the run.
 
 12 Retention to failure and the retention monitor
 =================================================

@@ -112,7 +112,11 @@ hold 95 s in 5, write_sr 55 s in 4, wwl 48 s, reset 28 s in 5). Decks count
 ngspice's analysis time and the command benches (ctrl, flow, model) the CPU
 time of their children. make ci took 29 min 16 s on 8 cores, inside the
 30-minute aim of the specification: the spec check took 1,272 s and the
-faults check 386 s.
+faults check 386 s. A second run an hour later, on a clean clone of 4e44428
+(a testbench and flow-script tidy that changes no figure, and none did),
+took 39 min 42 s: every bench's CPU time was 30 to 60% higher (13,249 s in
+all), so whether the aim is met depends on the machine's speed at the time.
+The miss is listed in signoff/pending.
 
 ## 3 Blocks
 
@@ -232,8 +236,9 @@ curves (`make curves`) need matplotlib.
 ## 8 Open items
 
 signoff/pending lists every row that is not met, with its figure, and every
-part of the specification that is not built yet. It holds no row: the
-ci_time row came off once make ci took 29 min 16 s (section 2). Twelve planted
+part of the specification that is not built yet. It holds one row,
+ci_time: make ci took 29 min 16 s on 30d4317 but 39 min 42 s on 4e44428, with
+the same decks (section 2). Twelve planted
 faults are caught in CI: wwl_pulldown_narrow and wwl_boost_cap_short
 (circuits; the second moves the model's written level), sn_via3_missing
 (layout), rdata_no_reset (logic, reset test), four controller slips of the
