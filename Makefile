@@ -40,11 +40,15 @@ gds:
 # The controller with the sequencers of the standby and reset benches, for
 # d_cosim, and the standby sequencer's whole clock-stop cycle, outside CI
 COSIM_VVP := build/cosim/escram_standby_cosim.vvp build/cosim/escram_reset_cosim.vvp \
-             build/cosim/escram_stop_cycle_cosim.vvp
+             build/cosim/escram_stop_cycle_cosim.vvp build/cosim/escram_sr_cosim.vvp
 
 cosim: $(COSIM_VVP)
 
 build/cosim/escram_%_cosim.vvp: benches/%_cosim.sv rtl/escram_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $^
+
+build/cosim/escram_sr_cosim.vvp: benches/sr_cosim.sv rtl/escram_logic.sv rtl/escram_ctrl.sv rtl/escram_selfrefresh.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $^
 

@@ -113,8 +113,8 @@ xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xpdl x en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.0 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdl x en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.0 l=1.0
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdr y enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.0 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpul x y vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w={0.42*kpu} l=1.0
@@ -129,7 +129,7 @@ xrail vb rail_gate vwr vb sky130_fd_pr__pfet_g5v0d10v5 w=12.0 l=0.5
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
 xdelp delay_b y vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdeln delay_b y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.0
+xdeln delay_b y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.0
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelc vss delay_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2.0
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -139,7 +139,7 @@ xbstn boost delay_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbsbp boost_b boost vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbsbn boost_b boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.0
+xbsbn boost_b boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.0
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrgp rail_gate boost_b vb vb sky130_fd_pr__pfet_g5v0d10v5 w=2.0 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58

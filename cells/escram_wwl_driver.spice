@@ -15,9 +15,13 @@ xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
 
 * pull-downs
 * gmid_nfet_g5v0d10v5_0.5: 77 uA/um at Vgs 1.62 V (tt), thick oxide because
-* the drains see vwr.
-xpdl x en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.0 l=0.5
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the drains see vwr. xpdl is off with vwr on its drain in standby, so it
+* is 1 um long: at 2/0.5 it leaked 145 pA at ff, 70 C, 3.6 V, most of the
+* driver's standby current. gmid_nfet_g5v0d10v5_1: 32 uA/um at 1.62 V, so
+* 4 um gives 128 uA, 83% of the short device, and leaks 16 pA there. xpdr is
+* on in standby and keeps its length.
+xpdl x en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4.0 l=1.0
++ ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdr y enb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.0 l=0.5
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -52,15 +56,17 @@ xrail vb rail_gate vwr vb sky130_fd_pr__pfet_g5v0d10v5 w=12.0 l=0.5
 * boost delay
 * Driven from y, which falls at once when en falls, so the switch is back on
 * before x has risen far enough to let the output stage drain the floating
-* rail. The 0.42/1 pull-down (gmid_nfet_g5v0d10v5_1: 159 uA/um at 3.0 V, so
-* about 65 uA) discharges the 15 fF MOS cap only as fast as y rises through
+* rail. The 0.42/2 pull-down (gmid_nfet_g5v0d10v5_2: 86 uA/um at 3.0 V, so
+* about 36 uA) discharges the 15 fF MOS cap only as fast as y rises through
 * the weak shifter pull-up, which holds the boost off until wwl has reached
-* vwr. The pfet resets it at once. xbsbn here and xkkbn in the kick sit off
-* with vwr on their drains in standby, so they are 1 um long: at 0.5 um each
-* leaked 126 pA at ff, 70 C (ioff.csv: 66 against 5.9 pA/um at 1.62 V).
+* vwr. The pfet resets it at once. xdeln, xbsbn and xkkbn sit off with vwr on
+* their drains in standby. xdeln and xbsbn are 2 um long (ioff.csv: 1.6
+* against 5.9 pA/um at 1 um, ff, 70 C, 1.62 V), which delays the boost by
+* about 0.7 ns at fs. xkkbn keeps 1 um, because a slower kick lowered the
+* boost by 17 mV at fs.
 xdelp delay_b y vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdeln delay_b y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.0
+xdeln delay_b y vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.0
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdelc vss delay_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2.0
 + ad=0.725 as=0.725 pd=5.58 ps=5.58
@@ -70,7 +76,7 @@ xbstn boost delay_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbsbp boost_b boost vwr vwr sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbsbn boost_b boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.0
+xbsbn boost_b boost vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2.0
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * rail switch gate

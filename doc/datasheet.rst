@@ -721,6 +721,67 @@ select and the isolation stay powered in self-refresh, and the controller
 may be switched off. Each edge of a sequencer output comes from one flop,
 as in the controller, so none glitches.
 
+11.6 System standby
+-------------------
+
+In self-refresh the controller may be switched off, and what must stay on
+to keep the data is the parked macro, its bursts, the retention monitor, the
+refresh oscillator, the sequencer with the owner select and the isolation,
+and the system's reference while vref_en is high. The sr bench runs one
+self-refresh on transistors at each corner: escram_logic in d_cosim with
+the extracted macro, the monitor and the oscillator. The controller runs its
+burst after reset and hands over, is switched off, the monitor trips (the
+bench pulls the replica below its trip to stand in for the slow approach),
+the sequencer runs its burst and re-arms, and the controller is powered
+again, takes the macro back and reads and writes back every row in its
+burst. The bench checks every storage node after the self-refresh burst and
+every row that either burst writes back (row sr_errors). Each block has a
+supply of its own. A second deck holds the same blocks parked, with every
+control at its standby level and the reference off, and reads their
+leakage from a window 150 to 200 us after the start. A burst's energy is
+the gross energy from the trip to 1 us after the oscillator stops, less the
+parked leakage over that time, and it is spread over the monitor's period
+from the monitor bench's deck at the same corner.
+
+The reference is a divider whose source impedance is the 10 kohm that the
+datasheet allows, switched on by vref_en. vref_en rises one slot, 14 half
+periods, before the burst's first read: 117 ns at the oscillator's fastest
+corner (ff, 0 C) and 257 ns at its slowest (ss, 70 C), against 3.5 ns for the
+divider with the 16 columns' vref capacitance. The reference's energy per
+burst is @vref_pj_tt@ pJ at tt, @vref_pj_ff@ pJ at ff and @vref_pj_sf@ pJ at sf.
+
+The monitor's period sets how often a burst is paid. It is given against
+temperature in section 7 (3.39 s at tt, 0 C, 3.00 s at 27 C and 236 ms at
+70 C, gmin 1e-15 S) and drawn in section 12. The sr bench's own runs give
+@period_tt@ s at tt, @period_ff@ ms at ff and @period_sf@ ms at sf.
+
+The logic's lines come from the flow bench on the routed escram_logic. Its
+leakage is that of the sequencer and of the whole top level, the owner
+select, the isolation, both clock trees and the hold buffers, at tt from the
+Liberty at 25 C (the power report) and at 70 C from each routed cell type
+simulated on the kit's transistors in ngspice, its inputs stepped through
+every combination. The same simulation at tt gives @logic_spice_tt@ nW,
+1.39 times the Liberty. The energy of one burst comes from the power report
+over a gate-level simulation of the routed netlist through one burst with
+the oscillator at a 10 ns half period, at tt; at ff and sf it is scaled by
+the square of the supply, as no Liberty exists at 70 C. The goals
+sr_standby_tt, sr_standby_ff and sr_standby_sf add the lines. The table
+below gives them (CI run on @commit@; extracted columns, drivers, monitor and
+oscillator schematics, logic routed).
+
+==============================  ============  ============  ============
+Line                            tt, 27 C      ff, 70 C      sf, 70 C
+==============================  ============  ============  ============
+@table@
+==============================  ============  ============  ============
+
+@verdict@
+
+The kit's latch array of 256 bits (sky130_fd_sc_hd__dlxtp_1 from the kit's
+SPICE netlist, holding the checkerboard with every gate low and D low,
+latch_array bench) draws @latch_tt@ nW at tt and @latch_ff@ nW at ff, 70 C.
+@latch_compare@
+
 12 Curves
 =========
 

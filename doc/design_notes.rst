@@ -673,3 +673,54 @@ speed at the time of the run.
    and the time from given to the restart burst. The ctrl bench fails 138
    checks with it, every one a change of owner with the controller's
    controls away from standby (`signoff sim` of ctrl on a patched copy).
+
+14 System standby in self-refresh
+=================================
+
+1. The first self-refresh deck ran escram_logic in d_cosim with its 20 MHz
+   clock made inside the logic. Each clock edge then fell inside a step
+   that ngspice had already solved, d_cosim cut that step back to the edge,
+   and when the shorter step failed too, ngspice went back behind the time
+   that the logic had run to. The Icarus shim prints a time-reversal error,
+   and an output event of the logic may be lost. Gear integration made it
+   worse (more rejected steps), and a 5 ns largest step did not cure it.
+   Every event of the logic now follows one of its inputs, and the clock
+   comes from a pulse source in the deck, whose edges are breakpoints of
+   the steps. A digital oscillator (d_osc) for the clock still gave the
+   errors, because its events are not breakpoints of the analog steps.
+2. The always-on flops never reset in the first testbench, because por_n
+   started low with no edge for their asynchronous resets. por_n now falls
+   at time zero.
+3. Icarus counted $countones of an XOR of two expressions as 4 where one
+   bit differed. The difference is now held in a variable and then counted.
+4. A switch element (sw) that pulled the replica down opened in one step at
+   the trip and stalled the Newton iterations, and the cut steps fell behind
+   the logic's time again. The pull and the reference's top branch are now
+   behavioural conductances that follow their control's 0.2 ns edge.
+   Written with {} around a parameter expression inside the behavioural
+   current, the divider gave 1.638 V for 1.6 V; the conductance is now a
+   .param and named in the expression.
+5. The monitor's detector snaps through its positive feedback when it
+   trips, and ngspice cut its steps there behind the time to which the
+   logic had run on req. req now reaches the logic 20 ns after it crosses.
+6. The deck costs about 80 s of CPU a simulated microsecond while the
+   controller or the sequencer runs (tt, one thread with XSPICE's trtol),
+   about 12 ms a Newton iteration of the 16 extracted columns, and it stops
+   as soon as the logic has finished. XSPICE lowers trtol to 1 in any deck
+   with A devices. Set back to ngspice's default of 7 (set xtrtol=7), it took
+   27% off a 2 us stretch, but the sense latches' decisions were then taken
+   in steps of 0.25 ns, and at ff some reads of a 0 came out as 1: rbl at
+   2.08 V against vref at 1.79 V, and q did not move. Which reads failed
+   changed with the largest step (25 or 5 ns), and none failed with trtol
+   at 1, so the deck keeps XSPICE's trtol.
+7. At ss the parked-leakage deck read 55 uW from the columns' supply: the
+   .nodeset on the 16 output latches left each at its metastable point,
+   0.73 V, and with nothing switching no step tipped it. The deck now holds
+   every q low through the operating point with .ic, and reads 0.0052 nW.
+8. The flow bench's transistor leakage stops with a time step too small on
+   an inner node of one cell at a count edge (clkdlybuf4s15_1 at 0.3 s in
+   one netlist, a21bo_2 or or3b_1 in others) in some routed netlists but
+   not in the committed one. A 1 us edge in place of 100 ps, a Gray-code count, a
+   shunt capacitance on every node and a tenfold smaller largest step did not cure
+   it, so a change of the flow that gives such a netlist cannot be landed
+   until the deck is made robust (note 9, attempt 3).

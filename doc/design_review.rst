@@ -360,9 +360,16 @@ self-refresh slot.
        slot before a burst. The trip detector is current-starved.
      - monitor_power on the monitor bench: supply power over the whole
        approach from its leak currents by level, plus one trip and re-arm;
-       osc_leakage on the osc bench; the flow's sequencer leakage; the ctrl
-       bench asserts vref up one slot before every read and switches the
-       controller off; to come: the system standby rows
+       osc_leakage on the osc bench; the ctrl bench asserts vref up one slot
+       before every read and switches the controller off; the goals
+       sr_standby_tt, sr_standby_ff and sr_standby_sf, each the sum of the
+       sr bench's lines (parked macro leakage by block and supply, refresh,
+       monitor, oscillator, and the reference's energy per burst from a
+       switched 10 kohm divider) and the flow bench's always-on logic
+       (leakage from the tt Liberty and, at 70 C, from its routed cells on
+       the kit's transistors; burst energy from a gate-level simulation of
+       one burst), with the controller's leakage printed beside; row
+       sr_errors at every corner
    * - U5
      - Retention to failure and the guard table by full holds would take
        CPU-hours, far past the 30 minutes that CI aims at.
@@ -381,9 +388,9 @@ self-refresh slot.
 ===========================
 
 The landed specification was read again as a designer would read it, and
-held-out cases were run on the extracted column. V4 and V5 fall on the wwl
-driver and the standby bench, which the drawn macro and the system standby
-steps rework.
+held-out cases were run on the extracted column. V4 falls on the wwl
+driver, which the drawn macro reworks; V5 on the standby bench, traced with
+the system standby.
 
 .. list-table::
    :header-rows: 1
@@ -431,5 +438,16 @@ steps rework.
    * - V5
      - The supply power after a clock stop falls from 6.2 nW to 0.69 nW over
        8 us, and the tail was not traced.
-     - Trace it to its devices, then mend it or state it.
-     - to come, with the system standby
+     - Traced and stated. Nearly all of it is the macro's: each write-back
+       leaves a 0 about 0.27 V under ground (tt), and with wbl parked high
+       its write device, gate at 0 V, refills it from vdd in subthreshold,
+       falling e-fold for each 39 mV of rise. A smaller part is the sense
+       latch's tail node recharging after the last sae (about 10 fJ a
+       read). Every burst pays the refill, about 1 pJ over a 4 ms period
+       at tt; it is charge into the 0s, not a leak, so the standby bench's
+       window from 5 to 10 us after the stop overstates the settled leakage
+       (4.52 against 0.355 nW at tt).
+     - supplies split by block in a copy of the standby bench, run to 20 us
+       after the stop at tt, and the 0s' refill integrated over a 4 ms hold
+       at tt, ff and sf (datasheet, section 11.6); the sr_leak deck of the sr
+       bench reads the parked macro from a settled window

@@ -56,7 +56,7 @@ class CharacteriseError(RuntimeError):
 # -----------------------------------------------------------------------------
 # Running ngspice
 # -----------------------------------------------------------------------------
-def run_deck(name, text, workdir):
+def run_deck(name, text, workdir, limit_s=RUN_LIMIT_S):
     """Run one deck in batch mode in workdir. Returns its log and the CPU seconds it took."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -64,7 +64,7 @@ def run_deck(name, text, workdir):
     (workdir / f"{name}.sp").write_text(text)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, capture_output=True, text=True,
-                          timeout=RUN_LIMIT_S)
+                          timeout=limit_s)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
     (workdir / f"{name}.log").write_text(log)

@@ -19,7 +19,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import generated  # noqa: E402
-from write_netlists import COLUMN_PITCH_UM, COLUMNS, HOOKUP_UM, ROWS, WIRE_FF_PER_UM, macro_ports  # noqa: E402
+from write_netlists import COLUMN_PITCH_UM, COLUMNS, HOOKUP_UM, ROWS, WIRE_FF_PER_UM, macro_body, macro_ports  # noqa: E402
 
 PERIOD_NS = 50.0
 HALF_NS = PERIOD_NS / 2
@@ -661,24 +661,48 @@ def level_check(name, node, at, bit):
             f"let errors = errors + ({name} {'lt' if bit else 'gt'} half)"]
 
 
+def side_check(node, at, counter="errors"):
+    """Loop lines: the node named by the string variable node, at the time in vector at, counts an
+    error unless on the side of half the supply that the checkerboard gives row and column."""
+    return [f"meas tran level find v(${node}) at=$&{at}",
+            "if (row + column) % 2 > 0.5",
+            f"  let {counter} = {counter} + (level lt half)",
+            "else",
+            f"  let {counter} = {counter} + (level gt half)",
+            "end"]
+
+
 def read_checks(reads):
     """q read 2 ns before each fall of sae, where the controller takes it for the write-back."""
-    checks = []
-    for number, row in enumerate(reads, start=1):
-        checks.append(f"meas tran t_sae{number} when v(sae)=$&half fall={number}")
-        checks.append(f"let sample = t_sae{number} - 2e-9")
-        for column, bit in enumerate(checkerboard(row)):
-            checks += level_check(f"q{number}_c{column}", f"q{column}", "sample", bit)
-    return checks
+    return ["compose rows_read values " + " ".join(str(row) for row in reads),
+            "let read = 0",
+            f"while read < {len(reads)}",
+            "  let fall = read + 1",
+            "  meas tran t_sae when v(sae)=$&half fall=$&fall",
+            "  let sample = t_sae - 2e-9",
+            "  let row = rows_read[read]",
+            "  let column = 0",
+            f"  while column < {COLUMNS}",
+            "    set node = q{$&column}",
+            *[f"    {line}" for line in side_check("node", "sample")],
+            "    let column = column + 1",
+            "  end",
+            "  let read = read + 1",
+            "end"]
 
 
-def stored_checks(at):
+def stored_checks(at, macro="xmacro.", counter="errors"):
     """Every storage node on the side of half the supply that the checkerboard gives it."""
-    checks = []
-    for row in range(ROWS):
-        for column, bit in enumerate(checkerboard(row)):
-            checks += level_check(f"sn_r{row}_c{column}", f"xmacro.xcol{column}.xcell{row}_sn", at, bit)
-    return checks
+    return ["let row = 0",
+            f"while row < {ROWS}",
+            "  let column = 0",
+            f"  while column < {COLUMNS}",
+            f"    set node = {macro}xcol{{$&column}}.xcell{{$&row}}_sn",
+            *[f"    {line}" for line in side_check("node", at, counter)],
+            "    let column = column + 1",
+            "  end",
+            "  let row = row + 1",
+            "end"]
 
 
 def clock_stop_lines(marks):
@@ -1272,6 +1296,216 @@ def monitor_deck():
     return "\n".join(lines) + "\n"
 
 
+# -----------------------------------------------------------------------------
+# Self-refresh bench
+# -----------------------------------------------------------------------------
+# escram_logic in d_cosim through one self-refresh (benches/sr_cosim.sv), its
+# marks by crossing of v(mark)
+SR_MARKS = {"handed": 1, "tripped": 2, "burst_over": 3, "settled": 4}
+SR_END_US = 80.0               # a bound only: the run stops once the logic is done
+SR_MAX_STEP_NS = 25.0
+SR_ERROR_BITS = 9
+
+# Each block on a supply of its own, so that its power is read apart
+SR_MACRO_SUPPLIES = {"columns": "col_vdd", "wwl_vdd": "wwl_vdd", "wwl_vwr": "wwl_vwr", "rwl": "rwl_vdd"}
+SR_SOURCES = {"vcol": ("col_vdd", "vdd"), "vwwl_vdd": ("wwl_vdd", "vdd"), "vwwl_vwr": ("wwl_vwr", "vwr"),
+              "vrwl": ("rwl_vdd", "vdd"), "vosc": ("osc_vdd", "vdd"), "vmon_vdd": ("mon_vdd", "vdd"),
+              "vmon_vwr": ("mon_vwr", "vwr"), "vref_supply": ("ref_vdd", "vdd")}
+
+
+def sr_outputs():
+    """escram_sr_cosim's output ports one after the other, MSB first."""
+    return (row_outputs() + [f"d_b{c}" for c in reversed(range(COLUMNS))] + ["pre_b", "sae"]
+            + [f"err{k}" for k in reversed(range(SR_ERROR_BITS))] + ["done", "pull", "mark", "vref_en", "arm", "osc_en"])
+
+
+def sr_logic_lines():
+    inputs = ["clk_in", "osc_clk", "req"] + [f"q{c}" for c in reversed(range(COLUMNS))]
+    digital_in = [f"d{name}" for name in inputs]
+    outputs = sr_outputs()
+    digital_out = [f"d{name}" for name in outputs]
+    lines = [*section("logic"),
+             "* escram_logic runs in Icarus (make cosim). Each d_cosim port holds at most",
+             "* 32 bits, since ivlng passes one VPI word a port. The controller's 20 MHz",
+             "* clock comes from here, so that its edges are breakpoints of the steps.",
+             f"vclk clk_in 0 pulse(0 {{vdd}} {HALF_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n {HALF_NS - EDGE_NS:g}n {PERIOD_NS:g}n)",
+             f'.model logic d_cosim simulation="ivlng" sim_args=["{COSIM_DIR}/escram_sr_cosim.vvp"]',
+             f".model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise={EDGE_NS:g}n t_fall={EDGE_NS:g}n",
+             ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}",
+             "* req reaches the logic 20 ns after it crosses, once the detector has",
+             "* snapped. The logic answers at once, and ngspice cut its steps through",
+             "* the snap back behind the time that the logic had already run to.",
+             ".model to_digital_late adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20n fall_delay=20n",
+             *generated.wrap("asense [", [name for name in inputs if name != "req"] + ["]", "["]
+                             + [name for name in digital_in if name != "dreq"] + ["]", "to_digital"]),
+             "areq [ req ] [ dreq ] to_digital_late",
+             *generated.wrap("alogic [", digital_in + ["]", "["] + digital_out + ["]", "logic"]),
+             *generated.wrap("adrive [", digital_out + ["]", "["] + [f"src_{name}" for name in outputs] + ["]", "to_analog"])]
+    for name in outputs:
+        base = name.rstrip("0123456789")
+        if base in DRIVE_OHMS:
+            lines.append(f"r{name} src_{name} {name} {DRIVE_OHMS[base]}")
+        elif name in ("arm", "osc_en"):
+            lines.append(f"r{name} src_{name} {name} 1000")
+        else:
+            lines += [f"r{name} src_{name} {name} 1k", f"c{name} {name} 0 1f"]
+    return lines + [""]
+
+
+def reference_divider():
+    """The system's reference: a divider whose source impedance is the 10 kohm that the datasheet
+    allows, its top branch conducting in proportion to vref_en, so that it opens smoothly."""
+    return [*section("reference"),
+            "* The system's reference, on only while vref_en is high: a divider whose",
+            "* source impedance is the 10 kohm that the datasheet allows. Its top branch",
+            "* conducts in proportion to vref_en, so it opens over vref_en's edge.",
+            ".param ref_top_siemens={(vdd-vref_drop)/(vref_ohms*vdd)}",
+            "bref_top ref_vdd vref i=(v(ref_vdd)-v(vref))*ref_top_siemens*v(vref_en)/vdd",
+            "rref_bottom vref 0 {vref_ohms*vdd/vref_drop}", ""]
+
+
+def sr_checkerboard_ics():
+    ics = [f"v(xcol{c}.xcell{r}_sn)={{vdd*{bit}}}" for r in range(ROWS) for c, bit in enumerate(checkerboard(r))]
+    return generated.wrap(".ic", ics)
+
+
+def sr_checks():
+    lines = ["let half = vdd_value / 2",
+             *[f"meas tran t_{name} when v(mark)=$&half cross={number}" for name, number in SR_MARKS.items()],
+             "let burst_s = t_settled - t_tripped",
+             'echo "burst_s = $&burst_s"', "",
+             "* each supply's energy from the trip until the macro has settled after the burst"]
+    for level in ("vdd", "vwr"):
+        names = [name for name, (_, supply) in SR_SOURCES.items() if supply == level]
+        lines += [f"foreach name {' '.join(names)}",
+                  f"  let power = {level}_value * (0 - i($name))",
+                  "  meas tran gross integ power from=$&t_tripped to=$&t_settled",
+                  "  let energy = gross * 1e12",
+                  '  echo "burst_{$name}_pj = $&energy"',
+                  "end"]
+    lines += ["",
+              "* every storage node after the burst, on its side of half the supply",
+              "let stored_errors = 0",
+              *stored_checks("t_settled", macro="", counter="stored_errors"), "",
+              "* write-backs of both bursts, counted by the logic",
+              "let last = length(time) - 1",
+              "let written_errors = 0",
+              "let weight = 1",
+              "let bit = 0",
+              f"while bit < {SR_ERROR_BITS}",
+              "  set node = err{$&bit}",
+              "  let level = v($node)",
+              "  let written_errors = written_errors + weight * (level[last] gt half)",
+              "  let weight = weight * 2",
+              "  let bit = bit + 1",
+              "end",
+              "let unfinished = v(done)[last] lt half",
+              f"let errors = stored_errors + written_errors + {ROWS * COLUMNS} * unfinished",
+              'echo "stored_errors = $&stored_errors"', 'echo "written_errors = $&written_errors"',
+              'echo "unfinished = $&unfinished"', 'echo "errors = $&errors"']
+    return lines
+
+
+def sr_deck():
+    supplies = [f"{name} {node} 0 {{{level}}}" for name, (node, level) in SR_SOURCES.items()]
+    saved = ([f"i({name})" for name in SR_SOURCES] + ["v(mark)", "v(done)"]
+             + [f"v(err{k})" for k in range(SR_ERROR_BITS)]
+             + [f"v(xcol{c}.xcell{r}_sn)" for r in range(ROWS) for c in range(COLUMNS)])
+    lines = ["* Escram self-refresh: escram_logic in d_cosim through one self-refresh of the macro, "
+             "monitor and oscillator on transistors",
+             "* Generated by scripts/control_waves.py sr; edit the script, not this file.", "",
+             ".param vref_drop=0.2", ".param vref_ohms=10k", ".param pull_drop=0.75",
+             ".csparam vdd_value={vdd}", ".csparam vwr_value={vwr}", "",
+             ".include ../cells/escram_column.spice", "",
+             *section("supplies"),
+             "* One source a block, so that each block's power is read apart.",
+             *supplies, "vvss vss 0 0", "",
+             *reference_divider(),
+             *section("macro"), *macro_body(SR_MACRO_SUPPLIES), "",
+             "* output loads", "* Each q drives about 5 fF, a standard cell's input and its wire.",
+             *[f"cload_q{c} q{c} 0 5f" for c in range(COLUMNS)], "",
+             *section("latch states"), *macro_latches(), "",
+             *section("stored checkerboard"), *sr_checkerboard_ics(), "",
+             *section("oscillator and monitor"),
+             "xosc osc_en osc_clk osc_vdd vss escram_refresh_osc",
+             "cload_osc osc_clk 0 5f   $ the sequencer's clock tree input",
+             "xmon arm req mon_vdd mon_vwr vss escram_retention_monitor",
+             "cload_req req 0 5f   $ a standard cell's input and its wire", "",
+             "* While pull is high the replica is pulled through 10 kohm to well below",
+             "* its trip at every corner (0.35 to 0.54 V under vdd), standing in for the",
+             "* period's slow approach, which the monitor bench times. A switch model",
+             "* that opens in one step stalled the Newton iterations at the trip.",
+             "vpull pull_level 0 {vdd-pull_drop}",
+             "bpull xmon.rep pull_level i=(v(xmon.rep)-v(pull_level))*1e-4*v(pull)/vdd", "",
+             *sr_logic_lines(),
+             *BYPASS,
+             ".control",
+             "save " + " ".join(saved),
+             "* done rises to vdd; 1.5 V is above half of every corner's vdd and below the lowest vdd",
+             "stop when v(done) > 1.5",
+             f"tran 1n {SR_END_US:g}u 0 {SR_MAX_STEP_NS:g}n",
+             *sr_checks(), "rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Parked leakage of the same blocks: no logic, every control at its standby
+# level from a source, the oscillator stopped and the reference off
+SR_LEAK_END_US = 200.0
+SR_LEAK_STEP_US = 2.0
+SR_LEAK_WINDOWS_US = {"early": (100.0, 150.0), "late": (150.0, 200.0)}
+SR_PARKED = {"wwl_en": "0", "rwl_b": "{vdd}", "d_b": "0", "pre_b": "0", "sae": "0"}
+
+
+def sr_leak_deck():
+    sources = {name: value for name, value in SR_SOURCES.items() if not name.startswith("vmon")}
+    controls = ([f"wwl_en{r}" for r in range(ROWS)] + [f"rwl_b{r}" for r in range(ROWS)]
+                + [f"d_b{c}" for c in range(COLUMNS)] + ["pre_b", "sae"])
+    control_lines = []
+    for name in controls:
+        base = name.rstrip("0123456789")
+        control_lines += [f"v{name} src_{name} 0 {SR_PARKED[base]}", f"r{name} src_{name} {name} {DRIVE_OHMS[base]}"]
+    windows = []
+    for window, (start, end) in SR_LEAK_WINDOWS_US.items():
+        for level in ("vdd", "vwr"):
+            names = [name for name, (_, supply) in sources.items() if supply == level]
+            windows += [f"foreach name {' '.join(names)}",
+                        f"  let power = {level}_value * (0 - i($name))",
+                        f"  meas tran leak avg power from={start:g}u to={end:g}u",
+                        "  let leak_nw = leak * 1e9",
+                        f'  echo "leak_{window}_{{$name}}_nw = $&leak_nw"',
+                        "end"]
+    lines = ["* Escram parked leakage: the macro's blocks, the oscillator and the reference, "
+             "each on its own supply, between self-refresh bursts",
+             "* Generated by scripts/control_waves.py sr_leak; edit the script, not this file.", "",
+             ".param vref_drop=0.2", ".param vref_ohms=10k",
+             ".csparam vdd_value={vdd}", ".csparam vwr_value={vwr}", "",
+             ".include ../cells/escram_column.spice", "",
+             *section("supplies"),
+             *[f"{name} {node} 0 {{{level}}}" for name, (node, level) in sources.items()], "vvss vss 0 0", "",
+             *reference_divider(), "* Off, as between bursts.", "vvref_en vref_en 0 0", "",
+             *section("macro"), *macro_body(SR_MACRO_SUPPLIES), "",
+             "* output loads", *[f"cload_q{c} q{c} 0 5f" for c in range(COLUMNS)], "",
+             *section("latch states"),
+             "* Every output latch held low through the operating point. At ss a",
+             "* .nodeset left each one at its metastable point, 0.73 V, drawing 3.4 uW,",
+             "* and with nothing switching here no step ever tips it.",
+             *generated.wrap(".ic", [f"v(q{c})=0" for c in range(COLUMNS)]), "",
+             *section("stored checkerboard"), *sr_checkerboard_ics(), "",
+             *section("oscillator"),
+             "vosc_en osc_en 0 0",
+             "xosc osc_en osc_clk osc_vdd vss escram_refresh_osc",
+             "cload_osc osc_clk 0 5f", "",
+             *section("controls"),
+             "* Every control at its standby level, wbl parked high.",
+             *control_lines, "",
+             *BYPASS,
+             ".control",
+             "save " + " ".join(f"i({name})" for name in sources),
+             f"tran 1u {SR_LEAK_END_US:g}u 0 {SR_LEAK_STEP_US:g}u",
+             *windows, "rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 DECKS = {"standby": (standby_deck, "benches/standby.sp"),
          "stop_cycle": (lambda: standby_deck(stop_cycle=True), "benches/stop_cycle.sp"),
          "reset": (reset_deck, "benches/reset_write.sp"),
@@ -1286,7 +1520,9 @@ DECKS = {"standby": (standby_deck, "benches/standby.sp"),
          "retention_levels": (levels_deck, "benches/retention_levels.sp"),
          "retention_hold": (full_hold_deck, "benches/retention_hold.sp"),
          "retention_cell_levels": (lambda: levels_deck(single=True), "benches/retention_cell_levels.sp"),
-         "monitor": (monitor_deck, "benches/monitor.sp")}
+         "monitor": (monitor_deck, "benches/monitor.sp"),
+         "sr": (sr_deck, "benches/sr.sp"),
+         "sr_leak": (sr_leak_deck, "benches/sr_leak.sp")}
 
 
 def main(argv=None):

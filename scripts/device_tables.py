@@ -32,7 +32,7 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 DEVICES = {
     "nfet_01v8":      ("n", [0.15, 0.3, 0.5], 1.8, 0.9, 1.8),
     "pfet_01v8":      ("p", [0.15, 0.2, 0.3, 0.5], 1.8, 0.9, 1.8),
-    "nfet_g5v0d10v5": ("n", [0.5, 1.0, 4.0],  3.3, 1.65, 1.62),
+    "nfet_g5v0d10v5": ("n", [0.5, 1.0, 2.0, 4.0],  3.3, 1.65, 1.62),
     "pfet_g5v0d10v5": ("p", [0.5, 1.0],       3.3, 1.65, 3.3),
 }
 WIDTH_UM = 1.0

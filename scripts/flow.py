@@ -6,7 +6,11 @@
 
     flow.py [--work DIR]
 
-The work folder is $SIGNOFF_DIR under signoff, else build/flow.
+The work folder is $SIGNOFF_DIR under signoff, else build/flow. Besides the
+route, slack, refresh power and Liberty leakage, the routed cells' leakage
+is simulated on transistors at the locked tt, ff and sf corners, with each
+corner's header made from $SIGNOFF_HEADER, and the always-on logic's energy
+of one self-refresh burst is read from a gate-level simulation.
 """
 
 import argparse
@@ -17,12 +21,23 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import cell_leakage  # noqa: E402
+import ctrl_bench  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 FLOW_CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "escram_logic.sdc"
 POWER_TB = ROOT / "tb" / "escram_ctrl_power_tb.sv"
+SR_POWER_TB = ROOT / "tb" / "escram_sr_power_tb.sv"
+OSC_MODEL = ROOT / "tb" / "escram_osc_model.sv"
 DESIGN = "escram_logic"
 BLOCKS = ("controller", "sequencer")      # instance names in escram_logic
+ALWAYS_ON = ("sequencer", "top")          # powered in self-refresh
+
+SR_OSC_HALF_NS = 10.0
+SR_ROWS = 16
+LEAKAGE_CORNERS = ("tt", "ff", "sf")
 
 LIB_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
 CORNER_LIBS = {"slow": "sky130_fd_sc_hd__ss_100C_1v60.lib",
@@ -87,43 +102,93 @@ def parse_total_power(text):
 INSTANCE_LINE = re.compile(r"^\s*(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
 
 
-def parse_leakage_by_block(text, blocks):
-    """{block: (cells, leakage W)} from OpenSTA's report_power -instances.
+POWER_COLUMNS = ("internal", "switching", "leakage")
+
+
+def power_by_block(text, blocks):
+    """{block: {cells, internal, switching, leakage in W}} from OpenSTA's report_power -instances.
 
     An instance belongs to the block whose name leads its own before a '/'
     (escaped or not); every other instance is counted under "top". Every
-    block must hold at least one cell, and the instances' leakage must add
-    up to the Total line's.
+    block must hold at least one cell.
     """
-    groups = {name: [0, 0.0] for name in (*blocks, "top")}
-    rows = 0
+    groups = {name: dict.fromkeys(("cells", *POWER_COLUMNS), 0) for name in (*blocks, "top")}
     for line in text.splitlines():
         found = INSTANCE_LINE.match(line)
         if not found:
             continue
         try:
-            internal, switching, leakage, total = (float(value) for value in found.groups()[:4])
+            powers = dict(zip(POWER_COLUMNS, [float(value) for value in found.groups()[:4]]))
         except ValueError:
             continue
-        if leakage < 0:
+        if powers["leakage"] < 0:
             raise FlowError(f"a negative leakage in '{line.strip()}'")
-        name = found.group(5).replace("\\/", "/")
-        block = name.split("/", 1)[0] if "/" in name else "top"
-        group = groups[block if block in groups else "top"]
-        group[0] += 1
-        group[1] += leakage
-        rows += 1
-    if not rows:
+        group = groups[cell_leakage.block_of(found.group(5).replace("\\/", "/"), blocks)]
+        group["cells"] += 1
+        for column, value in powers.items():
+            group[column] += value
+    if not any(group["cells"] for group in groups.values()):
         raise FlowError("the instance power report lists no instance")
-    for name, (cells, _) in groups.items():
-        if name != "top" and not cells:
+    for name, group in groups.items():
+        if name != "top" and not group["cells"]:
             raise FlowError(f"the instance power report holds no cell of {name}")
-    # a line dropped by the parser would show as leakage missing from the total
-    listed = sum(leakage for _, leakage in groups.values())
-    total = power_totals(text)[2]
-    if abs(listed - total) > 0.01 * total:
-        raise FlowError(f"the instances' leakage adds up to {listed:.6g} W, the report's total to {total:.6g} W")
-    return {name: (cells, leakage) for name, (cells, leakage) in groups.items()}
+    return groups
+
+
+def check_sum(groups, text, columns):
+    """The instances' power must add up to the Total line's, or the parser dropped a line."""
+    listed = sum(group[column] for group in groups.values() for column in columns)
+    totals = dict(zip(POWER_COLUMNS, power_totals(text)))
+    total = sum(totals[column] for column in columns)
+    if abs(listed - total) > 0.01 * abs(total):
+        raise FlowError(f"the instances' {' and '.join(columns)} power adds up to {listed:.6g} W, "
+                        f"the report's total to {total:.6g} W")
+
+
+def parse_leakage_by_block(text, blocks):
+    """{block: (cells, leakage W)} from OpenSTA's report_power -instances."""
+    groups = power_by_block(text, blocks)
+    check_sum(groups, text, ("leakage",))
+    return {name: (group["cells"], group["leakage"]) for name, group in groups.items()}
+
+
+def parse_dynamic_by_block(text, blocks):
+    """{block: internal + switching W} from OpenSTA's report_power -instances."""
+    groups = power_by_block(text, blocks)
+    check_sum(groups, text, ("internal", "switching"))
+    return {name: group["internal"] + group["switching"] for name, group in groups.items()}
+
+
+def parse_sr_log(text):
+    """Window in ns of the burst testbench, which must hold one whole burst and no failure."""
+    figures = {}
+    for name in ("sr_rows_recorded", "sr_arms_recorded", "failures", "sr_window_ns", "sr_osc_half_ns"):
+        found = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise FlowError(f"the burst testbench printed {name} {len(found)} times, not once")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            raise FlowError(f"the burst testbench printed {name} = {found[0]}") from None
+    expected = {"sr_rows_recorded": SR_ROWS, "sr_arms_recorded": 1, "failures": 0, "sr_osc_half_ns": SR_OSC_HALF_NS}
+    for name, value in expected.items():
+        if figures[name] != value:
+            raise FlowError(f"the burst window gave {name} = {figures[name]:g}, not {value:g}")
+    if not figures["sr_window_ns"] > 0:
+        raise FlowError(f"a burst window of {figures['sr_window_ns']:g} ns")
+    return figures["sr_window_ns"]
+
+
+VCD_UNITS = {"s": 1e9, "ms": 1e6, "us": 1e3, "ns": 1.0, "ps": 1e-3, "fs": 1e-6}
+
+
+def vcd_span_ns(text):
+    """Time from a VCD's first timestamp to its last, in ns."""
+    scale = re.search(r"\$timescale\s+(1|10|100)\s*([munpf]?s)\s+\$end", text)
+    stamps = re.findall(r"^#(\d+)\s*$", text, re.MULTILINE)
+    if not scale or scale.group(2) not in VCD_UNITS or len(stamps) < 2:
+        raise FlowError("the VCD has no timescale or fewer than two timestamps")
+    return (int(stamps[-1]) - int(stamps[0])) * int(scale.group(1)) * VCD_UNITS[scale.group(2)]
 
 
 def worst(values):
@@ -212,6 +277,66 @@ def leakage_by_block(work, results, pdk_root):
     return parse_leakage_by_block(text, BLOCKS)
 
 
+def sr_burst_energy(work, results, pdk_root):
+    """Window in ns and energy in J of the always-on logic over one self-refresh burst, tt 25 C Liberty."""
+    verilog = Path(pdk_root) / CELL_VERILOG
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-o", "sr_power.vvp", str(SR_POWER_TB),
+         str(OSC_MODEL), str(results / "6_final.v"), str(verilog / "primitives.v"),
+         str(verilog / "sky130_fd_sc_hd.v")], work / "sr_power_compile.log", work)
+    sim = run(["vvp", "-n", "sr_power.vvp", f"+osc_half_ns={SR_OSC_HALF_NS:g}"], work / "sr_power_sim.log", work)
+    window_ns = parse_sr_log(sim)
+    recorded_ns = vcd_span_ns((work / "sr_power.vcd").read_text())
+    if abs(recorded_ns - window_ns) > 1e-3:
+        raise FlowError(f"the VCD spans {recorded_ns:g} ns, the burst window {window_ns:g} ns")
+
+    # Here clk is the one stopped: the controller is off through the whole
+    # window, while osc_clk runs the burst and its activity comes from the VCD.
+    lib = Path(pdk_root) / LIB_DIR / POWER_LIB
+    text = sta_session(work, results, lib, [
+        "delete_clock [get_clocks clk]",
+        f"read_vcd -scope escram_sr_power_tb/dut {work / 'sr_power.vcd'}",
+        "report_power -digits 6",
+        "report_power -instances [get_cells *] -digits 6",
+    ], "sta_sr_power")
+    dynamic = parse_dynamic_by_block(text, BLOCKS)
+    return window_ns, sum(dynamic[name] for name in ALWAYS_ON) * window_ns * 1e-9
+
+
+def spice_leakage(work, results, pdk_root, header_text, liberty_blocks):
+    """{corner: (always-on W, controller W, settling ratio)} of the placed cells on transistors.
+
+    Every placed cell is counted, fill and tap cells among them; those sit
+    at the top level, so the always-on figure holds them all.
+    """
+    verilog_text = (results / "6_final.v").read_text()
+    instances = cell_leakage.routed_instances(verilog_text, (results / "6_final.def").read_text())
+    logic = cell_leakage.counts_by_block(cell_leakage.verilog_instances(verilog_text), BLOCKS)
+    for name, (cells, _) in liberty_blocks.items():
+        if sum(logic[name].values()) != cells:
+            raise FlowError(f"the netlist puts {sum(logic[name].values())} cells in {name}, the Liberty report {cells}")
+    counts = cell_leakage.counts_by_block(instances, BLOCKS)
+
+    figures = {}
+    for corner in LEAKAGE_CORNERS:
+        process, vdd, temp, vwr = ctrl_bench.corner_values(corner)
+        header = work / f"header_leakage_{corner}.spice"
+        header.write_text(ctrl_bench.corner_header(header_text, process, vdd, temp, vwr))
+        name = f"cell_leakage_{corner}"
+        leakage, settle = cell_leakage.simulate(set(instances.values()), header, pdk_root, vdd, work, name)
+        write_cell_table(work / f"{name}.csv", counts, leakage)
+        always_on = sum(cell_leakage.sum_over_instances(counts[block], leakage) for block in ALWAYS_ON)
+        figures[corner] = (always_on, cell_leakage.sum_over_instances(counts["controller"], leakage), settle)
+    return figures
+
+
+def write_cell_table(path, counts, leakage):
+    names = list(counts)
+    lines = ["cell,leakage_pw," + ",".join(f"{name}_cells" for name in names)]
+    for cell in sorted(leakage):
+        lines.append(f"{cell},{leakage[cell] * 1e12:.5g}," + ",".join(str(counts[name][cell]) for name in names))
+    path.write_text("\n".join(lines) + "\n")
+
+
 # -----------------------------------------------------------------------------
 # Main
 # -----------------------------------------------------------------------------
@@ -223,8 +348,9 @@ def main(argv=None):
 
     flow_home = os.environ.get("FLOW_HOME")
     pdk_root = os.environ.get("PDK_ROOT")
-    if not flow_home or not pdk_root:
-        print("flow.py: FLOW_HOME and PDK_ROOT must be set", file=sys.stderr)
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not flow_home or not pdk_root or not header:
+        print("flow.py: FLOW_HOME, PDK_ROOT and SIGNOFF_HEADER must be set", file=sys.stderr)
         return 2
 
     work = args.work.resolve()
@@ -249,7 +375,9 @@ def main(argv=None):
         hold_slack, hold_corner = worst(hold)
         power_w = refresh_power(work, results, pdk_root)
         blocks = leakage_by_block(work, results, pdk_root)
-    except (FlowError, OSError) as error:
+        window_ns, burst_j = sr_burst_energy(work, results, pdk_root)
+        spice = spice_leakage(work, results, pdk_root, Path(header).read_text(), blocks)
+    except (FlowError, cell_leakage.CellLeakageError, ctrl_bench.BenchError, OSError) as error:
         print(f"flow.py: {error}", file=sys.stderr)
         return 1
 
@@ -266,6 +394,22 @@ def main(argv=None):
     for name, (cells, leakage) in blocks.items():
         print(f"{name}_cells = {cells}")
         print(f"{name}_leakage_nw = {leakage * 1e9:.4f}")
+    always_on_w = sum(blocks[name][1] for name in ALWAYS_ON)
+    print(f"always_on_leakage_nw = {always_on_w * 1e9:.4f}")
+
+    print("# always-on burst: tt 25 C 1.8 V Liberty, sequencer and top, activity of one self-refresh burst "
+          f"(monitor request, {SR_ROWS} rows, re-arm) with osc_clk at a {SR_OSC_HALF_NS:g} ns half period")
+    print(f"sr_burst_window_ns = {window_ns:.1f}")
+    print(f"sr_burst_energy_pj = {burst_j * 1e12:.4f}")
+
+    print("# leakage on transistors: one instance of every placed cell type from the kit's SPICE in ngspice, "
+          "inputs through a binary count; always-on is the sequencer and the whole top, fill and tap cells included")
+    for corner, (always_on, controller, settle) in spice.items():
+        print(f"always_on_leakage_spice_{corner}_nw = {always_on * 1e9:.4f}")
+        print(f"controller_leakage_spice_{corner}_nw = {controller * 1e9:.4f}")
+        print(f"# {corner}: worst cell drift over its settled states at {settle:.2g} of the limit")
+    print(f"# ngspice tt 27 C over Liberty tt 25 C: always-on {spice['tt'][0] / always_on_w:.3f}, "
+          f"controller {spice['tt'][1] / blocks['controller'][1]:.3f}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0

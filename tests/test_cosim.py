@@ -54,34 +54,63 @@ def test_each_deck_names_a_vvp_that_make_builds_from_its_sequencer():
 # -----------------------------------------------------------------------------
 # Stored data against the checks
 # -----------------------------------------------------------------------------
-def stored_pattern(deck):
+def stored_pattern(deck, macro="xmacro."):
     found = {(int(r), int(c)): int(bit) for c, r, bit in
-             re.findall(r"v\(xmacro\.xcol(\d+)\.xcell(\d+)_sn\)=\{vdd\*(\d)\}", deck)}
+             re.findall(rf"v\({re.escape(macro)}xcol(\d+)\.xcell(\d+)_sn\)=\{{vdd\*(\d)\}}", deck)}
     assert len(found) == 256
     return found
 
 
-def test_standby_stores_the_pattern_that_its_reads_expect():
+# The decks' loops count an error when a node of row and column is on the
+# other side of half the supply from the checkerboard's bit (row + column) % 2.
+SIDE_RULE = ["if (row + column) % 2 > 0.5", "  let {counter} = {counter} + (level lt half)", "else",
+             "  let {counter} = {counter} + (level gt half)", "end"]
+
+
+def loop_lines(deck, counter="errors"):
+    return [line.strip() for line in deck.splitlines()], [line.format(counter=counter).strip() for line in SIDE_RULE]
+
+
+def holds_in_order(lines, wanted):
+    starts = [index for index, line in enumerate(lines) if line == wanted[0]]
+    return any(lines[start:start + len(wanted)] == wanted for start in starts)
+
+
+def test_the_decks_store_the_checkerboard_that_their_loops_expect():
+    for deck, macro in ((joined(waves.standby_deck()), "xmacro."), (joined(waves.standby_deck(stop_cycle=True)), "xmacro."),
+                        (joined(waves.sr_deck()), ""), (joined(waves.sr_leak_deck()), "")):
+        stored = stored_pattern(deck, macro)
+        assert all(bit == (row + column) % 2 for (row, column), bit in stored.items())
+
+
+def test_standby_reads_every_column_of_each_row_in_the_order_of_sae():
     for stop_cycle in (False, True):
-        deck = joined(waves.standby_deck(stop_cycle=stop_cycle))
-        stored = stored_pattern(deck)
-        checks = re.findall(r"let errors = errors \+ \(q(\d+)_c(\d+) (lt|gt) half\)", deck)
+        deck = waves.standby_deck(stop_cycle=stop_cycle)
+        lines, rule = loop_lines(deck)
         reads = waves.standby_reads(stop_cycle=stop_cycle)
-        assert len(checks) == len(reads) * waves.COLUMNS
-        for number, column, test in checks:
-            row = reads[int(number) - 1]
-            assert stored[(row, int(column))] == (1 if test == "lt" else 0)
+        assert "compose rows_read values " + " ".join(map(str, reads)) in lines
+        assert f"while read < {len(reads)}" in lines
+        assert "meas tran t_sae when v(sae)=$&half fall=$&fall" in lines
+        assert f"while column < {waves.COLUMNS}" in lines
+        assert "set node = q{$&column}" in lines
+        assert holds_in_order(lines, ["meas tran level find v($node) at=$&sample", *rule])
 
 
-def test_standby_checks_every_storage_node_after_the_write_back():
-    deck = joined(waves.standby_deck())
-    stored = stored_pattern(deck)
-    checks = re.findall(r"let errors = errors \+ \(sn_r(\d+)_c(\d+) (lt|gt) half\)", deck)
-    assert len(checks) == 256
-    for row, column, test in checks:
-        assert stored[(int(row), int(column))] == (1 if test == "lt" else 0)
-    for row, column in stored:
-        assert f"meas tran sn_r{row}_c{column} find v(xmacro.xcol{column}.xcell{row}_sn) at=$&leak_from" in deck
+def test_standby_and_sr_check_every_storage_node():
+    for deck, macro, at, counter in ((waves.standby_deck(), "xmacro.", "leak_from", "errors"),
+                                     (waves.sr_deck(), "", "t_settled", "stored_errors")):
+        lines, rule = loop_lines(deck, counter)
+        assert f"while row < {waves.ROWS}" in lines and f"while column < {waves.COLUMNS}" in lines
+        assert f"set node = {macro}xcol{{$&column}}.xcell{{$&row}}_sn" in lines
+        assert holds_in_order(lines, [f"meas tran level find v($node) at=$&{at}", *rule])
+
+
+def test_the_sr_logic_writes_back_the_checkerboard_of_the_decks():
+    source = (ROOT / "benches" / "sr_cosim.sv").read_text()
+    assert "return row % 2 ? 16'h5555 : 16'haaaa;" in source
+    for row in range(2):
+        word = 0x5555 if row % 2 else 0xaaaa
+        assert all((word >> column) & 1 == (row + column) % 2 for column in range(waves.COLUMNS))
 
 
 def test_standby_reads_one_burst_and_the_stop_cycle_three_and_a_user_read():

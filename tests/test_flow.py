@@ -117,3 +117,58 @@ def test_a_block_without_cells_fails():
 def test_an_empty_leakage_report_fails(garbled):
     with pytest.raises(flow.FlowError):
         flow.parse_leakage_by_block(garbled, ("controller", "sequencer"))
+
+
+# -----------------------------------------------------------------------------
+# Self-refresh burst
+# -----------------------------------------------------------------------------
+def test_dynamic_power_split_by_block():
+    dynamic = flow.parse_dynamic_by_block(case("flow_sta_sr_power.log"), ("controller", "sequencer"))
+    assert dynamic["controller"] == pytest.approx(0.0, abs=1e-15)
+    assert dynamic["sequencer"] == pytest.approx(6e-4)
+    assert dynamic["top"] == pytest.approx(1.73e-4)
+
+
+def test_a_dropped_instance_line_fails_the_dynamic_split():
+    text = case("flow_sta_sr_power.log").replace(" 1.400000e-04 3.300000e-05", " 1.40000Oe-04 3.300000e-05")
+    with pytest.raises(flow.FlowError):
+        flow.parse_dynamic_by_block(text, ("controller", "sequencer"))
+
+
+def test_burst_window():
+    assert flow.parse_sr_log(case("flow_sr_power_sim.log")) == pytest.approx(2640.0)
+
+
+@pytest.mark.parametrize("old, new", [("sr_rows_recorded = 16", "sr_rows_recorded = 15"),
+                                      ("sr_arms_recorded = 1", "sr_arms_recorded = 0"),
+                                      ("failures = 0", "failures = 1"),
+                                      ("sr_osc_half_ns = 10.000", "sr_osc_half_ns = 25.000"),
+                                      ("sr_window_ns = 2640.000", "sr_window_ns = 0.000"),
+                                      ("sr_window_ns = 2640.000", "sr_window_ns = x"),
+                                      ("sr_window_ns = 2640.000\n", "")])
+def test_a_window_without_one_whole_burst_fails(old, new):
+    with pytest.raises(flow.FlowError):
+        flow.parse_sr_log(case("flow_sr_power_sim.log").replace(old, new))
+
+
+def test_vcd_span():
+    assert flow.vcd_span_ns(case("flow_sr_power.vcd")) == pytest.approx(2640.0)
+
+
+@pytest.mark.parametrize("old, new", [("1ps", "1 ps"), ("1ps", "10ns")])
+def test_vcd_timescale(old, new):
+    expected = 2640.0 if new == "1 ps" else 2640.0 * 1e4
+    assert flow.vcd_span_ns(case("flow_sr_power.vcd").replace(old, new)) == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("garbled", ["", "$timescale 1ps $end\n#5\n", "#0\n#10\n"])
+def test_garbled_vcd_fails(garbled):
+    with pytest.raises(flow.FlowError):
+        flow.vcd_span_ns(garbled)
+
+
+def test_no_header_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("FLOW_HOME", str(tmp_path))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert flow.main(["--work", str(tmp_path)]) != 0
