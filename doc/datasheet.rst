@@ -48,7 +48,7 @@ Every figure below names its source: the extracted column (the drawn
 escram_column, extracted, with schematic row drivers and stand-in latches on
 vref), the schematic, or the model. Margins are untrimmed. Unless a run is
 named, every figure comes from the CI run of `make ci` on a fresh clone of
-commit 30d4317.
+commit 297d72c.
 
 2 Pins
 ======
@@ -221,40 +221,41 @@ function                  0 bits                   0 errors                     
 retention                 0 bits after 8 ms        0 errors, 1 drooped 21.50 mV  ff, 1.62 V       extracted column       hold
 access                    at most 6 ns             3.91 ns                       ss               extracted column       hold
 access, column alone      at most 6 ns             4.16 ns                       ss               extracted column       column hold
-read_margin               at least 100 mV          203.73 mV, 20 samples         ss               extracted column       hold
+read_margin               at least 100 mV          203.74 mV, 20 samples         ss               extracted column       hold
 latch_offset              sigma at most 12 mV      7.85 mV, 30 samples           tt               extracted column       offset
-write_level               at most 200 mV           97.29 mV                      ss               extracted column       write
-standby                   at most 300 nW           33.83 nW                      tt               extracted column       standby
-model_droop               at most 1 of allowance   0.2165                        ff               model, extr. column    model
+write_level               at most 200 mV           98.18 mV                      ss               extracted column       write
+standby                   at most 300 nW           33.91 nW                      tt               extracted column       standby
+model_droop               at most 1 of allowance   0.2140                        ff               model, extr. column    model
 ctrl_bench                0 checks                 0 failed checks               sf model         RTL around model       ctrl
 ctrl_reset                0 outputs                0                             RTL              RTL in Icarus          ctrl
 flow_drc                  0 violations             0                             routed           flow                   flow
 flow_setup                at least 0 ns            0.247 ns                      slow, osc_clk    routed netlist         flow
 flow_hold                 at least 0 ns            0.110 ns                      fast, 5% derate  routed netlist         flow
 retention_50ms            stretch, 0 bits          0 errors                      tt, 1.62 V       extracted column       hold
-standby_100nw             stretch, at most 100 nW  33.83 nW                      tt               extracted column       standby
-write_level_high_vdd      at most 200 mV           149.92 mV                     fs, 1.98/3.0 V   extracted column       write
-write_level_mismatch      at most 200 mV           98.09 mV, 30 samples          ss               extracted column       write
+standby_100nw             stretch, at most 100 nW  33.91 nW                      tt               extracted column       standby
+write_level_high_vdd      at most 200 mV           173.32 mV                     fs, 1.98/3.0 V   extracted column       write
+write_level_mismatch      at most 200 mV           99.49 mV, 30 samples          ss               extracted column       write
 held_data                 0 bits                   0 errors                      every corner     extracted column       hold
 held_data_parked          0 bits                   0 errors, 0 up to 18.49 mV    every corner     extracted column       hold
-read_margin_vref_10k      at least 100 mV          218.32 mV                     ss               extracted column       hold
+read_margin_vref_10k      at least 100 mV          218.35 mV                     ss               extracted column       hold
 access_vref_10k           at most 6 ns             3.92 ns                       ss               extracted column       hold
 latch_memory              within 5 mV              -1.28 mV                      ss               extracted column       offset
 standby_errors            0 bits                   0 errors                      tt               extracted column       standby
-reset_write_back          0 bits                   0 errors, 0 at -196.0 mV      every corner     extracted column       reset
-wwl_rise                  at most 3 ns             1.27 ns                       fs               schematic              wwl
-wwl_width_margin          at least 1.5 times       4.82 times                    fs               schematic              wwl
+reset_write_back          0 bits                   0 errors, 0 at -193.2 mV      every corner     extracted column       reset
+wwl_rise                  at most 3 ns             1.49 ns                       fs               schematic              wwl
+wwl_width_margin          at least 1.5 times       4.02 times                    fs               schematic              wwl
 wwl_probe_match           at most 1 ps             0 ps                          fs               schematic              wwl
-monitor_guard             at least 2 times         2.97 times                    sf, 0 C          extr. column, monitor  monitor
-monitor_guard_mismatch    at least 2 times         3.02 times, 30 samples        sf, 70 C         extr. column, monitor  monitor
-monitor_power             at most 0.5 nW           0.0206 nW                     tt               monitor schematic      monitor
-monitor_power_ff          stretch, at most 3 nW    0.662 nW                      ff, 70 C         monitor schematic      monitor
+monitor_guard             at least 2 times         2.96 times                    sf, 0 C          extr. column, monitor  monitor
+monitor_guard_mismatch    at least 2 times         3.01 times, 30 samples        sf, 70 C         extr. column, monitor  monitor
+monitor_power             at most 0.5 nW           0.0074 nW                     tt               monitor schematic      monitor
+monitor_power_ff          stretch, at most 3 nW    0.165 nW                      ff, 70 C         monitor schematic      monitor
 osc_half_period_min       at least 6 ns            8.35 ns                       ff, 0 C          osc schematic          osc
 osc_half_period_max       at most 25 ns            18.38 ns                      ss, 70 C         osc schematic          osc
 osc_clean_stop            0 edges                  0 edges                       every corner     osc schematic          osc
 osc_leakage               at most 0.3 nW           0.0023 nW                     tt               osc schematic          osc
-write_level_self_refresh  at most 200 mV           128.13 mV                     fs, 1.98/3.0 V   extracted column       write_sr
+write_level_self_refresh  at most 200 mV           148.81 mV                     fs, 1.98/3.0 V   extracted column       write_sr
 read_level_self_refresh   at most 0 mV             -36.09 mV                     fs, 1.98/3.0 V   extracted column       read_level_sr
+sr_errors                 0 bits                   0 errors                      every corner     extracted column       sr
 ========================  =======================  ============================  ===============  =====================  =============
 
 The model's droop after the 8 ms hold agrees with the extracted column's at
@@ -419,9 +420,12 @@ with 1e-15 S and 69.0 s with 1e-18 S, over the aim of 1 s. With 1e-18 S at
 The CI's monitor bench sweeps the level in 20 mV steps rather than the
 table's 10 mV and lets the free run last longer (design notes, section 11).
 Its free run trips 12 to 15 mV under the sweep's trip at some corners, which
-lengthens the period there, and its least guard is 2.97 at sf, 0 C (period
-5.25 s), with 3.13 and 3.22 at sf, 27 and 70 C. The powers of the CI run are
-0.0206 nW at tt and 0.662 nW at ff, 70 C.
+lengthens the period there, and its least guard is 2.96 at sf, 0 C (period
+5.29 s), with 3.11 at sf, 27 C and 3.11 at sf, 70 C (period 324 ms). The
+powers of the CI run are 0.0074 nW at tt and 0.165 nW at ff, 70 C. The
+replica's wordline driver is escram_wwl_driver, whose standby vwr current
+this run's longer off devices cut, so both are lower than the table's
+below, which comes from before that change.
 
 The figures in parentheses are not resolved by the simulator. With gmin at
 1e-18 S, the leak of one replica unit read in groups of 1, 2, 4 and 16 on one
@@ -516,9 +520,9 @@ through d_cosim, as a sixteenth of its energy less the leakage over it.
 ==========================================  ===============  ==============================================
 Item                                        Figure           Source
 ==========================================  ===============  ==============================================
-Macro leakage, tt                           4.52 nW          extracted column, standby bench
-Energy of a row refresh, tt                 7.33 pJ          extracted column, standby bench
-Macro standby, tt                           33.83 nW         extracted column, standby bench
+Macro leakage, tt                           4.04 nW          extracted column, standby bench
+Energy of a row refresh, tt                 7.47 pJ          extracted column, standby bench
+Macro standby, tt                           33.91 nW         extracted column, standby bench
 Logic at the refresh activity, tt           260.7 uW         routed netlist, flow bench
 Burst before a clock stop, tt               118.56 pJ        extracted column, stop-cycle run
 Burst after the restart, tt                 120.03 pJ        extracted column, stop-cycle run
@@ -537,7 +541,7 @@ into the 0s at about 28 fF a node, against 2.37 nA from vdd in all. The 0 rises
 more slowly as it nears ground: the hold bench with wbl parked high takes a
 held 0 from -242 to -104 mV in 8 ms at tt, so over a 4 ms refresh period
 the 0s draw at most 128 x 28 fF x 138 mV / 4 ms = 0.12 nA, 0.22 nW. The
-4.52 nW of the table therefore overstates the macro's leakage; it is kept as
+4.04 nW of the table therefore overstates the macro's leakage; it is kept as
 the bench measures it. The stop-cycle figures below come from before the
 parked bitlines and were not run again.
 
@@ -748,39 +752,79 @@ datasheet allows, switched on by vref_en. vref_en rises one slot, 14 half
 periods, before the burst's first read: 117 ns at the oscillator's fastest
 corner (ff, 0 C) and 257 ns at its slowest (ss, 70 C), against 3.5 ns for the
 divider with the 16 columns' vref capacitance. The reference's energy per
-burst is @vref_pj_tt@ pJ at tt, @vref_pj_ff@ pJ at ff and @vref_pj_sf@ pJ at sf.
+burst is 95.8 pJ at tt, 87.7 pJ at ff and 116.3 pJ at sf.
 
 The monitor's period sets how often a burst is paid. It is given against
 temperature in section 7 (3.39 s at tt, 0 C, 3.00 s at 27 C and 236 ms at
 70 C, gmin 1e-15 S) and drawn in section 12. The sr bench's own runs give
-@period_tt@ s at tt, @period_ff@ ms at ff and @period_sf@ ms at sf.
+3.13 s at tt, 169.4 ms at ff and 324.4 ms at sf.
 
 The logic's lines come from the flow bench on the routed escram_logic. Its
 leakage is that of the sequencer and of the whole top level, the owner
 select, the isolation, both clock trees and the hold buffers, at tt from the
 Liberty at 25 C (the power report) and at 70 C from each routed cell type
 simulated on the kit's transistors in ngspice, its inputs stepped through
-every combination. The same simulation at tt gives @logic_spice_tt@ nW,
+every combination. The same simulation at tt gives 4.54 nW,
 1.39 times the Liberty. The energy of one burst comes from the power report
 over a gate-level simulation of the routed netlist through one burst with
 the oscillator at a 10 ns half period, at tt; at ff and sf it is scaled by
 the square of the supply, as no Liberty exists at 70 C. The goals
 sr_standby_tt, sr_standby_ff and sr_standby_sf add the lines. The table
-below gives them (CI run on @commit@; extracted columns, drivers, monitor and
+below gives them (CI run on 297d72c; extracted columns, drivers, monitor and
 oscillator schematics, logic routed).
 
 ==============================  ============  ============  ============
 Line                            tt, 27 C      ff, 70 C      sf, 70 C
 ==============================  ============  ============  ============
-@table@
+Macro leakage, columns          0.0877        7.375         3.735
+Macro leakage, wwl on vdd       0.0011        0.199         0.202
+Macro leakage, wwl on vwr       0.0535        1.728         2.340
+Macro leakage, rwl drivers      0.0015        0.020         0.008
+Refresh, the macro's bursts     0.038         0.890         0.296
+Monitor, over a whole period    0.0074        0.165         0.184
+Oscillator, off and its bursts  0.022         0.487         0.162
+Reference, its bursts           0.031         0.518         0.358
+Always-on logic, leakage        3.264         85.80         24.73
+Always-on logic, bursts         0.624         13.96         4.88
+Total                           4.13          111.2         36.9
+Goal                            4.9           30            30
+Controller, switched off        3.24          65.26         24.11
 ==============================  ============  ============  ============
 
-@verdict@
+All lines are in nW. A burst costs the macro 119.1, 150.7 and 96.1 pJ at
+tt, ff and sf, the oscillator 60.4, 79.1 and 47.3 pJ, and the always-on
+logic 1,955 pJ at tt. The controller's line is its leakage as it would be
+if it stayed powered (Liberty at tt, transistors at 70 C), and is not in the
+total. At tt the total, 4.13 nW, meets the goal of 4.9 nW with the logic's
+leakage from the Liberty, as the goal takes it; with its transistor figure
+of 4.54 nW the total would be 5.41 nW. At 70 C the
+always-on logic alone is over the goal: 85.8 nW at ff, where its
+flip-flops, clock-tree buffers and hold delay cells leak most, and 24.7 of
+the 36.9 nW at sf. Both goals are missed, and signoff/pending lists them
+with the three attempts made (design notes, section 14, note 9). The macro
+with its refresh, the monitor, the oscillator and the reference come to
+11.4 nW at ff and 7.3 nW at sf. The sr bench gives 0 errors at all five
+corners, and the parked macro leaks 0.0068 nW at ss and 0.016 nW at fs,
+0 C.
+
+A write-back leaves each 0 about 0.27 V under ground (tt). With wbl parked
+high, the 0's write device, its gate at 0 V, then refills it from vdd in
+subthreshold, a current that falls e-fold for every 39 mV of rise. This is
+the tail after a clock stop that the standby bench's window reads as
+leakage (section 10). Over a 4 ms period it costs 0.99 pJ a burst at tt,
+0.91 pJ at ff and 0.61 pJ at sf (a split-supply copy of the standby bench
+and a 4 ms hold of the parked column, run by hand on a copy of commit
+22eefb3, schematic drivers). The sr bench counts a burst's energy to 1 us
+after the oscillator stops, so the rest of the refill is left out of its
+lines: at most 2.4 pJ a burst at ff (128 0s of 28 fF, each rising by at
+most 0.34 V, from vdd at 1.98 V), 0.015 nW at ff's period of 169 ms.
 
 The kit's latch array of 256 bits (sky130_fd_sc_hd__dlxtp_1 from the kit's
 SPICE netlist, holding the checkerboard with every gate low and D low,
-latch_array bench) draws @latch_tt@ nW at tt and @latch_ff@ nW at ff, 70 C.
-@latch_compare@
+latch_array bench) draws 2.05 nW at tt and 53.55 nW at ff, 70 C.
+At tt the latch array keeps its data at half of Escram's system standby. At
+ff, 70 C, Escram's analog lines are a fifth of the latch array, and its
+always-on logic alone is more than the whole array.
 
 12 Curves
 =========

@@ -724,3 +724,37 @@ speed at the time of the run.
    shunt capacitance on every node and a tenfold smaller largest step did not cure
    it, so a change of the flow that gives such a netlist cannot be landed
    until the deck is made robust (note 9, attempt 3).
+9. The goals sr_standby_ff and sr_standby_sf are missed, and the always-on
+   logic is the line that sets them. Three attempts were recorded (attempt 2
+   from the CI run on 297d72c, the others estimated as stated below):
+
+   ========  ==================================================  ============  ============
+   Attempt   Change                                              ff, 70 C      sf, 70 C
+   ========  ==================================================  ============  ============
+   1         the design as landed before this work               about 120 nW  about 50 nW
+   2         the wwl drivers' standby vwr paths lengthened       111.15 nW     36.90 nW
+             (xpdl 2/0.5 to 4/1, xdeln and xbsbn 1 to 2 um
+             long); landed
+   3         both clock trees from clkbuf_4 in place of          about 97 nW   about 34 nW
+             clkbuf_16, no hold check on q; not landed
+   ========  ==================================================  ============  ============
+
+   Attempt 1 is the CI run's lines with the earlier driver's parked macro
+   (17.27 nW at ff, 19.36 nW at sf) and monitor (0.66 and 1.00 nW).
+   Attempt 2 cut the macro's parked leakage from 17.27 to 9.32 nW at ff and
+   from 19.36 to 6.28 nW at sf (parked-leakage deck, extracted columns),
+   and kept wwl_rise (1.49 ns at fs), the width margin (4.02) and the
+   written levels (98.18 mV at ss, worst mismatch sample 99.49 mV). Attempt
+   3 routed with 0.310 ns of setup and 0.104 ns of hold slack, cut the
+   always-on Liberty leakage at tt from 3.264 to 3.107 nW and the burst from
+   1.955 to 1.650 nJ, and took the top level's ff leakage from 47.6 to about
+   36 nW (the committed run's figures for each cell type; 34 cells of types
+   that run did not simulate, 26 clkbuf_4 among them, taken at their Liberty
+   leakage's ratio to a simulated cell's). Its q inputs kept their 16 chains of
+   delay cells, so the chains are not the hold check on q, and its netlist
+   stops the transistor leakage deck (note 8). The logic's leakage on
+   transistors at ff, 70 C is 87.1 nW, three times the goal: 95 flip-flops
+   of the sequencer leak 22 nW, the 27 clkbuf_16 of both clock trees 17 nW
+   and 98 delay cells 13 nW. Meeting 30 nW there needs the sequencer's data
+   registers switched off between bursts, or always-on logic built from
+   longer devices than the kit's cells.

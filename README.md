@@ -28,8 +28,8 @@ compared with a reference by one StrongARM latch per column.
 ## 2 Results
 
 The figures below come from one run of `make ci` (the test command of .ci/run)
-on a fresh clone of commit 30d4317 with an empty HOME. Benches that hold the
-column (pattern, hold, write, standby, reset, offset, monitor) simulate
+on a fresh clone of commit 297d72c with an empty HOME. Benches that hold the
+column (pattern, hold, write, standby, reset, offset, monitor, sr) simulate
 escram_column extracted from its drawn layout; the row drivers, the stand-in
 latches on vref and the retention monitor stay schematics, with estimated
 wires between the blocks. The standby and reset benches take their controls
@@ -48,75 +48,83 @@ power and the main curves.
 | access, column alone | at most 6 ns | 4.16 ns | ss | extracted column, row lines from sources | column hold (signoff/column.toml) |
 | read_margin | at least 100 mV, 20 samples | 203.73 mV | ss, sample 15 | extracted column | hold |
 | latch_offset | sigma at most 12 mV, 30 samples | 7.85 mV | tt | extracted column | offset |
-| write_level | at most 200 mV | 97.29 mV | ss | extracted column | write |
-| standby | at most 300 nW | 33.83 nW (4.52 nW leakage, 7.33 pJ a row refresh) | tt | extracted column, controller RTL in d_cosim | standby |
-| model_droop | at most 1 of allowance | 0.2165 | ff | model against extracted column | model |
+| write_level | at most 200 mV | 98.18 mV | ss | extracted column | write |
+| standby | at most 300 nW | 33.91 nW (4.04 nW leakage, 7.47 pJ a row refresh) | tt | extracted column, controller RTL in d_cosim | standby |
+| model_droop | at most 1 of allowance | 0.2140 | ff | model against extracted column | model |
 | ctrl_bench | 0 checks | 0 failed checks, 26 self-refresh bursts a run | model and monitor period characterised at sf; oscillator at 6 and 25 ns | RTL around the model | ctrl |
 | ctrl_reset | 0 outputs | 0 unknown outputs | | RTL in Icarus | ctrl |
 | flow_drc | 0 violations | 0 | | routed netlist | flow |
 | flow_setup | at least 0 ns | 0.247 ns | slow, 5% derate, osc_clk at 6 ns | routed netlist | flow |
 | flow_hold | at least 0 ns | 0.110 ns | fast, 5% derate | routed netlist | flow |
 | retention_50ms (stretch) | 0 bits after 50 ms | 0 errors | tt, 1.62 V | extracted column | hold |
-| standby_100nw (stretch) | at most 100 nW | 33.83 nW | tt | extracted column, controller RTL in d_cosim | standby |
+| standby_100nw (stretch) | at most 100 nW | 33.91 nW | tt | extracted column, controller RTL in d_cosim | standby |
 
-Both configurations gave SIGNOFF PASS in that run, with all twelve planted
-faults caught. Against the run on 71558ab, the flow now routes the
-controller with the self-refresh sequencer, and its setup slack is set by
-the sequencer's outputs at the oscillator's 6 ns half period (0.247 ns)
-rather than by the controller at 20 MHz (11.477 ns). The hand-over moved the
-clock stop of the standby bench by a few cycles, and its leakage from 4.54 to
-4.52 nW. The monitor bench's coarser sweep and longer free run moved the
-least guard from 3.08 to 2.97 (design notes, section 11, notes 3 and 4).
-Standby leakage is 4.52 nW rather than the 0.70 nW before parked bitlines:
-the 0s that a write leaves below ground charge through their write devices
-from the high bitline in the 5 us after the burst that the standby bench
-averages (datasheet, section 10).
+In that run signoff/column.toml gave SIGNOFF PASS, and signoff/escram.toml
+SIGNOFF OPEN: every row of the specification and of the project is met (37
+of 37) and all twelve planted faults are caught, and the two goals of the
+system standby at 70 C, sr_standby_ff and sr_standby_sf, are missed and on
+the pending list (section 8). Against the run on 30d4317, the wwl drivers'
+standby vwr paths are longer: the macro's parked leakage fell from 17.27 to
+9.32 nW at ff, wwl rises in 1.49 ns rather than 1.27 ns at fs, and the
+written 1 at fs, vdd 1.98 V, vwr 3.0 V reads 173.32 mV rather than 149.92 mV
+(largely the write bench's 5 ns largest step; about 2 mV at a 0.02 ns step,
+design notes, section 14). The monitor's replica driver is the same cell, so
+the monitor draws 0.0074 nW at tt rather than 0.0206 nW. Standby leakage is
+4.04 nW rather than the 0.36 nW that the parked macro settles to: the 0s
+that a write leaves below ground charge through their write devices from the
+high bitline in the 5 us after the burst that the standby bench averages
+(datasheet, sections 10 and 11.6).
 
 The project's own rows, from the design reviews, the retention monitor, the
 refresh oscillator and the self-refresh slot, are below.
 
 | Row | Limit | Worst figure | Where | Source | Bench |
 |---|---|---|---|---|---|
-| write_level_high_vdd | at most 200 mV | 149.92 mV | fs, vdd 1.98 V, vwr 3.0 V | extracted column | write |
-| write_level_mismatch | at most 200 mV, 30 samples | 98.09 mV | ss, sample 28 | extracted column | write |
+| write_level_high_vdd | at most 200 mV | 173.32 mV | fs, vdd 1.98 V, vwr 3.0 V | extracted column | write |
+| write_level_mismatch | at most 200 mV, 30 samples | 99.49 mV | ss, sample 21 | extracted column | write |
 | held_data | 0 bits | 0 errors at every corner | all five | extracted column | hold |
 | held_data_parked | 0 bits | 0 errors at every corner (a held 0 at most 18.49 mV, at sf) | all five, wbl parked high | extracted column | hold |
-| read_margin_vref_10k | at least 100 mV | 218.32 mV | ss, vref through 10 kohm | extracted column | hold |
+| read_margin_vref_10k | at least 100 mV | 218.35 mV | ss, vref through 10 kohm | extracted column | hold |
 | access_vref_10k | at most 6 ns | 3.92 ns | ss, vref through 10 kohm | extracted column | hold |
 | latch_memory | within 5 mV | -1.28 mV | ss | extracted column | offset |
 | standby_errors | 0 bits | 0 errors (16 reads, 256 storage nodes) | tt | extracted column, controller RTL in d_cosim | standby |
-| reset_write_back | 0 bits | 0 errors at every corner (the 0 released at -196.0 mV, at ss) | all five | extracted column, controller RTL in d_cosim | reset |
-| wwl_rise | at most 3 ns | 1.27 ns | fs | schematic | wwl |
-| wwl_width_margin | at least 1.5 times | 4.82 times | fs | schematic | wwl |
+| reset_write_back | 0 bits | 0 errors at every corner (the 0 released at -193.2 mV, at ss) | all five | extracted column, controller RTL in d_cosim | reset |
+| wwl_rise | at most 3 ns | 1.49 ns | fs | schematic | wwl |
+| wwl_width_margin | at least 1.5 times | 4.02 times | fs | schematic | wwl |
 | wwl_probe_match | at most 1 ps | 0 ps | fs | schematic | wwl |
-| monitor_guard | at least 2 times | 2.97 times | sf, 0 C (15 cases, 2.97 to 8.38) | extracted column, monitor schematic | monitor |
-| monitor_guard_mismatch | at least 2 times, 30 samples | 3.02 times | sf, 70 C, sample 22 | extracted column, monitor schematic | monitor |
-| monitor_power | at most 0.5 nW | 0.0206 nW | tt | monitor schematic | monitor |
-| monitor_power_ff (stretch) | at most 3 nW | 0.662 nW | ff, 70 C | monitor schematic | monitor |
+| monitor_guard | at least 2 times | 2.96 times | sf, 0 C (15 cases, 2.96 to 8.26) | extracted column, monitor schematic | monitor |
+| monitor_guard_mismatch | at least 2 times, 30 samples | 3.01 times | sf, 70 C, sample 22 | extracted column, monitor schematic | monitor |
+| monitor_power | at most 0.5 nW | 0.0074 nW | tt | monitor schematic | monitor |
+| monitor_power_ff (stretch) | at most 3 nW | 0.165 nW | ff, 70 C | monitor schematic | monitor |
 | osc_half_period_min | at least 6 ns | 8.35 ns | ff, 0 C (five corners at 0 and 70 C) | oscillator schematic | osc |
 | osc_half_period_max | at most 25 ns | 18.38 ns | ss, 70 C | oscillator schematic | osc |
 | osc_clean_stop | 0 edges | 0 edges | every corner at 0 and 70 C | oscillator schematic | osc |
 | osc_leakage | at most 0.3 nW | 0.0023 nW | tt | oscillator schematic | osc |
-| write_level_self_refresh | at most 200 mV | 128.13 mV | fs, 0 C, vdd 1.98 V, vwr 3.0 V, 6 ns half period | extracted column | write_sr |
+| write_level_self_refresh | at most 200 mV | 148.81 mV | fs, 0 C, vdd 1.98 V, vwr 3.0 V, 6 ns half period | extracted column | write_sr |
 | read_level_self_refresh | at most 0 mV | -36.09 mV | fs, 0 C, vdd 1.98 V, vwr 3.0 V, 6 ns half period | extracted column | read_level_sr |
+| sr_errors | 0 bits | 0 errors at every corner (256 storage nodes after the self-refresh burst, 48 rows written back) | all five | extracted column, monitor and oscillator schematics, escram_logic RTL in d_cosim | sr |
+| goal sr_standby_tt | at most 4.9 nW | 4.13 nW (analog lines 0.24, logic leakage 3.26 from the Liberty, logic bursts 0.62) | tt | sr and flow benches | sr, flow |
+| goal sr_standby_ff | at most 30 nW | 111.15 nW, missed and pending (analog 11.38, logic leakage on transistors 85.80, logic bursts 13.96) | ff, 70 C | sr and flow benches | sr, flow |
+| goal sr_standby_sf | at most 30 nW | 36.90 nW, missed and pending (analog 7.29, logic leakage 24.73, logic bursts 4.88) | sf, 70 C | sr and flow benches | sr, flow |
+| latch_array_tt, latch_array_ff (stretch) | no limit | 2.05 nW at tt, 53.55 nW at ff | tt, ff | 256 kit latches on transistors | latch_array |
 
 The crossings of the specification's ranges and the retention spread were run on
 the schematic before the column was drawn, with the first write wordline driver,
 and the crossings again on the extracted column with the boosted driver; both
 are recorded in doc/crossings.rst. The CPU time of each bench is printed at
-the end of every CI run. The run on 30d4317 used 9,452 s in 271 runs (hold
-4,498 s in 113, offset 1,290 s in 35, pattern 808 s in 5, monitor 639 s in
-47, write 497 s in 33, ctrl 327 s, flow 310 s, model 289 s in 5,
-read_level_sr 243 s in 4, standby 227 s, osc 98 s in 11, the column's own
-hold 95 s in 5, write_sr 55 s in 4, wwl 48 s, reset 28 s in 5). Decks count
-ngspice's analysis time and the command benches (ctrl, flow, model) the CPU
-time of their children. make ci took 29 min 16 s on 8 cores, inside the
-30-minute aim of the specification: the spec check took 1,272 s and the
-faults check 386 s. A second run an hour later, on a clean clone of 4e44428
-(a testbench and flow-script tidy that changes no figure, and none did),
-took 39 min 42 s: every bench's CPU time was 30 to 60% higher (13,249 s in
-all), so whether the aim is met depends on the machine's speed at the time.
-The miss is listed in signoff/pending.
+the end of every CI run. The run on 297d72c used 16,591 s in 278 runs (hold
+5,415 s in 113, sr 5,302 s in 5, offset 1,279 s in 35, pattern 1,167 s in 5,
+monitor 724 s in 47, write 549 s in 33, flow 451 s, ctrl 368 s, model 323 s
+in 5, read_level_sr 313 s in 4, standby 254 s, osc 116 s in 11, the column's
+own hold 136 s in 5, write_sr 69 s in 4, wwl 55 s, latch_array 42 s in 2,
+reset 29 s in 5). Decks count ngspice's analysis time and the command
+benches (ctrl, flow, model, sr, latch_array) the CPU time of their children.
+make ci took 53 min 23 s on 8 cores, over the 30-minute aim of the
+specification: the spec check took 2,680 s and the faults check 394 s. The
+sr bench alone takes about 1,000 s of CPU a corner, 80 s a simulated
+microsecond while a burst runs, and its five runs start late in the spec
+check. On 30d4317 make ci took 29 min 16 s, and 39 min 42 s an hour later
+on 4e44428 with the same decks. The miss is listed in signoff/pending.
 
 ## 3 Blocks
 
@@ -226,7 +234,18 @@ monitor's period and the oscillator at both ends of its range
 bench (scripts/flow.py) takes escram_logic through the kit's stock OpenROAD
 flow with sky130_fd_sc_hd at 20 MHz and the oscillator's clock at a 6 ns half
 period, slow and fast corners and a 5% derate, and prints the cells and
-leakage of the controller and the sequencer. The standby and reset benches run the controller's
+leakage of the controller and the sequencer, the always-on logic's leakage
+from its routed cells simulated on the kit's transistors at tt, ff and sf
+(scripts/cell_leakage.py), and the always-on energy of one self-refresh burst
+from a gate-level simulation (tb/escram_sr_power_tb.sv). The sr bench
+(scripts/sr_bench.py) runs escram_logic in d_cosim through one self-refresh
+of the extracted macro, the monitor and the oscillator on transistors
+(benches/sr.sp, benches/sr_cosim.sv), reads the parked blocks' leakage by
+supply (benches/sr_leak.sp) and the monitor's period, and prints the system
+standby's analog lines; the goals sr_standby_tt, sr_standby_ff and
+sr_standby_sf of signoff/escram.toml add the flow bench's logic lines. The
+latch_array bench (scripts/latch_array.py) simulates the kit's 256-bit
+latch array for comparison. The standby and reset benches run the controller's
 RTL in Icarus through ngspice's d_cosim, with a short sequencer each
 (benches/standby_cosim.sv, benches/reset_cosim.sv, built by `make cosim`), so
 the refresh and the reset order are proved on transistors by the product's own
@@ -236,9 +255,13 @@ curves (`make curves`) need matplotlib.
 ## 8 Open items
 
 signoff/pending lists every row that is not met, with its figure, and every
-part of the specification that is not built yet. It holds one row,
-ci_time: make ci took 29 min 16 s on 30d4317 but 39 min 42 s on 4e44428, with
-the same decks (section 2). Twelve planted
+part of the specification that is not built yet. It holds four rows: the
+goals sr_standby_ff (111.15 nW) and sr_standby_sf (36.90 nW) against 30 nW,
+which three recorded attempts did not meet because the always-on logic's
+standard cells leak 85.8 nW at ff, 70 C on their own (design notes, section
+14, note 9); the logic's burst energy at 70 C, which is scaled from tt
+rather than simulated on transistors; and ci_time, 53 min 23 s for make ci
+on 297d72c (section 2). Twelve planted
 faults are caught in CI: wwl_pulldown_narrow and wwl_boost_cap_short
 (circuits; the second moves the model's written level), sn_via3_missing
 (layout), rdata_no_reset (logic, reset test), four controller slips of the
@@ -253,8 +276,7 @@ reaches), caught by the ctrl bench. The retention monitor's guard with gmin
 at 1e-18 S is recorded at 27 and 70 C. At 0 C with 1e-18 S the whole leak
 lies within the 2.67 aA a unit that ngspice resolves, so those three guards
 are listed as not resolved and two more runs found no operating point
-(datasheet, section 7). The system standby in self-refresh on transistors,
-beside the kit's latch array, and the drawn macro are the next steps;
-design review U4 (in part), V4 and V5 wait for them. doc/design_review.rst
+(datasheet, section 7). The drawn macro is the next step, and design
+review V4 waits for it. doc/design_review.rst
 gives the review findings and the runs that cover them. doc/design_notes.rst
 keeps the design failures met so far.
