@@ -683,14 +683,18 @@ table below compares them with the controller's timing.
 Case, 0 C     Written 1 below  Written 1 below  Lowest 1 read,   Lowest 1 read,
               vdd, controller  vdd, slot        fast read        slot
 ============  ===============  ===============  ===============  ===============
-ss, 1.62 V    97.29 mV         89.77 mV         801.77 mV        764.39 mV
-ss, 1.98 V    132.61 mV        110.05 mV        786.45 mV        749.53 mV
-fs, 1.62 V    97.68 mV (a)     92.46 mV         847.53 mV        810.47 mV
-fs, 1.98 V    149.92 mV        128.13 mV        831.15 mV        795.06 mV
+ss, 1.62 V    98.18 mV         90.04 mV         801.77 mV        764.39 mV
+ss, 1.98 V    132.60 mV        109.62 mV        786.45 mV        749.53 mV
+fs, 1.62 V    97.68 mV (a)     92.65 mV         847.53 mV        810.47 mV
+fs, 1.98 V    173.32 mV (b)    148.81 mV        831.15 mV        795.06 mV
 ============  ===============  ===============  ===============  ===============
 
-(a) From `make curves` on commit 94f4d0b (section 8). The CI runs the
-controller's write at fs with vwr 3.0 V only at vdd 1.98 V.
+(a) From `make curves` on commit 94f4d0b (section 8), with the earlier wwl
+driver. The CI runs the controller's write at fs with vwr 3.0 V only at vdd
+1.98 V. (b) 149.92 mV with the earlier driver (CI run on 30d4317). The
+write bench takes steps of up to 5 ns; the same deck at a 0.02 ns step
+gives 158.2 mV with the driver of this run and 156.4 mV with the earlier one
+(design notes, section 14, note 10).
 
 At a 6 ns half period wwl_en is high for 30 ns against the controller's
 25 ns, so the written 1 lands closer to vdd in every case. With sae one half

@@ -753,8 +753,16 @@ speed at the time of the run.
    leakage's ratio to a simulated cell's). Its q inputs kept their 16 chains of
    delay cells, so the chains are not the hold check on q, and its netlist
    stops the transistor leakage deck (note 8). The logic's leakage on
-   transistors at ff, 70 C is 87.1 nW, three times the goal: 95 flip-flops
+   transistors at ff, 70 C is 85.8 nW, almost three times the goal: 95 flip-flops
    of the sequencer leak 22 nW, the 27 clkbuf_16 of both clock trees 17 nW
    and 98 delay cells 13 nW. Meeting 30 nW there needs the sequencer's data
    registers switched off between bursts, or always-on logic built from
    longer devices than the kit's cells.
+
+10. With the wwl driver's longer off devices, the write bench at fs, vdd
+    1.98 V, vwr 3.0 V read a written 1 173.3 mV under vdd against 149.9 mV
+    before, and write_sr at fs moved by a similar 20.7 mV. Most of that is
+    the bench's largest step of 5 ns: the same decks at a 0.02 ns step give
+    156.4 mV with the earlier driver and 158.2 mV with the new one (runs by
+    hand on copies of commit 22eefb3 with each driver), so the change itself
+    costs about 2 mV. The rows stay under their 200 mV.

@@ -34,7 +34,7 @@ import monitor_figures  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 SR_DECK = ROOT / "benches" / "sr.sp"
 LEAK_DECK = ROOT / "benches" / "sr_leak.sp"
-SR_LIMIT_S = 5400                # the self-refresh deck takes about 1,400 s alone
+SR_LIMIT_S = 5400                # the self-refresh deck takes about 1,000 s alone
 
 MACRO = ("vcol", "vwwl_vdd", "vwwl_vwr", "vrwl")
 OSCILLATOR = ("vosc",)

@@ -68,7 +68,7 @@ standby vwr paths are longer: the macro's parked leakage fell from 17.27 to
 9.32 nW at ff, wwl rises in 1.49 ns rather than 1.27 ns at fs, and the
 written 1 at fs, vdd 1.98 V, vwr 3.0 V reads 173.32 mV rather than 149.92 mV
 (largely the write bench's 5 ns largest step; about 2 mV at a 0.02 ns step,
-design notes, section 14). The monitor's replica driver is the same cell, so
+design notes, section 14, note 10). The monitor's replica driver is the same cell, so
 the monitor draws 0.0074 nW at tt rather than 0.0206 nW. Standby leakage is
 4.04 nW rather than the 0.36 nW that the parked macro settles to: the 0s
 that a write leaves below ground charge through their write devices from the
