@@ -766,3 +766,12 @@ speed at the time of the run.
     156.4 mV with the earlier driver and 158.2 mV with the new one (runs by
     hand on copies of commit 22eefb3 with each driver), so the change itself
     costs about 2 mV. The rows stay under their 200 mV.
+
+11. The self-refresh deck stops as soon as done rises. ngspice then prints
+    "condition met", one line from doAnalyses and "tran simulation
+    interrupted". The doAnalyses line read "pause requested" at ff and sf
+    but "Too many iterations without convergence" at tt, ss and fs in the CI
+    run on 297d72c, each time straight after "condition met". Every mark
+    and done were reached before it, and the run's figures are those of a
+    finished sequence, so the line is taken as the stop's own. A run that
+    did not reach done would print unfinished = 1 and count 256 errors.
