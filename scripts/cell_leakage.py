@@ -17,10 +17,13 @@ import bisect
 import math
 import os
 import re
-import subprocess
 import sys
 from collections import Counter
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import characterise  # noqa: E402
+import read_figures as figures  # noqa: E402
 
 CELL_PREFIX  = "sky130_fd_sc_hd__"
 CELL_SPICE   = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -42,8 +45,6 @@ LEAD_IN         = 4              # last states of the count, run first so flops 
 POINTS_PER_SLOT = 20
 SETTLE_LIMIT    = 0.02           # change between the two halves of the settled part
 SETTLE_FLOOR_A  = 1e-15          # below this a change is gmin and rounding
-
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
 class CellLeakageError(RuntimeError):
@@ -234,27 +235,16 @@ def leakage_deck(cells, subckts, inputs, header, cell_spice, vdd, data_file):
 
 def read_wrdata(text, columns):
     """(times, {column: values}) from ngspice's wrdata with one scale and vector names."""
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    if not rows or rows[0][1:] != list(columns):
+    try:
+        found = figures.parse(text, "the data file")
+    except figures.FigureError as error:
+        raise CellLeakageError(str(error)) from None
+    names = list(found)
+    if names[1:] != list(columns):
         raise CellLeakageError("the data file's header does not name the supplies asked for")
-    times, values = [], {name: [] for name in columns}
-    for number, row in enumerate(rows[1:], 2):
-        if len(row) != len(columns) + 1:
-            raise CellLeakageError(f"line {number} of the data file has {len(row)} columns, not {len(columns) + 1}")
-        try:
-            numbers = [float(word) for word in row]
-        except ValueError:
-            raise CellLeakageError(f"line {number} of the data file is not numbers") from None
-        if not all(math.isfinite(value) for value in numbers):
-            raise CellLeakageError(f"line {number} of the data file holds a nan or inf")
-        if times and numbers[0] < times[-1]:
-            raise CellLeakageError(f"time goes back at line {number} of the data file")
-        times.append(numbers[0])
-        for name, value in zip(columns, numbers[1:]):
-            values[name].append(value)
-    if len(times) < 2:
-        raise CellLeakageError("the data file holds fewer than two time points")
-    return times, values
+    if not all(math.isfinite(value) for values in found.values() for value in values):
+        raise CellLeakageError("the data file holds a nan or inf")
+    return found[names[0]], {name: found[name] for name in columns}
 
 
 # -----------------------------------------------------------------------------
@@ -315,13 +305,12 @@ def simulate(cells, header, pdk_root, vdd, work, name):
     data = Path(work) / f"{name}.txt"
     deck, states = leakage_deck(cells, subckts, inputs, Path(header).resolve(), cell_spice, vdd, data.name)
 
-    (Path(work) / ".spiceinit").write_text(SPICEINIT)
-    (Path(work) / f"{name}.sp").write_text(deck)
     data.unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (Path(work) / f"{name}.log").write_text(log)
-    return leakage_from_data(run_output(done.returncode, log, data), cells, states, vdd)
+    try:
+        log, _ = characterise.run_deck(name, deck, work)
+    except characterise.CharacteriseError as error:
+        raise CellLeakageError(str(error)) from None
+    return leakage_from_data(run_output(0, log, data), cells, states, vdd)
 
 
 def run_output(returncode, log, data):

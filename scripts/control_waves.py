@@ -57,7 +57,8 @@ BYPASS = [".option bypass=1", ""]
 
 # Source impedances of the controls, ohms
 DRIVE_OHMS = {"wwl_en": 1000, "rwl_b": 1000, "d_b": 1000, "pre_b": 500, "sae": 500,
-              "wwl": 500, "rwl": 1000}           # row lines driven directly, near the drivers' own
+              "wwl": 500, "rwl": 1000,           # row lines driven directly, near the drivers' own
+              "arm": 1000, "osc_en": 1000}       # the monitor's and the oscillator's enables
 
 # Standby levels: wordlines low, wbl low (d_b high), rbl precharged (pre_b low).
 # The controller parks wbl high (d_b low) between operations; a schedule made
@@ -619,6 +620,24 @@ def row_outputs():
     return [f"wwl_en{r}" for r in reversed(range(ROWS))] + [f"rwl_b{r}" for r in reversed(range(ROWS))]
 
 
+BRIDGE_MODELS = [f".model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise={EDGE_NS:g}n "
+                 f"t_fall={EDGE_NS:g}n",
+                 ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}"]
+
+
+def output_drives(outputs):
+    """Each logic output from its bridge through its control's resistance, or, for a mark or status
+    bit that the deck only measures, through 1 kohm onto 1 fF."""
+    lines = []
+    for name in outputs:
+        base = name.rstrip("0123456789")
+        if base in DRIVE_OHMS:
+            lines.append(f"r{name} src_{name} {name} {DRIVE_OHMS[base]}")
+        else:
+            lines += [f"r{name} src_{name} {name} 1k", f"c{name} {name} 0 1f"]
+    return lines
+
+
 def cosim_lines(vvp, q_nodes, outputs):
     """A sequencer with escram_ctrl in d_cosim, its q from q_nodes and its outputs through the controls' resistances.
 
@@ -635,18 +654,11 @@ def cosim_lines(vvp, q_nodes, outputs):
              "* unknown before its first clock edge drives 0 V, not the default 0.5 V",
              "* that would half-open the level shifters. The q bridge keeps its default",
              "* 1 ns delay, well inside the half cycle before q is sampled.",
-             f".model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise={EDGE_NS:g}n t_fall={EDGE_NS:g}n",
-             ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}",
+             *BRIDGE_MODELS,
              *generated.wrap("aq [", q_nodes + ["]", "["] + inputs + ["]", "to_digital"]),
              *generated.wrap("actrl [", inputs + ["]", "["] + digital + ["]", "controller"]),
              *generated.wrap("adrive [", digital + ["]", "["] + [f"src_{name}" for name in outputs] + ["]", "to_analog"])]
-    for name in outputs:
-        if name == "mark":
-            lines.append("rmark src_mark mark 1k")
-            lines.append("cmark mark 0 1f")
-            continue
-        lines.append(f"r{name} src_{name} {name} {DRIVE_OHMS[name.rstrip('0123456789')]}")
-    return lines + [""]
+    return lines + output_drives(outputs) + [""]
 
 
 def checkerboard_ics():
@@ -1330,8 +1342,7 @@ def sr_logic_lines():
              "* clock comes from here, so that its edges are breakpoints of the steps.",
              f"vclk clk_in 0 pulse(0 {{vdd}} {HALF_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n {HALF_NS - EDGE_NS:g}n {PERIOD_NS:g}n)",
              f'.model logic d_cosim simulation="ivlng" sim_args=["{COSIM_DIR}/escram_sr_cosim.vvp"]',
-             f".model to_analog dac_bridge out_low=0 out_high={{vdd}} out_undef=0 t_rise={EDGE_NS:g}n t_fall={EDGE_NS:g}n",
-             ".model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2}",
+             *BRIDGE_MODELS,
              "* req reaches the logic 20 ns after it crosses, once the detector has",
              "* snapped. The logic answers at once, and ngspice cut its steps through",
              "* the snap back behind the time that the logic had already run to.",
@@ -1341,15 +1352,7 @@ def sr_logic_lines():
              "areq [ req ] [ dreq ] to_digital_late",
              *generated.wrap("alogic [", digital_in + ["]", "["] + digital_out + ["]", "logic"]),
              *generated.wrap("adrive [", digital_out + ["]", "["] + [f"src_{name}" for name in outputs] + ["]", "to_analog"])]
-    for name in outputs:
-        base = name.rstrip("0123456789")
-        if base in DRIVE_OHMS:
-            lines.append(f"r{name} src_{name} {name} {DRIVE_OHMS[base]}")
-        elif name in ("arm", "osc_en"):
-            lines.append(f"r{name} src_{name} {name} 1000")
-        else:
-            lines += [f"r{name} src_{name} {name} 1k", f"c{name} {name} 0 1f"]
-    return lines + [""]
+    return lines + output_drives(outputs) + [""]
 
 
 def reference_divider():
@@ -1369,20 +1372,25 @@ def sr_checkerboard_ics():
     return generated.wrap(".ic", ics)
 
 
+def each_supply(sources, body):
+    """A foreach loop a supply level over the sources on it, body run with the source's power as power."""
+    lines = []
+    for level in ("vdd", "vwr"):
+        names = [name for name, (_, supply) in sources.items() if supply == level]
+        lines += [f"foreach name {' '.join(names)}", f"  let power = {level}_value * (0 - i($name))",
+                  *[f"  {line}" for line in body], "end"]
+    return lines
+
+
 def sr_checks():
     lines = ["let half = vdd_value / 2",
              *[f"meas tran t_{name} when v(mark)=$&half cross={number}" for name, number in SR_MARKS.items()],
              "let burst_s = t_settled - t_tripped",
              'echo "burst_s = $&burst_s"', "",
              "* each supply's energy from the trip until the macro has settled after the burst"]
-    for level in ("vdd", "vwr"):
-        names = [name for name, (_, supply) in SR_SOURCES.items() if supply == level]
-        lines += [f"foreach name {' '.join(names)}",
-                  f"  let power = {level}_value * (0 - i($name))",
-                  "  meas tran gross integ power from=$&t_tripped to=$&t_settled",
-                  "  let energy = gross * 1e12",
-                  '  echo "burst_{$name}_pj = $&energy"',
-                  "end"]
+    lines += each_supply(SR_SOURCES, ["meas tran gross integ power from=$&t_tripped to=$&t_settled",
+                                      "let energy = gross * 1e12",
+                                      'echo "burst_{$name}_pj = $&energy"'])
     lines += ["",
               "* every storage node after the burst, on its side of half the supply",
               "let stored_errors = 0",
@@ -1466,14 +1474,9 @@ def sr_leak_deck():
         control_lines += [f"v{name} src_{name} 0 {SR_PARKED[base]}", f"r{name} src_{name} {name} {DRIVE_OHMS[base]}"]
     windows = []
     for window, (start, end) in SR_LEAK_WINDOWS_US.items():
-        for level in ("vdd", "vwr"):
-            names = [name for name, (_, supply) in sources.items() if supply == level]
-            windows += [f"foreach name {' '.join(names)}",
-                        f"  let power = {level}_value * (0 - i($name))",
-                        f"  meas tran leak avg power from={start:g}u to={end:g}u",
-                        "  let leak_nw = leak * 1e9",
-                        f'  echo "leak_{window}_{{$name}}_nw = $&leak_nw"',
-                        "end"]
+        windows += each_supply(sources, [f"meas tran leak avg power from={start:g}u to={end:g}u",
+                                         "let leak_nw = leak * 1e9",
+                                         f'echo "leak_{window}_{{$name}}_nw = $&leak_nw"'])
     lines = ["* Escram parked leakage: the macro's blocks, the oscillator and the reference, "
              "each on its own supply, between self-refresh bursts",
              "* Generated by scripts/control_waves.py sr_leak; edit the script, not this file.", "",

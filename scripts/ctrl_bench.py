@@ -177,13 +177,18 @@ def scaled_period_ns(period_ms, retention_ms, hold_s=HOLD_S):
     return hold_s * period_ms / retention_ms * 1e9
 
 
-def monitor_period(header_path, netlist_path, workdir):
-    """period_ms and retention_cell_ms of one run of the monitor bench, in workdir."""
+def monitor_run(header_path, netlist_path, workdir):
+    """The figures of one run of the monitor bench's deck, in workdir."""
     netlist_path = Path(netlist_path).resolve()
     text = monitor_deck(MONITOR_DECK.read_text(), Path(header_path).resolve(), netlist_path,
                         characterise.flat_netlist(netlist_path))
     characterise.run_deck("run", text, workdir)
-    figures = monitor_figures.figures(workdir)
+    return monitor_figures.figures(workdir)
+
+
+def monitor_period(header_path, netlist_path, workdir):
+    """period_ms and retention_cell_ms of one run of the monitor bench, in workdir."""
+    figures = monitor_run(header_path, netlist_path, workdir)
     return figures["period_ms"], figures["retention_cell_ms"]
 
 

@@ -247,12 +247,17 @@ def corner_slacks(work, results, pdk_root):
     return setup, hold
 
 
-def refresh_power(work, results, pdk_root):
+def gate_level_sim(work, results, pdk_root, name, testbench, plusargs=()):
+    """Output of a testbench (a list of sources) around the routed netlist, as NAME.vvp in work."""
     verilog = Path(pdk_root) / CELL_VERILOG
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-o", "power.vvp", str(POWER_TB),
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-o", f"{name}.vvp", *map(str, testbench),
          str(results / "6_final.v"), str(verilog / "primitives.v"), str(verilog / "sky130_fd_sc_hd.v")],
-        work / "power_compile.log", work)
-    sim = run(["vvp", "-n", "power.vvp"], work / "power_sim.log", work)
+        work / f"{name}_compile.log", work)
+    return run(["vvp", "-n", f"{name}.vvp", *plusargs], work / f"{name}_sim.log", work)
+
+
+def refresh_power(work, results, pdk_root):
+    sim = gate_level_sim(work, results, pdk_root, "power", [POWER_TB])
     slots = re.findall(r"^refresh_slots_recorded = (\d+)$", sim, re.MULTILINE)
     if slots != ["1"]:
         raise FlowError(f"the power window must hold one refresh slot, the simulation gave {slots}")
@@ -279,11 +284,8 @@ def leakage_by_block(work, results, pdk_root):
 
 def sr_burst_energy(work, results, pdk_root):
     """Window in ns and energy in J of the always-on logic over one self-refresh burst, tt 25 C Liberty."""
-    verilog = Path(pdk_root) / CELL_VERILOG
-    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-o", "sr_power.vvp", str(SR_POWER_TB),
-         str(OSC_MODEL), str(results / "6_final.v"), str(verilog / "primitives.v"),
-         str(verilog / "sky130_fd_sc_hd.v")], work / "sr_power_compile.log", work)
-    sim = run(["vvp", "-n", "sr_power.vvp", f"+osc_half_ns={SR_OSC_HALF_NS:g}"], work / "sr_power_sim.log", work)
+    sim = gate_level_sim(work, results, pdk_root, "sr_power", [SR_POWER_TB, OSC_MODEL],
+                         [f"+osc_half_ns={SR_OSC_HALF_NS:g}"])
     window_ns = parse_sr_log(sim)
     recorded_ns = vcd_span_ns((work / "sr_power.vcd").read_text())
     if abs(recorded_ns - window_ns) > 1e-3:

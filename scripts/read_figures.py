@@ -32,7 +32,12 @@ def load(path):
     path = Path(path)
     if not path.exists():
         raise FigureError(f"{path} does not exist")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    return parse(path.read_text(), path)
+
+
+def parse(text, path):
+    """Columns of the text of a wrdata file, named path in its errors."""
+    lines = [line for line in text.split("\n") if line.strip()]
     if len(lines) < 3:
         raise FigureError(f"{path} holds fewer than two rows")
     names = [name.lower() for name in lines[0].split()]

@@ -115,9 +115,7 @@ def placed(path, header_path, netlist_path):
 
 def monitor(header_path, netlist_path, workdir):
     """Period in s and power in nW of the monitor over a whole period, from one run of its deck."""
-    text = ctrl_bench.monitor_deck(ctrl_bench.MONITOR_DECK.read_text(), header_path, netlist_path, True)
-    characterise.run_deck("run", text, workdir)
-    values = monitor_figures.figures(workdir)
+    values = ctrl_bench.monitor_run(header_path, netlist_path, workdir)
     return values["period_ms"] * 1e-3, values["power_nw"]
 
 
