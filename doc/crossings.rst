@@ -467,6 +467,11 @@ write_ss_vdd1.98_vwr3.6              1.98 V  3.6 V   109.39 mV  met
 write_fs_vdd1.98_vwr3.6              1.98 V  3.6 V   116.91 mV  met
 ===================================  ======  ======  =========  ============
 
+The write cases take the write bench's largest step of 5 ns. At vdd 1.98 V
+that step moves the written level by up to about 15 mV either way: the
+same deck on fa8ee62 at a 0.02 ns step gives 143.50 mV at ss and
+158.21 mV at fs with vwr 3.0 V (datasheet, section 8).
+
 The boosted driver closes every write crossing that section 10.1 lists as
 missed. Every row that a case carries is met, with one exception. In the
 offset search of sample 4 at ss, one of the 13 bisection decisions left q

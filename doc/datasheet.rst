@@ -61,8 +61,8 @@ Pin                 Direction  Function
 wwl_en0..15         in         write wordline enable of a row, 0 to vdd
 rwl_b0..15          in         read wordline of a row, active low
 d_b0..15            in         write data of a column, wbl = not d_b; 0 in standby
-pre_b               in         read bitline precharge while low; 0 in standby
-sae                 in         sense enable; q is taken at its rise and held while it is low
+pre_b               in         read bitline precharge while low; 0 in standby; loads all 16 columns
+sae                 in         sense enable; q is taken at its rise and held while it is low; loads all 16 columns
 vref                in         read reference, vdd - 0.2 V
 q0..15              out        read data of a column, 1 = stored 1
 vdd                 supply     core supply
@@ -142,7 +142,14 @@ section 10 hold for one stop every 4 ms at most.
 -------------
 
 A host that drives the macro directly reads with the timing below, which sets
-the access figure.
+the access figure. The timing and the access figure hold with the benches'
+drive: sae and pre_b through 500 ohm, every other control through 1 kohm,
+every edge 0.2 ns from 10 to 90%. sae and pre_b each load all 16 columns
+(0.2 pF in the flow's constraints). A weaker sae driver adds its own delay
+to the access, and through it the 2 ns sae pulse can end before the
+latches fire; the read then fails. A host sizes its sae and pre_b drivers
+for that load; escram_logic, routed against it, drives each from a
+sky130_fd_sc_hd__buf_4 (routed netlist of the flow bench on fa8ee62).
 
 ==========================  ===================================
 Event                       Time
@@ -257,6 +264,18 @@ write_level_self_refresh  at most 200 mV           148.81 mV                    
 read_level_self_refresh   at most 0 mV             -36.09 mV                     fs, 1.98/3.0 V   extracted column       read_level_sr
 sr_errors                 0 bits                   0 errors                      every corner     extracted column       sr
 ========================  =======================  ============================  ===============  =====================  =============
+
+The access rows hold with the drive of section 4.1. The hold bench holds
+the extracted column beside 15 stand-in latches that share its sae and vref.
+
+The latch_offset figure is the offset bench's: one extracted column, its
+latch alone on vref, which is fed through 2 kohm, sae through 500 ohm onto
+16 fF, and rbl held through 10 kohm, so that it floats through each
+decision but settles between them. In the macro the 16 latches share sae
+and vref, and rbl floats on its own capacitance while it is sensed. The
+latches' kickback onto the shared vref and the edge of sae then move the
+latch's mean offset and widen its spread; no bench of the project
+measures the offset in those conditions.
 
 The model's droop after the 8 ms hold agrees with the extracted column's at
 every corner: 0.0864, 0.0162, 0.2165, 0.1740 and 0.0406 of the allowance at
@@ -484,6 +503,14 @@ The CI run on 71558ab, whose decks start every output latch decided, gives
 132.61 mV at ss and 149.92 mV at fs with vdd at 1.98 V (row
 write_level_high_vdd) and 97.29 mV at ss with vdd at 1.62 V.
 
+Every written level at vdd 1.98 V in this datasheet (sections 5, 8 and
+11.4) comes at the write bench's largest step of 5 ns and moves with that
+step by up to about 15 mV, either way. On fa8ee62 the same deck at a
+0.02 ns step gives 143.50 mV at ss, against 132.60 mV at 5 ns in the CI
+run, and 158.21 mV at fs, against 173.32 mV (`signoff sim` of the write
+bench at vdd 1.98 V, vwr 3.0 V on a copy with the step changed; design
+notes, section 14, note 10). The row's 200 mV holds at both steps.
+
 All 23 crossings were run again on the extracted column with the boosted
 driver (`make crossings` on the tree of commit ec62f65, doc/crossings.rst,
 section 13). Every row that they carry is met, with one listed miss in that
@@ -691,10 +718,10 @@ fs, 1.98 V    173.32 mV (b)    148.81 mV        831.15 mV        795.06 mV
 
 (a) From `make curves` on commit 94f4d0b (section 8), with the earlier wwl
 driver. The CI runs the controller's write at fs with vwr 3.0 V only at vdd
-1.98 V. (b) 149.92 mV with the earlier driver (CI run on 30d4317). The
-write bench takes steps of up to 5 ns; the same deck at a 0.02 ns step
-gives 158.2 mV with the driver of this run and 156.4 mV with the earlier one
-(design notes, section 14, note 10).
+1.98 V. (b) 149.92 mV with the earlier driver (CI run on 30d4317). Both
+written-level columns come at the benches' 5 ns largest step. At vdd
+1.98 V it moves the controller's write by up to about 15 mV either way
+(section 8); the slot's write was not run at a smaller step.
 
 At a 6 ns half period wwl_en is high for 30 ns against the controller's
 25 ns, so the written 1 lands closer to vdd in every case. With sae one half

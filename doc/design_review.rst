@@ -451,3 +451,9 @@ the system standby.
        after the stop at tt, and the 0s' refill integrated over a 4 ms hold
        at tt, ff and sf (datasheet, section 11.6); the sr_leak deck of the sr
        bench reads the parked macro from a settled window
+   * - V6
+     - The datasheet left unstated the drive of the access timing, the
+       offset figure's conditions and the 1.98 V writes' step.
+     - Stated beside each figure.
+     - documents (datasheet 2, 4.1, 5, 8, 11.4); the write bench at a
+       0.02 ns step, ss and fs, on fa8ee62

@@ -44,10 +44,10 @@ power and the main curves.
 | pattern_bits | at least 512 | 512 bits read | tt | extracted column | pattern |
 | function | 0 bits | 0 errors at every corner | tt, ss, ff, sf, fs | extracted column | pattern |
 | retention | 0 bits after 8 ms | 0 errors (a 1 drooped 21.50 mV) | ff, 1.62 V | extracted column | hold |
-| access | at most 6 ns | 3.91 ns | ss | extracted column | hold |
+| access | at most 6 ns | 3.91 ns | ss; sae and pre_b through 500 ohm, other controls 1 kohm, 0.2 ns edges (datasheet 4.1) | extracted column | hold |
 | access, column alone | at most 6 ns | 4.16 ns | ss | extracted column, row lines from sources | column hold (signoff/column.toml) |
 | read_margin | at least 100 mV, 20 samples | 203.73 mV | ss, sample 15 | extracted column | hold |
-| latch_offset | sigma at most 12 mV, 30 samples | 7.85 mV | tt | extracted column | offset |
+| latch_offset | sigma at most 12 mV, 30 samples | 7.85 mV | tt; one latch on its own vref, sae through 500 ohm; shared sae and vref in the macro move it (datasheet 5) | extracted column | offset |
 | write_level | at most 200 mV | 98.18 mV | ss | extracted column | write |
 | standby | at most 300 nW | 33.91 nW (4.04 nW leakage, 7.47 pJ a row refresh) | tt | extracted column, controller RTL in d_cosim | standby |
 | model_droop | at most 1 of allowance | 0.2140 | ff | model against extracted column | model |
@@ -80,7 +80,7 @@ refresh oscillator and the self-refresh slot, are below.
 
 | Row | Limit | Worst figure | Where | Source | Bench |
 |---|---|---|---|---|---|
-| write_level_high_vdd | at most 200 mV | 173.32 mV | fs, vdd 1.98 V, vwr 3.0 V | extracted column | write |
+| write_level_high_vdd | at most 200 mV | 173.32 mV | fs, vdd 1.98 V, vwr 3.0 V; at the bench's 5 ns step, which moves it up to about 15 mV either way (datasheet 8) | extracted column | write |
 | write_level_mismatch | at most 200 mV, 30 samples | 99.49 mV | ss, sample 21 | extracted column | write |
 | held_data | 0 bits | 0 errors at every corner | all five | extracted column | hold |
 | held_data_parked | 0 bits | 0 errors at every corner (a held 0 at most 18.49 mV, at sf) | all five, wbl parked high | extracted column | hold |
