@@ -144,7 +144,7 @@ section 10 hold for one stop every 4 ms at most.
 A host that drives the macro directly reads with the timing below, which sets
 the access figure. The timing and the access figure hold with the benches'
 drive: sae and pre_b through 500 ohm, every other control through 1 kohm,
-every edge 0.2 ns from 10 to 90%. sae and pre_b each load all 16 columns
+each source's edge a 0.2 ns ramp. sae and pre_b each load all 16 columns
 (0.2 pF in the flow's constraints). A weaker sae driver adds its own delay
 to the access, and through it the 2 ns sae pulse can end before the
 latches fire; the read then fails. A host sizes its sae and pre_b drivers
@@ -504,12 +504,14 @@ The CI run on 71558ab, whose decks start every output latch decided, gives
 write_level_high_vdd) and 97.29 mV at ss with vdd at 1.62 V.
 
 Every written level at vdd 1.98 V in this datasheet (sections 5, 8 and
-11.4) comes at the write bench's largest step of 5 ns and moves with that
-step by up to about 15 mV, either way. On fa8ee62 the same deck at a
+11.4) comes at a largest step of 5 ns. The step moves the write bench's
+figure by up to about 15 mV, either way: on fa8ee62 the same deck at a
 0.02 ns step gives 143.50 mV at ss, against 132.60 mV at 5 ns in the CI
 run, and 158.21 mV at fs, against 173.32 mV (`signoff sim` of the write
-bench at vdd 1.98 V, vwr 3.0 V on a copy with the step changed; design
-notes, section 14, note 10). The row's 200 mV holds at both steps.
+bench at vdd 1.98 V, vwr 3.0 V on a copy with the step changed, extracted
+column; design notes, section 14, note 10). The row's 200 mV holds at both
+steps. The self-refresh slot's write (write_sr) was not run at a smaller
+step.
 
 All 23 crossings were run again on the extracted column with the boosted
 driver (`make crossings` on the tree of commit ec62f65, doc/crossings.rst,
@@ -719,9 +721,7 @@ fs, 1.98 V    173.32 mV (b)    148.81 mV        831.15 mV        795.06 mV
 (a) From `make curves` on commit 94f4d0b (section 8), with the earlier wwl
 driver. The CI runs the controller's write at fs with vwr 3.0 V only at vdd
 1.98 V. (b) 149.92 mV with the earlier driver (CI run on 30d4317). Both
-written-level columns come at the benches' 5 ns largest step. At vdd
-1.98 V it moves the controller's write by up to about 15 mV either way
-(section 8); the slot's write was not run at a smaller step.
+written-level columns come at the benches' 5 ns largest step (section 8).
 
 At a 6 ns half period wwl_en is high for 30 ns against the controller's
 25 ns, so the written 1 lands closer to vdd in every case. With sae one half

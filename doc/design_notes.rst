@@ -766,9 +766,9 @@ speed at the time of the run.
     156.4 mV with the earlier driver and 158.2 mV with the new one (runs by
     hand on copies of commit 22eefb3 with each driver), so the change itself
     costs about 2 mV. At ss the step errs low: on a copy of fa8ee62 the
-    write bench at vdd 1.98 V, vwr 3.0 V gives 143.50 mV at 0.02 ns
-    against 132.60 mV at 5 ns, and 158.21 mV at fs. The rows stay under
-    their 200 mV.
+    write bench (extracted column) at vdd 1.98 V, vwr 3.0 V gives
+    143.50 mV at 0.02 ns against 132.60 mV at 5 ns, and 158.21 mV at fs.
+    The rows stay under their 200 mV.
 
 11. The self-refresh deck stops as soon as done rises. ngspice then prints
     "condition met", one line from doAnalyses and "tran simulation

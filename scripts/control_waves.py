@@ -23,7 +23,7 @@ from write_netlists import COLUMN_PITCH_UM, COLUMNS, HOOKUP_UM, ROWS, WIRE_FF_PE
 
 PERIOD_NS = 50.0
 HALF_NS = PERIOD_NS / 2
-EDGE_NS = 0.2                  # 10-90 of every control edge
+EDGE_NS = 0.2                  # ramp of every control source's edge, 0 to 100%
 NONOVERLAP_NS = 2.0            # pre_b falls this long after rwl and sae fall
 SAMPLE_NS = 24.0               # q is read this long after sae falls, before the next operation
 FAST_RWL_NS = 2.0              # fast read: rwl rises this long after precharge ends
