@@ -530,6 +530,16 @@ The drawn column is 5.6 um wide, so 16 columns abut side by side, and its
 area is 622.97 um2 (escram_column.area_um2 from `signoff run` on the column's
 configuration). The sense latch alone is 105.03 um2.
 
+Both drawn blocks pass signoff's DRC (KLayout and Magic) and LVS in the
+column's configuration. Implant enclosure of diffusion and tap (nsd.5a and
+psd.5a, 0.125 um), which signoff's DRC does not report, is checked by the
+script test tests/test_implant_enclosure.py on the latch alone and on the
+flattened column; both keep it. Two columns side by side, and a column beside
+its mirror image, keep difftap.3 (0.27 um) and the implants' width, spacing
+and enclosure (0.38, 0.38 and 0.125 um) across the shared edge in a short
+KLayout script run outside the project, not the kit's whole deck; no check of
+the project abuts columns.
+
 The macro is not drawn. As an estimate, 16 columns take 16 x 622.97 =
 9,968 um2, and the row drivers, whose bootstrapped write wordline driver holds
 a 5.5 x 5.5 um MIM, are estimated at about 3,300 um2 (a 30 um strip beside the

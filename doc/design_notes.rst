@@ -183,7 +183,7 @@ wwl_probe_match (at most 1 ps at fs).
 The column was drawn by scripts/draw_column.py (gdstk) and checked with
 `signoff run signoff/column.toml --only drc,lvs,pex` after each change. The
 rules named below are those that KLayout's deck or Magic's full rules
-reported.
+reported, except nsd.5a and psd.5a, which neither reports here (5.5).
 
 5.1 MIM plates and their spacing
 --------------------------------
@@ -236,6 +236,23 @@ What remains is enough to move the write level. The write bench at ss gives
 samples 204.17 mV against 194.55 mV. The extraction shows 0.086 fF from sn to
 wbl and 0.040 fF from sn to wwl, which move a 23 fF node by about 6 and 5 mV
 when wbl and wwl fall after the write.
+
+5.5 Implant enclosure at the block edges
+---------------------------------------
+
+The sense latch's two substrate tap strips ran the full block width, 0.095 um
+from its top and bottom edges, inside psdm bands that end at the block's
+edges. psdm therefore enclosed the taps by 0.095 um at the top and bottom and
+by nothing at the sides, against 0.125 um (psd.5a), six places in the latch
+and the same six in the column. A KLayout run on 644a1ba outside the project
+reported them; signoff's DRC, which runs KLayout and Magic, passed on the
+same layout. The strips now end 0.135 um from the side edges, half of
+difftap.3, so that abutting blocks' strips stay 0.27 um apart, and are
+0.25 um tall, a licon and 0.04 um each side (licon.5a), so that the psdm
+bands enclose them by at least 0.125 um; the vss rails reach each
+strip through 13 mcons instead of 15, which the shorter li now covers.
+tests/test_implant_enclosure.py checks nsd.5a and psd.5a on the latch and
+the flattened column and on small planted cases, and fails on the old strips.
 
 6 Sense latch
 =============

@@ -61,7 +61,7 @@ MCON_PITCH = nm(primitives.MCON_SIZE + primitives.MCON_SPACE)
 # Floorplan, bottom to top (nm)
 # -----------------------------------------------------------------------------
 BOTTOM_RAIL = (0, 480)                     # vss
-BOTTOM_TAP = (95, 385)
+BOTTOM_TAP = (125, 375)                    # psdm band 0..510 encloses it by 0.125 (psd.5a)
 SR_N_Y = 660                               # inverter and NOR nfets, w 0.5 and 0.75
 SR_Q_Y = 1640                              # q and qb drains joined, q out on met2
 SR_IN_Y = 2070                             # reset_q and set_q pads
@@ -73,6 +73,10 @@ QB_VIA_Y = 5000
 VDD_RAIL = (6560, 7040)
 NTAP = (6655, 6945)
 NTAP_X = (180, WIDTH - 180)                # well encloses it by 0.18 at the block edges
+# The substrate tap strips end half of difftap.3 (0.27) in from the block's
+# edges: psdm then encloses them by 0.125 (psd.5a) inside the block, and the
+# strips of abutting blocks stay 0.27 apart.
+PTAP_X = (135, WIDTH - 135)
 SAE_BUS = (7180, 7470)
 SAE_Y = 7325
 P_Y = 7645                                 # cross-coupled and reset pfets
@@ -86,7 +90,7 @@ TAIL_PAD = 17545
 VREF_BUS = (17845, 18135)
 VREF_Y = 17990
 TOP_RAIL = (18275, 18755)                  # vss
-TOP_TAP = (18370, 18660)
+TOP_TAP = (18380, 18630)                   # psdm band 18245..HEIGHT encloses it by 0.125
 HEIGHT = TOP_RAIL[1]
 
 NWELL = (SR_P_Y - 405, 9215)
@@ -497,8 +501,9 @@ def draw_sense_latch(library):
     vdd = full_width(cell, "met1", *VDD_RAIL)
     sae = full_width(cell, "met1", *SAE_BUS)
     vref = full_width(cell, "met1", *VREF_BUS)
-    for y0, y1, count in ((*BOTTOM_TAP, 15), (*TOP_TAP, 15)):
-        tap(cell, "p", Box(0, um(y0), um(WIDTH), um(y1)), implant=False)
+    # 13 mcons a strip: the most, centred one pitch apart, on the strip's li
+    for y0, y1, count in ((*BOTTOM_TAP, 13), (*TOP_TAP, 13)):
+        tap(cell, "p", Box(um(PTAP_X[0]), um(y0), um(PTAP_X[1]), um(y1)), implant=False)
         rail_contacts(cell, (y0 + y1) // 2, count)
     tap(cell, "n", Box(um(NTAP_X[0]), um(NTAP[0]), um(NTAP_X[1]), um(NTAP[1])), implant=False)
     rail_contacts(cell, (NTAP[0] + NTAP[1]) // 2, 13)

@@ -210,7 +210,9 @@ groups of 1, 2, 4 and 16 at ss with gmin 1e-18 S, whose spread is the least
 leak that ngspice resolves. `make ci` runs `signoff run` on
 signoff/column.toml (DRC, LVS, extraction and the access row of the drawn
 column) and on signoff/escram.toml (every row, with the extracted column in
-every bench that holds it).
+every bench that holds it). Among the script tests, tests/test_implant_enclosure.py
+checks nsd.5a and psd.5a on the drawn blocks, which signoff's DRC does not
+report.
 
 ## 7 Model, controller and flow
 
