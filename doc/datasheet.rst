@@ -531,7 +531,7 @@ area is 622.97 um2 (escram_column.area_um2 from `signoff run` on the column's
 configuration). The sense latch alone is 105.03 um2.
 
 Both drawn blocks pass signoff's DRC (KLayout and Magic) and LVS in the
-column's configuration. Implant enclosure of diffusion and tap (nsd.5a and
+column's configuration (CI run on fb4a238). Implant enclosure of diffusion and tap (nsd.5a and
 psd.5a, 0.125 um), which signoff's DRC does not report, is checked by the
 script test tests/test_implant_enclosure.py on the latch alone and on the
 flattened column; both keep it. Two columns side by side, and a column beside
